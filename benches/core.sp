@@ -1,0 +1,34 @@
+redramp core: the step that a reversal leaves on RAMP
+* core, bias and ladder; CHGB is a bench square wave of 500 ns, code 4
+.param t0=0 t1=0 t2=1
+
+VDD vdd 0 {vdd}
+Ibias vdd ibias {ibias}
+Rbias vdd ibias 10Meg
+Cbias vdd ibias 1p
+Vref vref_src 0 {vref}
+Rref vref_src vref 1k
+Vpd pd_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+Rpd pd_src pd 500
+Vt0 trim0 0 {t0*vdd}
+Vt1 trim1 0 {t1*vdd}
+Vt2 trim2 0 {t2*vdd}
+* charge from 0.2 us, reversals every 250 ns with 0.2 ns edges (the latch's driver)
+Vchgb chgb_src 0 pulse(0 {vdd} 0.45u 0.2n 0.2n 250n 500n)
+Rchgb chgb_src chgb 500
+
+xbias vdd 0 pd ibias vbn vcn vbp vcp vbnc vbpc redramp_bias
+xcore vdd 0 pd trim0 trim1 trim2 chgb vbn vcn vbp vcp vl ramp redramp_core
+xladder vref 0 vh vl redramp_ladder
+Cvbnc vbnc 0 1p
+Cvbpc vbpc 0 1p
+* the user's comparator, the comparators' inputs and the wire
+Cramp ramp 0 240f
+
+.save v(ramp) v(chgb)
+.tran 0.2n 2.5u 0 0.25n
+.control
+run
+write core.raw v(ramp) v(chgb)
+.endc
+.end

@@ -1,0 +1,23 @@
+"""Figures of the osc bench, from the raw file that its deck wrote."""
+
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+from redramp import measure, raw  # noqa: E402
+
+# four periods after the start-up has died away
+START = 2.2e-6
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = raw.read(os.path.join(os.environ["SIGNOFF_DIR"], "osc.raw"))
+    t, ramp, clk = data["time"], data["v(ramp)"], data["v(clk)"]
+    figures = measure.oscillation(t, ramp, clk, data["i(vddm)"], vdd, START)
+    for name in ("freq_mhz", "duty_pct", "clk_swing_pct", "power_uw"):
+        print(f"{name} = {figures[name]:.5g}")
+
+
+if __name__ == "__main__":
+    main()

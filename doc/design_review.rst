@@ -1,0 +1,88 @@
+Design review of the redramp plan
+=================================
+
+The plan was reviewed before any circuit existed, by reviewers who had the specification and the plan only.
+They worked concrete cases by hand and reported the faults that they could show. The plan was then fixed.
+A second reading of the plan and the specification added cases S1 to S3, which were simulated here.
+Each row gives the failing case, its severity, the fix and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - fast_hot, code 0: with the MIM 11.5% low, the 1 kOhm VREF source taking 0.4% off VH - VL and the bench's
+       10 MOhm adding 1.5% to IBIAS, code 0 ran 3.6 to 4% fast and no code could bring it back
+     - fatal
+     - all four terms in the frequency plan, MIM and unit current chosen so that fast code 0 and slow code 7
+       both land near 2.00 MHz, Imin kept at 26 units
+     - freq_trimmed at every corner (trim bench), which also prints C on RAMP, VH - VL and the currents of
+       codes 0 and 7
+   * - R2
+     - the idle array's drain node returned its charge to RAMP at each reversal, shortening the period by 1.5 to
+       2% in a way that the period equation does not contain
+     - fatal
+     - each array is steered to RAMP or to a dump node, one series switch a branch; the model takes the step
+       from a core run
+     - core bench (the step at each reversal, printed); at the top it is -6.2 mV at typ and -15.1 mV at
+       slow_cold against the plan's 2 mV (Design failures, "Reversal step larger than its budget"); model_match comes with the model
+   * - R3
+     - a VCN made from a PMOS copy of a VBP that power-down parks at VDD stays at 0 V after PD falls, so the
+       bias has a zero-current state
+     - fatal
+     - every copy that feeds a PMOS diode is cascoded from the NMOS input stack, which IBIAS keeps biased, and
+       cut by a series switch; VCN and VBN both come from that stack
+     - wake at slow_cold (the start-up proof); pd_current
+   * - R4
+     - the swing window had no margin at slow_cold code 7 and fast_hot codes 0 and 7
+     - serious
+     - loop delay held to 4 to 7 ns at every corner, offsets to 2 mV
+     - swing_min and swing_max over all eight codes at every corner (trim bench); cmp_delay bench
+   * - R5
+     - one comparator delay per corner leaves the model 0.47% off at code 0 and 0.37% at code 7
+     - serious
+     - the model measures tdH and tdL at each code's own slope
+     - comes with the model (model_match); sizing/cmp_delay.csv holds the delays against slope today
+   * - R6
+     - a latch that sticks after its third period made period 3 the final one, and settle_us passed
+     - serious
+     - the final period is the mean over 4.5 to 6.5 us, which needs three periods and an edge in the last 1 us,
+       or the bench fails
+     - wake bench; the measurement tests for a flat CLK and for an oscillator that stops after three periods
+   * - R7
+     - PD rising with RAMP near 1.0 V shares RAMP's charge with the VL tap, and after a 0.5 us pulse the first
+       cycle starts near 0.47 V
+     - minor
+     - see S1
+     - the wake bench's second case
+   * - R8
+     - CI time depended on an unset time step
+     - minor
+     - each whole-circuit run of 4.2 us or more has a 0.5 ns limit on its time step, and PD is released at
+       0.2 us
+     - the CI run's duration, recorded in the README
+   * - S1
+     - after a 0.5 us PD pulse taken at VH, the first cycle started 60 to 95 mV above VL, and no row failed
+     - serious
+     - PD now forces a discharge and the latch parks (hold switch on, blocks off) only once RAMP is below VL;
+       while parked the charge array is steered to its dump; the case is the project's row wake_restart
+       (within 5 mV of VL); the start is now 5 to 7 mV below VL and the row stays open
+     - wake_restart (wake bench), listed
+   * - S2
+     - the 4 MHz variant shares comparators that take 4 to 7 ns, so its swing reaches 0.673 V at slow_cold, and
+       doubling their current breaks the power limit
+     - serious
+     - not built yet; the variant's entry sets the rule (3.5 ns within 250 uW)
+     - listed (variant_4m)
+   * - S3
+     - the 1 MHz variant's first period runs long while the bias settles, so its second period ends after the
+       2 us wake limit
+     - serious
+     - not built yet; the variant's entry sets the rule (hold RAMP at VL until the bias has settled, 0.8 us at
+       slow_cold). The first 2 MHz period is 25% long today.
+     - listed (variant_1m)

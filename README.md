@@ -1,0 +1,125 @@
+# redramp
+
+redramp is the PWM ramp generator of a buck controller, built as an analog hard macro on SKY130 with 1.8 V
+devices. A MIM capacitor is charged and discharged by matched current arrays between two thresholds from a
+resistor ladder (VL = 0.4 V, VH = 1.0 V), and two comparators and a NAND latch reverse the current at each
+threshold. A three-bit current trim moves the frequency by about 3% a code, so that one code brings every corner
+to 2.00 MHz within 3%. PD parks the circuit at VL with CLK low, and the first cycle after PD falls starts from VL.
+
+```
+ VREF ──[ladder]──┬── VH ──────────────────────────▶ [cmp_h] ── HIB ──┐
+                  └── VL ──┬───────────────────────▶ [cmp_l] ── LOB ──┤
+                           │ hold                       ▲   ▲         ▼
+ IBIAS ──[bias]── VBN VCN VBP VCP ──▶ [core] ── RAMP ───┴───┘      [latch] ── CLK (50 fF)
+            │     VBNC VBPC ──▶ cmp    ▲  ▲     (200 fF)              │  │
+ TRIM[2:0] ─┼──────────────────────────┘  └──────── CHGB ─────────────┘  │
+ PD ────────┼────────────────────────────────────────────────────────────┘ (latch input)
+            └◀── PARK from the latch drives the PD pins of bias, core, cmp_h and cmp_l
+```
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads; nothing is drawn or extracted yet, and
+the model does not exist yet. Run A is `signoff run signoff/redramp.toml`, the run that CI makes; run B is
+`make blocks` (block runs that no row reads).
+
+| Row | Limit | typ | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| untrimmed frequency, code 4 (main_typical) | 1.90 to 2.10 MHz, typ only | 2.054 MHz | | | A |
+| frequency error at the best code (freq_trimmed) | 3%, on the extracted core | 0.43% | 1.06% | 1.48% | A (schematic until the core is drawn) |
+| smallest code step | 2% at least | 3.06% | 2.98% | 3.05% | A |
+| largest code step | 4% at most | 3.86% | 3.88% | 3.88% | A |
+| codes monotonic | 1 | 1 | 1 | 1 | A |
+| duty, code 4 | 47 to 53% | 49.29% | 49.93% | 48.69% | A |
+| duty, 20 mismatch samples | 47 to 53% | 48.81 to 49.54% | | | A |
+| smallest RAMP peak-to-peak, eight codes | 0.60 V at least | 0.625 V | 0.628 V | 0.626 V | A |
+| largest RAMP peak-to-peak, eight codes | 0.66 V at most | 0.632 V | 0.636 V | 0.634 V | A |
+| headroom, low knee | 0.37 V at most | 0.165 V | 0.165 V | 0.173 V | A |
+| headroom, high knee | 1.03 V at least | 1.620 V | 1.445 V | 1.787 V | A |
+| wake-up, PD falling to the first period within 3% | 2 us at most | 1.11 us | 1.23 us | 0.99 us | A |
+| supply current in power-down | 2 uA at most | 0.34 uA | 0.33 uA | 0.36 uA | A |
+| active power, code 4 | 250 uW at most, typ only | 148 uW | | | A |
+| CLK swing, every period | 90% of VDD at least | 102.3% | 103.7% | 100.0% | A |
+| restart after a 0.5 us PD pulse (project row) | within 5 mV of VL | -5.7 mV | -7.4 mV | -4.9 mV | A, open |
+| cycle jitter, an estimate from .noise (stretch) | 300 ps at most | 194 ps | 169 ps | 217 ps | A |
+| reversal step on RAMP, top / bottom | 2 mV (plan budget) | -6.2 / +2.7 mV | -15.1 / +1.9 mV | +3.5 / +1.4 mV | B |
+| comparator delay, cmp_h / cmp_l, 2.5 mV/ns | 3.5 to 6 ns (plan budget) | 5.36 / 4.35 ns | 5.67 / 5.58 ns | 4.91 / 4.39 ns | B |
+
+Run A ends SIGNOFF OPEN: every row that failed is listed in `signoff/pending`, with the model, the trim engine,
+the drawn core, the planted faults, the 1 MHz and 4 MHz variants and the datasheet still to come. The frequency
+at each code is plotted in `doc/trim_codes.png`, and RAMP and CLK at typ in `doc/osc_typ.png` (both from
+`make plots`, schematic).
+
+## Commands
+
+    make          # the oscillator at typ, code 4: frequency, duty, CLK swing and power
+    make test     # the measurement and sizing tests, then `signoff run` on every corner, then signoff/pending
+
+`make blocks` runs the core and comparator block benches at the three corners, `make tables` regenerates the
+sizing tables in `sizing/`, `make sizes` prints the sizes that `redramp/size.py` derives from them against the
+cells, and `make plots` remakes the PNG plots in `doc/`.
+
+## What the project needs
+
+- `signoff`, the sign-off command installed on the machine. It is the project's sign-off: it runs the benches at
+  every corner and holds each figure to the specification's limits in `signoff/redramp.limits.toml`, an exact
+  copy of the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+- ngspice 45 and the sky130A kit under `$PDK_ROOT`.
+- Python 3.11 with numpy and pytest; matplotlib for `make plots` only.
+
+CI (`.ci/run`) installs what is missing, runs `make test` and fails when signoff says FAIL. On 8 cores the
+whole `signoff run` took about 5 minutes.
+
+## Architecture
+
+Each leaf is one hand-written SPICE subcircuit in `cells/`. The top level `cells/redramp.spice` holds the six
+instances and one estimated wire load per net, and is included by the benches.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| PD | input | power-down, active high |
+| TRIM0, TRIM1, TRIM2 | input | trim code, 0 (lowest current) to 7, static |
+| IBIAS | input | 10 uA bias current, sunk by the IP |
+| VREF | input | 1.2 V reference, loaded only by the ladder (5 uA) |
+| RAMP | output | triangle from about 0.385 to 1.015 V, 200 fF load |
+| CLK | output | high while RAMP rises, CMOS levels into 50 fF |
+
+| Cell | Contents |
+|---|---|
+| redramp_bias | NMOS input stack fed by IBIAS alone (VCN at the IBIAS pin, VBN 20 kOhm below it), an NMOS copy into the PMOS stack (VBP, VCP), the comparators' tail lines VBNC and VBPC, power-down cuts |
+| redramp_core | charge (PMOS) and discharge (NMOS) arrays of 0.345 uA units with cascodes, Imin = 26 units and branches of 1, 2 and 4, trim by cascode gate, a steering pair per array to RAMP or a dump node, the hold switch to VL, the 3.72 pF MIM |
+| redramp_ladder | six 40 kOhm res_high_po segments, VH at 5/6 and VL at 2/6 of VREF, 1.94 pF of MIM on each tap |
+| redramp_cmp_h | NMOS pair with mirror load, diode-clamped common-source stage, high-gain common-source stage, inverter; HIB low while RAMP is above VH |
+| redramp_cmp_l | the same with a PMOS pair; LOB low while RAMP is below VL |
+| redramp_latch | NAND SR latch, the park latch, the switch driver and the CLK driver |
+
+### Power-down and wake-up
+
+Two port changes against the plan serve power-down. The latch has an output PARK, and PARK, not PD, drives the
+PD pins of the bias, the core and both comparators. When PD rises, the latch forces a discharge and CLK goes
+low. Once RAMP is below VL, PARK rises: the hold switch ties RAMP to the VL tap, the array cascodes go to their
+rails, the comparators and the bias copies switch off, and the latch waits in its charge state. When PD falls,
+PARK falls at once, CLK rises and the first charge starts from VL. A PD pulse shorter than the discharge simply
+ends the forced discharge, and the next cycle starts from VL as usual.
+
+This replaces the plan's immediate hold, which shared a charged RAMP with the VL tap (case S1 of the Design review of the
+redramp plan). It takes up to about 0.3 us after PD rises before the circuit is parked.
+
+One unit of the NMOS copy (0.35 uA) stays on in power-down, so VBP rests 0.18 V from its working level and
+settles about 0.3 us after PD falls at typ, where it took 0.5 us when it was parked at VDD. This unit is most of the 0.36 uA of power-down current at fast_hot.
+
+The charge array is steered to its dump while parked (a second change against the plan's steering by CHGB
+alone), because switching its cascode gates otherwise pushed charge into RAMP and the VL tap.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | the six leaf subcircuits and the top level |
+| benches/ | the decks, their post scripts, the trim command and the shared bench fixture |
+| redramp/ | raw-file reader, waveform measurements, ngspice runs for command benches, sizing |
+| sizing/ | sweep decks, their generators and the generated tables |
+| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| tests/ | pytest tests, with the inputs that the project writes in tests/cases/ |
+| doc/ | design review, design failures, plots and their script |
