@@ -2,23 +2,7 @@ redramp headroom: branch currents of both arrays against a forced RAMP
 * codes 0, 1, 2 and 4 in both directions; RAMP swept from 0 V to VDD
 .param t0=0 t1=0 t2=0 chgb=0
 
-VDD vdd 0 {vdd}
-Ibias vdd ibias {ibias}
-Rbias vdd ibias 10Meg
-Vref vl 0 {vref/3}
-Vpd pd 0 0
-Vt0 t0_src 0 {t0*vdd}
-Vt1 t1_src 0 {t1*vdd}
-Vt2 t2_src 0 {t2*vdd}
-Rt0 t0_src trim0 500
-Rt1 t1_src trim1 500
-Rt2 t2_src trim2 500
-Vchgb chgb 0 {chgb*vdd}
-
-xbias vdd 0 pd ibias vbn vcn vbp vcp vbnc vbpc redramp_bias
-xcore vdd 0 pd trim0 trim1 trim2 chgb vbn vcn vbp vcp vl ramp redramp_core
-Cvbnc vbnc 0 1p
-Cvbpc vbpc 0 1p
+.include benches/arrays.spice
 
 * RAMP forced as a fraction x of VDD; i(vramp) is the current into the core
 Vx x 0 0

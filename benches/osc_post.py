@@ -17,6 +17,8 @@ def main():
     figures = measure.oscillation(t, ramp, clk, data["i(vddm)"], vdd, START)
     for name in ("freq_mhz", "duty_pct", "clk_swing_pct", "power_uw"):
         print(f"{name} = {figures[name]:.5g}")
+    print(f"ramp_pp_min_v = {figures['swing_min_v']:.4f}")
+    print(f"ramp_pp_max_v = {figures['swing_max_v']:.4f}")
 
 
 if __name__ == "__main__":

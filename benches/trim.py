@@ -31,21 +31,15 @@ Rpd pd_src pd 500
 """
 
 # charge (CHGB low) and discharge currents of codes 0 and 7 with RAMP held at mid-ramp
-CURRENTS = """.param t=0 chgb=0
-VDD vdd 0 {vdd}
-Ibias vdd ibias {ibias}
-Rbias vdd ibias 10Meg
-Vl vl 0 {vref/3}
-Vpd pd 0 0
-Vtrim trim 0 {t*vdd}
-Vchgb chgb 0 {chgb*vdd}
-xbias vdd 0 pd ibias vbn vcn vbp vcp vbnc vbpc redramp_bias
-xcore vdd 0 pd trim trim trim chgb vbn vcn vbp vcp vl ramp redramp_core
+CURRENTS = """.param t0=0 t1=0 t2=0 chgb=0
+.include benches/arrays.spice
 Vramp ramp 0 0.7
 .control
 foreach code 0 1
   foreach dir 0 1
-    alterparam t = $code
+    alterparam t0 = $code
+    alterparam t1 = $code
+    alterparam t2 = $code
     alterparam chgb = $dir
     reset
     op
@@ -72,7 +66,7 @@ def currents(folder):
 
 
 def main():
-    header, netlist, folder = spice.environment()
+    folder = spice.environment()[2]
     vdd = spice.corner_value("vdd")
     runs = "".join(RUN.format(code=code, bit0=code & 1, bit1=(code >> 1) & 1, bit2=code >> 2)
                    for code in CODES)

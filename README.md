@@ -52,7 +52,7 @@ at each code is plotted in `doc/trim_codes.png`, and RAMP and CLK at typ in `doc
 
 ## Commands
 
-    make          # the oscillator at typ, code 4: frequency, duty, CLK swing and power
+    make          # the oscillator at typ, code 4: frequency, duty, RAMP and CLK swing, power
     make test     # the measurement and sizing tests, then `signoff run` on every corner, then signoff/pending
 
 `make blocks` runs the core and comparator block benches at the three corners, `make tables` regenerates the
@@ -67,8 +67,8 @@ cells, and `make plots` remakes the PNG plots in `doc/`.
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
 - Python 3.11 with numpy and pytest; matplotlib for `make plots` only.
 
-CI (`.ci/run`) installs what is missing, runs `make test` and fails when signoff says FAIL. On 8 cores the
-whole `signoff run` took about 5 minutes.
+CI (`.ci/run`) installs what is missing, runs `make test` and fails when signoff says FAIL. In a fresh clone with
+an empty HOME on 8 cores, `make test` took 333 s, almost all of it in `signoff run`.
 
 ## Architecture
 
