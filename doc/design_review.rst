@@ -84,5 +84,5 @@ Each row gives the failing case, its severity, the fix and the run that covers i
        2 us wake limit
      - serious
      - not built yet; the variant's entry sets the rule (hold RAMP at VL until the bias has settled, 0.8 us at
-       slow_cold). The first 2 MHz period is 25% long today.
+       slow_cold). The first 2 MHz period is 25 to 28% long today.
      - listed (variant_1m)

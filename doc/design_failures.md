@@ -4,24 +4,25 @@ Each entry is a failure met while building redramp, with its cause and the fix. 
 
 ## Ladder taps one segment off
 
-The first whole-circuit run at typ swung RAMP from 0.18 to 0.82 V. The ladder's taps had been counted two and
-five segments down from VREF, which puts VH at 4/6 and VL at 1/6 of VREF. VH now sits one segment below VREF
-and VL two segments above VSS (5/6 and 2/6, so 1.0 V and 0.4 V).
+The first whole-circuit run at typ (with early comparators) swung RAMP from 0.18 to 0.82 V. The ladder's taps
+had been counted two and five segments down from VREF, which puts VH at 4/6 and VL at 1/6 of VREF. VH now sits
+one segment below VREF and VL two segments above VSS (5/6 and 2/6, so 1.0 V and 0.4 V).
 
 ## First period twice as long after power-down
 
 With VBP pulled to VDD in power-down, the first charge started 0.5 us after PD fell and the first period was
-1.08 us against 0.50 us. The PMOS reference has about 10 pF of array gates on VBP, and its 10 uA needed that long
-to bring VBP down by 1.05 V. One unit of the NMOS copy (0.35 uA) now stays on in power-down and keeps VBP within
-0.18 V of its working level. The first period is 627 ns at typ (wake run of the osc deck, schematic), which
-still leaves it 25% long, and settling ends at 1.14 us against the 2 us limit. This is open for the 1 MHz variant.
+1.08 us against 0.50 us (typ, schematic, with early comparators). The PMOS reference has an estimated 10 pF of
+array gates on VBP, and its 10 uA needed that long to bring VBP down by 1.05 V. One unit of the NMOS copy
+(0.35 uA) now stays on in power-down and keeps VBP within 0.18 V of its working level. The first period is now
+620 ns against a final 487 ns at typ (wake bench, schematic), still 25 to 28% long over the corners, and
+settling ends at 0.99 to 1.23 us against the 2 us limit. This is open for the 1 MHz variant.
 
 ## Power-down current of the logic at fast_hot
 
 The pd bench gave 2.73 uA at fast_hot against 2 uA (schematic, with early comparators). A run with one supply
-source per block showed 1.53 uA in the latch and most of the rest in the core's trim decode, all leakage of
-minimum-length gates at ff and 105 C. The logic of the latch, the core and the bias now uses L = 0.35 um, and the
-same run gave 0.57 uA, of which 0.35 uA is the VBP keep-alive above.
+source per block showed 1.53 uA in the latch, 0.47 uA in the core and 0.52 uA in the bias, nearly all of it
+leakage of minimum-length gates at ff and 105 C, apart from the bias's 0.35 uA keep-alive above. The logic of
+the latch, the core and the bias now uses L = 0.35 um, and the same run gave 0.57 uA in all.
 
 ## Comparator offset with diode-loaded stages
 
