@@ -14,8 +14,9 @@ Rt1 t1_src trim1 500
 Rt2 t2_src trim2 500
 Vchgb chgb 0 {chgb*vdd}
 
-xbias vdd 0 pd ibias vbn vcn vbp vcp vbnc vbpc redramp_bias
-xcore vdd 0 pd trim0 trim1 trim2 chgb vbn vcn vbp vcp vl ramp redramp_core
+xbias vdd 0 pd ibias vbn vcn vbp vcp vbnc vbpc ready redramp_bias
+xcontrol vdd 0 pd pd trim0 trim1 trim2 chgb pdb chg spr sprb en0 en1 en2 enb0 enb1 enb2 redramp_control
+xcore vdd 0 pd pdb pd en0 en1 en2 enb0 enb1 enb2 chgb chg spr sprb vbn vcn vbp vcp vl ramp redramp_core
 * the comparators' tail gates
 Cvbnc vbnc 0 1p
 Cvbpc vbpc 0 1p

@@ -17,8 +17,9 @@ Vt2 trim2 0 {t2*vdd}
 Vchgb chgb_src 0 pulse(0 {vdd} 0.45u 0.2n 0.2n 250n 500n)
 Rchgb chgb_src chgb 500
 
-xbias vdd 0 pd ibias vbn vcn vbp vcp vbnc vbpc redramp_bias
-xcore vdd 0 pd trim0 trim1 trim2 chgb vbn vcn vbp vcp vl ramp redramp_core
+xbias vdd 0 pd ibias vbn vcn vbp vcp vbnc vbpc ready redramp_bias
+xcontrol vdd 0 pd pd trim0 trim1 trim2 chgb pdb chg spr sprb en0 en1 en2 enb0 enb1 enb2 redramp_control
+xcore vdd 0 pd pdb pd en0 en1 en2 enb0 enb1 enb2 chgb chg spr sprb vbn vcn vbp vcp vl ramp redramp_core
 xladder vref 0 vh vl redramp_ladder
 Cvbnc vbnc 0 1p
 Cvbpc vbpc 0 1p

@@ -7,11 +7,11 @@ Vpd pd_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 {tp} 0 {tp+1n} {vdd} {tp+0.5u} {vdd
 Rpd pd_src pd 500
 .include benches/fixture.spice
 
-.save v(ramp) v(clk) v(xdut.vl)
-.tran 0.4n 6.5u 0 0.5n
+.save v(ramp) v(clk) v(xdut.vl) v(xdut.ready) v(xdut.hold)
+.tran 0.4n 7u 0 0.5n
 .control
 run
-write wake1.raw v(ramp) v(clk) v(xdut.vl)
+write wake1.raw v(ramp) v(clk) v(xdut.vl) v(xdut.ready) v(xdut.hold)
 
 * second case: PD rises as RAMP turns at VH (CLK falling) after 5 us, for 0.5 us
 meas tran tvh when v(clk)=0.9 fall=1 from=5u

@@ -9,7 +9,8 @@ sys.path.insert(0, os.getcwd())
 from redramp import measure, raw  # noqa: E402
 
 RELEASE = 0.2005e-6
-FINAL = (4.5e-6, 6.5e-6)
+# 2.5 us holds three whole periods of 0.63 us, whatever the phase
+FINAL = (4.5e-6, 7.0e-6)
 PULSE = 0.5e-6
 
 
@@ -18,8 +19,16 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
 
     first = raw.read(os.path.join(folder, "wake1.raw"))
-    settle = measure.settle(first["time"], first["v(clk)"], vdd / 2, RELEASE, *FINAL)
+    t, clk = first["time"], first["v(clk)"]
+    settle = measure.settle(t, clk, vdd / 2, RELEASE, *FINAL)
     print(f"settle_us = {1e6 * settle:.4f}")
+
+    # the first period after PD falls against the mean period of the final window
+    final = float(np.mean(measure.clock_periods(t, clk, vdd / 2, *FINAL)))
+    opening = float(measure.clock_periods(t, clk, vdd / 2, RELEASE, FINAL[0])[0])
+    print(f"first_period_ns = {1e9 * opening:.3f}")
+    print(f"final_period_ns = {1e9 * final:.3f}")
+    print(f"first_period_err_pct = {100 * (opening - final) / final:.3f}")
 
     # second case: PD rose as RAMP turned at VH and fell 0.5 us later
     second = raw.read(os.path.join(folder, "wake2.raw"))
@@ -28,8 +37,14 @@ def main():
     pulse_at = float(log.split("pulse_at_us = ")[1].split()[0]) * 1e-6
     before = (t >= pulse_at - 1e-6) & (t <= pulse_at)
     undisturbed = measure.average(t[before], vl[before])
-    release = pulse_at + PULSE + 0.5e-9
-    start = float(np.interp(release, t, ramp))
+
+    # the first ramp starts at the first CLK rising edge after PD falls, once HOLD has let go
+    edges = measure.rising_edges(t, second["v(clk)"], vdd / 2)
+    edges = edges[edges > pulse_at + PULSE]
+    if len(edges) == 0:
+        raise measure.MeasureError("no CLK rising edge after the PD pulse")
+    start = float(np.interp(edges[0], t, ramp))
+    print(f"restart_delay_ns = {1e9 * (edges[0] - pulse_at - PULSE):.2f}")
     print(f"restart_mv = {1e3 * (start - undisturbed):.3f}")
     print(f"restart_level_v = {start:.4f}")
 

@@ -209,26 +209,45 @@ def swing(t, ramp, t_start, t_stop, fraction=0.1):
 
 # Clock swing
 
-def clk_swing_pct(t, clk, vdd, t_start, t_stop):
-    """Smallest per-period (max - min) of CLK in the window, in % of vdd.
+def _plateau(t, v, start, stop, margin):
+    """Median of the samples in the middle of [start, stop], leaving margin of it at each end."""
+    inner_start = start + margin * (stop - start)
+    inner_stop = stop - margin * (stop - start)
+    inside = v[(t >= inner_start) & (t <= inner_stop)]
+    if len(inside) == 0:
+        # a half shorter than the sampling step still has a level at its middle
+        return float(np.interp(0.5 * (start + stop), t, v))
+    return float(np.median(inside))
 
-    Periods run between CLK rising edges through vdd / 2.
+
+def clk_swing_pct(t, clk, vdd, t_start, t_stop, margin=0.25):
+    """Smallest per-period difference of the CLK high and low levels in the window, in % of vdd.
+
+    Periods run between CLK rising edges through vdd / 2, and each splits at its falling edge.
+    A level is the median over the middle of its half, margin of the half away from each edge,
+    so overshoot and ringing at the edges do not count as swing.
     """
-    if not vdd > 0:
-        raise MeasureError(f"vdd must be positive (got {vdd})")
+    if not (np.isfinite(vdd) and vdd > 0):
+        raise MeasureError(f"vdd must be positive and finite (got {vdd})")
+    if not 0 <= margin < 0.5:
+        raise MeasureError(f"margin must lie in [0, 0.5) (got {margin})")
     t, clk = _series(t, clk, "CLK")
     _window(t, t_start, t_stop)
-    edges = _in_window(rising_edges(t, clk, vdd / 2), t_start, t_stop)
-    if len(edges) < 2:
-        raise MeasureError(f"{len(edges)} CLK rising edges in [{t_start:.6g}, {t_stop:.6g}] s, "
+    rises = _in_window(rising_edges(t, clk, vdd / 2), t_start, t_stop)
+    if len(rises) < 2:
+        raise MeasureError(f"{len(rises)} CLK rising edges in [{t_start:.6g}, {t_stop:.6g}] s, "
                            f"a period needs two")
 
+    # falling edges of CLK are rising edges of its mirror image
+    falls = rising_edges(t, -clk, -vdd / 2)
     swings = []
-    for start, stop in zip(edges, edges[1:]):
-        period = clk[(t >= start) & (t <= stop)]
-        if len(period) == 0:
-            raise MeasureError(f"no CLK sample in the period from {start:.6g} s")
-        swings.append(np.ptp(period))
+    for start, stop in zip(rises, rises[1:]):
+        fall = falls[(falls > start) & (falls < stop)]
+        if len(fall) != 1:
+            raise MeasureError(f"{len(fall)} CLK falling edges in the period from {start:.6g} s, one expected")
+        high = _plateau(t, clk, start, fall[0], margin)
+        low = _plateau(t, clk, fall[0], stop, margin)
+        swings.append(high - low)
     return 100.0 * min(swings) / vdd
 
 

@@ -181,6 +181,18 @@ class Cells:
             raise CellError(f"{self.folder / cell}.spice: no instance {instance}")
         return devices[instance.upper()]
 
+    def units(self, cell, prefix):
+        """Repeated unit devices named prefix0, prefix1, ..., by instance in index order."""
+        pattern = re.compile(re.escape(prefix.upper()) + r"(\d+)")
+        found = []
+        for name, device in self[cell].items():
+            match = pattern.fullmatch(name)
+            if match:
+                found.append((int(match.group(1)), name, device))
+        if not found:
+            raise CellError(f"{self.folder / cell}.spice: no unit {prefix}0")
+        return {name: device for _, name, device in sorted(found)}
+
 
 def bias_point(tables, device, corner, length, width, vds, current):
     """Operating point of a device at a drain current, interpolated in log(ID) along the VGS sweep."""
@@ -332,6 +344,37 @@ class Sizing:
                           size_text(built["w"], built["l"]), status, current, point, reason))
         return built
 
+    def units(self, cell, prefix, name, count, width, length, current, point, reason, status=None):
+        """A group of repeated units against the rule's count and unit size; units that differ are a MISS."""
+        found = self.cells.units(cell, prefix)
+        names = list(found)
+        first = found[names[0]]
+        label = f"{prefix}0..{len(names) - 1}" if len(names) > 1 else names[0]
+        if names != [f"{prefix}{index}" for index in range(len(names))]:
+            label = f"{prefix}*"
+        problems = []
+        if len(names) != count:
+            problems.append(f"{len(names)} units where the rule needs {count}")
+        odd = [instance for instance in names if found[instance] != first]
+        if odd:
+            sizes = ", ".join(f"{instance} {size_text(found[instance]['w'], found[instance]['l'])}" for instance in odd)
+            problems.append(f"not all alike ({sizes} against {names[0]} {size_text(first['w'], first['l'])})")
+        if problems:
+            status = "MISS"
+            self.flag(f"MISS {name} {label}: {'; '.join(problems)}")
+        elif status is None:
+            same = (abs(first["w"] - width) <= 1e-6 * width and first["l"] is not None
+                    and abs(first["l"] - length) <= 1e-6 * length)
+            status = "" if same else "DIFFERS"
+
+        def group_text(units, unit_width, unit_length):
+            text = size_text(unit_width, unit_length)
+            return f"{units} x {text}" if units > 1 else text
+
+        self.rows.append((cell.removeprefix("redramp_"), label, name, group_text(count, width, length),
+                          group_text(len(names), first["w"], first["l"]), status, current, point, reason))
+        return first
+
     def run(self):
         for device, polarity in (("nfet_01v8", "discharge"), ("pfet_01v8", "charge")):
             self.polarity(device, polarity)
@@ -381,7 +424,7 @@ class Sizing:
 
     def polarity(self, device, polarity):
         letter = device[0].upper()
-        built = self.cells.device("redramp_core", f"X{letter}S0")["l"]
+        built = next(iter(self.cells.units("redramp_core", f"X{letter}0S").values()))["l"]
         length, status = self.unit_length(device, built)
         self.source_length[device] = length
         source = bias_point(self.tables, device, "slow_cold", length, UNIT_WIDTH, 0.2, UNIT_CURRENT)
@@ -391,34 +434,51 @@ class Sizing:
         # arrays
         reason = (f"meets Vdsat <= {VDSAT_LIMIT[device] * 1e3:.0f} mV and Rout >= {ROUT_MIN / 1e6:.0f} MOhm "
                   f"({rout / 1e6:.0f} MOhm)")
-        branches = [(f"X{letter}S0", f"X{letter}C0", f"{polarity} unit", 1)]
-        branches.append((f"X{letter}SM", f"X{letter}CM", f"{polarity} Imin ({IMIN_UNITS} units)", IMIN_UNITS))
-        branches += [(f"X{letter}S{bit}", f"X{letter}C{bit}", f"{polarity} branch {units} units", units)
+        branches = [(f"X{letter}0", f"{polarity} unit", 1)]
+        branches.append((f"X{letter}M", f"{polarity} Imin", IMIN_UNITS))
+        branches += [(f"X{letter}{bit}", f"{polarity} branch {units} units", units)
                      for bit, units in enumerate(BRANCH_UNITS) if bit > 0]
-        for source_name, cascode_name, name, units in branches:
-            self.device("redramp_core", source_name, f"{name} source", units * UNIT_WIDTH, length,
-                        units * UNIT_CURRENT, source, reason if units == 1 else "repeats the unit's density",
-                        status=status)
-            self.device("redramp_core", cascode_name, f"{name} cascode", units * UNIT_WIDTH, CASCODE_LENGTH,
-                        units * UNIT_CURRENT, cascode, f"VGS {cascode['vgs']:.3f} V at VSB = 0" if units == 1
-                        else "repeats the unit's density")
+        cascodes = []
+        for prefix, name, units in branches:
+            self.units("redramp_core", f"{prefix}S", f"{name} source", units, UNIT_WIDTH, length,
+                       units * UNIT_CURRENT, source, reason if units == 1 else "repeats the unit", status=status)
+            cascodes.append(self.units("redramp_core", f"{prefix}C", f"{name} cascode", units, UNIT_WIDTH,
+                                       CASCODE_LENGTH, units * UNIT_CURRENT, cascode,
+                                       f"VGS {cascode['vgs']:.3f} V at VSB = 0" if units == 1 else "repeats the unit"))
 
         # bias stacks and copies
-        stacks = [(f"XM{letter}0", f"XM{letter}C0", "reference", REFERENCE_UNITS)]
+        stacks = [(f"XM{letter}", "reference", REFERENCE_UNITS)]
         if letter == "N":
-            stacks += [("XMNF0", "XMNFC", "copy to the PMOS reference", REFERENCE_UNITS - 1),
-                       ("XMNK0", "XMNKC", "copy kept on in power-down", 1),
-                       ("XMNP0", "XMNPC", "copy to the VBPC line", TAIL_UNITS)]
+            stacks += [("XMNF", "copy to the PMOS reference", REFERENCE_UNITS - 1),
+                       ("XMNK", "copy kept on in power-down", 1),
+                       ("XMNP", "copy to the VBPC line", TAIL_UNITS)]
         else:
-            stacks += [("XMPB0", "XMPBC", "copy to the VBNC line", TAIL_UNITS)]
-        for source_name, cascode_name, name, units in stacks:
-            density = f"{units} unit{'s' if units > 1 else ''} at the unit's density"
-            self.device("redramp_bias", source_name, f"{device[0]}mos {name} source", units * UNIT_WIDTH, length,
-                        units * UNIT_CURRENT, source, density, status=status)
-            self.device("redramp_bias", cascode_name, f"{device[0]}mos {name} cascode", units * UNIT_WIDTH,
-                        CASCODE_LENGTH, units * UNIT_CURRENT, cascode, density)
+            stacks += [("XMPB", "copy to the VBNC line", TAIL_UNITS)]
+        for prefix, name, units in stacks:
+            count = f"{units} unit{'s' if units > 1 else ''}"
+            self.units("redramp_bias", f"{prefix}S", f"{device[0]}mos {name} source", units, UNIT_WIDTH, length,
+                       units * UNIT_CURRENT, source, count, status=status)
+            cascodes.append(self.units("redramp_bias", f"{prefix}C", f"{device[0]}mos {name} cascode", units,
+                                       UNIT_WIDTH, CASCODE_LENGTH, units * UNIT_CURRENT, cascode, count))
+        self.cascode_unit(device, cascodes)
 
         self.bias_resistor(device, letter, length)
+
+    def cascode_unit(self, device, cascodes):
+        """Flags a cells' cascode unit that differs from the rule's, and says whether the tables hold it."""
+        sizes = sorted({(unit["w"], unit["l"]) for unit in cascodes})
+        if sizes == [(UNIT_WIDTH, CASCODE_LENGTH)]:
+            return
+        table = self.tables[device]
+        widths, lengths = table.columns["w_um"], table.columns["l_um"]
+        tabled = [(width, length) for width, length in sizes
+                  if numpy.any(numpy.isclose(widths, width) & numpy.isclose(lengths, length))]
+        built = ", ".join(size_text(width, length) for width, length in sizes)
+        where = ("the tables hold it" if len(tabled) == len(sizes) else
+                 "the tables hold no device of that size")
+        self.flag(f"DIFFERS {device} cascode unit: the cells use {built} where the rule uses "
+                  f"{size_text(UNIT_WIDTH, CASCODE_LENGTH)}; {where}, so the cascoded Rout, the cascode VGS and the "
+                  f"bias margins here are those of the rule's {size_text(UNIT_WIDTH, CASCODE_LENGTH)}")
 
     # low-voltage cascode bias
     def source_vds(self, device, corner, length, ohms):
@@ -667,26 +727,48 @@ class Sizing:
         self.device("redramp_latch", "XPO", "CLK driver pfet", 2 * width, length, None, None, "twice the nfet",
                     status=status)
 
+    @staticmethod
+    def group_names(names):
+        """Instance names with the units of each prefix folded together (XNMC0..25)."""
+        groups = {}
+        for name in names:
+            match = re.fullmatch(r"(.*?\D)(\d+)", name)
+            prefix, index = (match.group(1), int(match.group(2))) if match else (name, None)
+            groups.setdefault(prefix, []).append(index)
+        parts = []
+        for prefix, indices in groups.items():
+            if len(indices) == 1:
+                parts.append(prefix if indices[0] is None else f"{prefix}{indices[0]}")
+            else:
+                parts.append(f"{prefix}{min(indices)}..{max(indices)}")
+        return ", ".join(parts)
+
     # model bins of the mirrors
     def mirror_bins(self):
+        def stacks(letter, part):
+            core = [("redramp_core", f"X{letter}{branch}{part}") for branch in ("M", "0", "1", "2")]
+            copies = ("XMNF", "XMNK", "XMNP") if letter == "N" else ("XMPB",)
+            return ([("redramp_bias", f"XM{letter}{part}")] + core
+                    + [("redramp_bias", f"{prefix}{part}") for prefix in copies])
+
         groups = [
-            ("NMOS sources", [("redramp_bias", "XMN0")] + [("redramp_core", name) for name in
-                                                          ("XNSM", "XNS0", "XNS1", "XNS2")]
-             + [("redramp_bias", name) for name in ("XMNF0", "XMNK0", "XMNP0")]),
-            ("NMOS cascodes", [("redramp_bias", "XMNC0")] + [("redramp_core", name) for name in
-                                                            ("XNCM", "XNC0", "XNC1", "XNC2")]
-             + [("redramp_bias", name) for name in ("XMNFC", "XMNKC", "XMNPC")]),
-            ("PMOS sources", [("redramp_bias", "XMP0")] + [("redramp_core", name) for name in
-                                                          ("XPSM", "XPS0", "XPS1", "XPS2")]
-             + [("redramp_bias", "XMPB0")]),
-            ("PMOS cascodes", [("redramp_bias", "XMPC0")] + [("redramp_core", name) for name in
-                                                            ("XPCM", "XPC0", "XPC1", "XPC2")]
-             + [("redramp_bias", "XMPBC")]),
-            ("VBNC tails", [("redramp_bias", "XMNBD")] + [("redramp_cmp_h", name) for name in ("XT", "XL2", "XL3")]),
-            ("VBPC tails", [("redramp_bias", "XMPPD")] + [("redramp_cmp_l", name) for name in ("XT", "XL2", "XL3")]),
+            ("NMOS sources", stacks("N", "S"), True),
+            ("NMOS cascodes", stacks("N", "C"), True),
+            ("PMOS sources", stacks("P", "S"), True),
+            ("PMOS cascodes", stacks("P", "C"), True),
+            ("VBNC tails", [("redramp_bias", "XMNBD")] + [("redramp_cmp_h", name) for name in ("XT", "XL2", "XL3")],
+             False),
+            ("VBPC tails", [("redramp_bias", "XMPPD")] + [("redramp_cmp_l", name) for name in ("XT", "XL2", "XL3")],
+             False),
         ]
-        for group, members in groups:
-            built = {(cell, name): self.cells.device(cell, name) for cell, name in members}
+        for group, members, repeated in groups:
+            built = {}
+            for cell, name in members:
+                if repeated:
+                    for instance, device in self.cells.units(cell, name).items():
+                        built[(cell, instance)] = device
+                else:
+                    built[(cell, name)] = self.cells.device(cell, name)
             problems = []
             if len({device["model"] for device in built.values()}) != 1:
                 problems.append("more than one device type")
@@ -694,12 +776,12 @@ class Sizing:
                 problems.append("more than one L")
             if len({model_bin(device["w"], device["l"]) for device in built.values()}) != 1:
                 problems.append("more than one model bin")
-            narrow = [name for (_, name), device in built.items() if device["w"] < MIRROR_WIDTH_MIN]
+            narrow = self.group_names(name for (_, name), device in built.items() if device["w"] < MIRROR_WIDTH_MIN)
             if narrow:
-                problems.append(f"W under {MIRROR_WIDTH_MIN} um at {', '.join(narrow)}")
-            edge = [name for (_, name), device in built.items() if device["l"] in LENGTH_EDGES]
+                problems.append(f"W under {MIRROR_WIDTH_MIN} um at {narrow}")
+            edge = self.group_names(name for (_, name), device in built.items() if device["l"] in LENGTH_EDGES)
             if edge:
-                problems.append(f"L on a bin edge at {', '.join(edge)}")
+                problems.append(f"L on a bin edge at {edge}")
             lengths = ", ".join(sorted({f'{device["l"]:g}' for device in built.values()}))
             self.check(f"{group}: {len(built)} devices at L = {lengths}: "
                        f"{'; '.join(problems) if problems else 'one model bin'}")

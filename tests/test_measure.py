@@ -312,6 +312,102 @@ def test_clk_swing_errors():
         measure.clk_swing_pct(t, clock(t, regular_edges()), 0.0, 0.0, STOP)
 
 
+def ringing_clock(t, edges, lows, highs, overshoot=0.35, undershoot=-0.06, ring_time=3e-9, spikes=()):
+    """CLK whose plateaus sit at lows and highs, with overshoot past the rails after every edge.
+
+    spikes holds (time, value) pairs of 2 ns glitches inside the plateaus.
+    """
+    clk = clock(t, edges, lows=lows, highs=highs)
+    falls = np.asarray(edges) + 150e-9
+    for edge in edges:
+        after = (t >= edge + 0.5e-9) & (t < edge + 0.5e-9 + ring_time)
+        clk[after] = VDD + overshoot
+    for fall in falls:
+        after = (t >= fall + 0.5e-9) & (t < fall + 0.5e-9 + ring_time)
+        clk[after] = undershoot
+    for time, value in spikes:
+        clk[(t >= time) & (t < time + 2e-9)] = value
+    return clk
+
+
+def test_clk_swing_known_levels():
+    t = time_axis()
+    edges = regular_edges()
+    count = len(edges)
+    clk = clock(t, edges, lows=np.full(count, 0.1), highs=np.full(count, 1.7))
+    found = measure.clk_swing_pct(t, clk, VDD, 2.2e-6, STOP)
+    assert found == pytest.approx(100 * 1.6 / VDD, abs=1e-9)
+
+
+def test_clk_swing_ringing_at_the_rails():
+    # clean plateaus at the rails with overshoot at every edge give 100%, not the overshoot's 123%
+    t = time_axis()
+    edges = regular_edges()
+    count = len(edges)
+    clk = ringing_clock(t, edges, np.zeros(count), np.full(count, VDD))
+    assert np.ptp(clk) / VDD > 1.2
+    found = measure.clk_swing_pct(t, clk, VDD, 2.2e-6, STOP)
+    assert found == pytest.approx(100.0, abs=1e-9)
+
+
+def test_clk_swing_glitching_clock_short_of_the_rails():
+    t = time_axis()
+    edges = regular_edges()
+    count = len(edges)
+    # plateaus at 0.3 and 1.45 V, glitches to both rails and beyond inside every half
+    spikes = [(edge + offset, value) for edge in edges
+              for offset, value in ((60e-9, VDD), (75e-9, -0.05), (300e-9, 0.0), (330e-9, VDD + 0.1))]
+    clk = ringing_clock(t, edges, np.full(count, 0.3), np.full(count, 1.45), spikes=spikes)
+    noisy = clk + np.random.default_rng(5).normal(0.0, 1e-3, len(t))
+    window = (t >= 2.2e-6)
+    assert np.min(noisy[window]) < 0 and np.max(noisy[window]) > VDD
+    found = measure.clk_swing_pct(t, noisy, VDD, 2.2e-6, STOP)
+    assert found == pytest.approx(100 * (1.45 - 0.3) / VDD, abs=0.3)
+    assert found < 70
+
+
+@pytest.mark.parametrize("bad", [4, 8])
+def test_clk_swing_one_short_period(bad):
+    t = time_axis()
+    edges = regular_edges()
+    count = len(edges)
+    highs = np.full(count, VDD)
+    lows = np.zeros(count)
+    # the window holds periods 4 to 8; the bad one overshoots to both rails but sits at 0.4 and 1.2 V
+    highs[bad] = 1.2
+    lows[bad + 1] = 0.4
+    clk = ringing_clock(t, edges, lows, highs)
+    found = measure.clk_swing_pct(t, clk, VDD, edges[4] - 1e-9, edges[9] + 1e-9)
+    assert found == pytest.approx(100 * (1.2 - 0.4) / VDD, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda t, clk: (t, np.where(t > 3e-6, np.nan, clk)), "NaN"),
+    (lambda t, clk: (t, clk[:-1]), "one length"),
+    (lambda t, clk: (t[::-1], clk), "does not increase"),
+    (lambda t, clk: (t, np.where(t > 2.6e-6, VDD, clk)), "rising edges"),
+    (lambda t, clk: (t[:1], clk[:1]), "fewer than two"),
+])
+def test_clk_swing_garbled_input(garble, message):
+    t = time_axis()
+    clk = clock(t, regular_edges())
+    with pytest.raises(MeasureError, match=message):
+        measure.clk_swing_pct(*garble(t, clk), VDD, 2.2e-6, STOP)
+
+
+@pytest.mark.parametrize("vdd", [np.nan, np.inf, -1.8])
+def test_clk_swing_bad_vdd(vdd):
+    t = time_axis()
+    with pytest.raises(MeasureError, match="vdd"):
+        measure.clk_swing_pct(t, clock(t, regular_edges()), vdd, 2.2e-6, STOP)
+
+
+def test_clk_swing_window_outside_data():
+    t = time_axis()
+    with pytest.raises(MeasureError, match="outside the data"):
+        measure.clk_swing_pct(t, clock(t, regular_edges()), VDD, 2.2e-6, STOP + 1e-6)
+
+
 # Wake-up
 
 RELEASE = 0.2e-6

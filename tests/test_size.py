@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 
 import pytest
@@ -101,17 +102,96 @@ def test_knee_of_known_curve(tmp_path):
 
 def test_cells_read_by_instance(tmp_path):
     cells = size.Cells()
-    assert cells.device("redramp_core", "XNS0") == {"model": "nfet_01v8", "w": 8, "l": 3}
+    assert cells.device("redramp_core", "XN0S0") == {"model": "nfet_01v8", "w": 8, "l": 3}
     assert cells.device("redramp_bias", "XRN")["l"] > 0
     (tmp_path / "redramp_core.spice").write_text(".subckt redramp_core a b\n"
-                                                  "XNS0 a b b b sky130_fd_pr__nfet_01v8\n"
+                                                  "XN0S0 a b b b sky130_fd_pr__nfet_01v8\n"
                                                   "+ W=4 L=1.5 $ continued\n.ends\n")
-    assert size.Cells(tmp_path).device("redramp_core", "xns0") == {"model": "nfet_01v8", "w": 4, "l": 1.5}
-    with pytest.raises(size.CellError, match="no instance XNS1"):
-        size.Cells(tmp_path).device("redramp_core", "XNS1")
+    assert size.Cells(tmp_path).device("redramp_core", "xn0s0") == {"model": "nfet_01v8", "w": 4, "l": 1.5}
+    with pytest.raises(size.CellError, match="no instance XN0S1"):
+        size.Cells(tmp_path).device("redramp_core", "XN0S1")
+    with pytest.raises(size.CellError, match="no unit XNMS0"):
+        size.Cells(tmp_path).units("redramp_core", "XNMS")
     with pytest.raises(size.CellError, match="no such cell"):
         size.Cells(tmp_path).device("redramp_bias", "XRN")
     assert size.main(["--cells", str(tmp_path)]) == 1
+
+
+def test_units_counted_by_prefix():
+    cells = size.Cells()
+    assert len(cells.units("redramp_core", "XNMS")) == size.IMIN_UNITS
+    assert len(cells.units("redramp_bias", "XMNS")) == size.REFERENCE_UNITS
+    # XMNS must not pick up the copies' units XMNFS, XMNKS and XMNPS
+    assert all(name.startswith("XMNS") for name in cells.units("redramp_bias", "XMNS"))
+    assert list(cells.units("redramp_core", "XN2S")) == ["XN2S0", "XN2S1", "XN2S2", "XN2S3"]
+
+
+def copy_cells(folder):
+    for cell in size.CELLS.glob("*.spice"):
+        shutil.copy(cell, folder / cell.name)
+
+
+def edit_cell(folder, cell, old, new):
+    path = folder / f"{cell}.spice"
+    text = path.read_text()
+    assert text.count(old) == 1, old
+    path.write_text(text.replace(old, new))
+
+
+def test_odd_unit_is_a_miss(tmp_path):
+    copy_cells(tmp_path)
+    edit_cell(tmp_path, "redramp_core", "XNMS7 anm VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 ",
+              "XNMS7 anm VBN VSS VSS sky130_fd_pr__nfet_01v8 W=9 ")
+    sizing = size.Sizing(size.Tables(), size.Cells(tmp_path)).run()
+    rows = {row[1]: row for row in sizing.rows}
+    assert rows["XNMS0..25"][5] == "MISS"
+    assert any(flag.startswith("MISS discharge Imin source") and "XNMS7 9/3" in flag for flag in sizing.flags)
+
+
+def test_missing_unit_is_a_miss(tmp_path):
+    copy_cells(tmp_path)
+    path = tmp_path / "redramp_bias.spice"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("XMPBS13 ")))
+    sizing = size.Sizing(size.Tables(), size.Cells(tmp_path)).run()
+    rows = {row[1]: row for row in sizing.rows}
+    assert rows["XMPBS0..12"][4] == "13 x 8/3"
+    assert rows["XMPBS0..12"][5] == "MISS"
+    assert any("13 units where the rule needs 14" in flag for flag in sizing.flags)
+
+
+CASCODE_UNIT = re.compile(r"^(X[NP][M012]C\d+|XM(?:N|P|NF|NK|NP|PB)C\d+) (.*?) W=\S+ L=\S+")
+
+
+def set_cascodes(folder, width, length):
+    for cell in ("redramp_core", "redramp_bias"):
+        path = folder / f"{cell}.spice"
+        lines = [CASCODE_UNIT.sub(rf"\1 \2 W={width:g} L={length:g}", line) for line in path.read_text().splitlines()]
+        path.write_text("\n".join(lines) + "\n")
+
+
+def test_cascode_unit_of_the_rule(tmp_path):
+    copy_cells(tmp_path)
+    set_cascodes(tmp_path, size.UNIT_WIDTH, size.CASCODE_LENGTH)
+    sizing = size.Sizing(size.Tables(), size.Cells(tmp_path)).run()
+    rows = {row[1]: row for row in sizing.rows}
+    assert rows["XNMC0..25"][3] == rows["XNMC0..25"][4] == "26 x 8/1.5"
+    assert rows["XMPBC0..13"][5] == ""
+    assert not any("cascode unit" in flag or "cascodes mirror" in flag for flag in sizing.flags)
+
+
+def test_narrow_cascode_unit_on_a_bin_edge(tmp_path):
+    copy_cells(tmp_path)
+    set_cascodes(tmp_path, 2, 0.5)
+    sizing = size.Sizing(size.Tables(), size.Cells(tmp_path)).run()
+    rows = {row[1]: row for row in sizing.rows}
+    assert rows["XNMC0..25"][4] == "26 x 2/0.5"
+    assert rows["XNMC0..25"][5] == "DIFFERS"
+    for device, group in (("nfet_01v8", "NMOS"), ("pfet_01v8", "PMOS")):
+        assert any(flag.startswith(f"DIFFERS {device} cascode unit") and "no device of that size" in flag
+                   for flag in sizing.flags)
+        mirror = [flag for flag in sizing.flags if flag.startswith(f"MISS {group} cascodes mirror")]
+        assert len(mirror) == 1
+        assert "W under 7 um" in mirror[0] and "L on a bin edge" in mirror[0]
 
 
 def test_report_sets_each_size_beside_its_cell():
@@ -121,8 +201,9 @@ def test_report_sets_each_size_beside_its_cell():
                  "CLK driver nfet", "VBPC reference diode"):
         assert name in report
     rows = {row[1]: row for row in sizing.rows}
-    assert rows["XNS0"][3] == rows["XNS0"][4] == "8/3"
-    assert rows["XNSM"][4] == "208/3"
+    assert rows["XN0S0"][3] == rows["XN0S0"][4] == "8/3"
+    assert rows["XNMS0..25"][3] == rows["XNMS0..25"][4] == "26 x 8/3"
+    assert rows["XMNFS0..27"][4] == "28 x 8/3"
     assert rows["XRN"][4] == "L=19.14"
     assert len(sizing.delays) == len(size.CORNERS) * len(size.DELAY_SLOPES) * 2
     assert all(good for *_, good in sizing.delays)

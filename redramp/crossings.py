@@ -1,0 +1,223 @@
+"""Block benches at the corner crossings that the sign-off corners leave out, and the supply sweep of the arrays."""
+
+import argparse
+import collections
+import pathlib
+import shlex
+import sys
+
+from .mismatch import ROOT, RecordError, read_run, run_description, run_signoff
+
+SIGNOFF_CONFIG = "signoff/redramp.toml"
+DOC = ROOT / "doc" / "crossings.md"
+OUT = pathlib.Path("build/crossings")
+
+Crossing = collections.namedtuple("Crossing", "name process vdd temp rc")
+
+CROSSINGS = (
+    Crossing("ss_1v62_m40_rc_low", "ss", 1.62, -40, "low"),
+    Crossing("ff_1v62_105_rc_low", "ff", 1.62, 105, "low"),
+    Crossing("ff_1v98_m40_rc_high", "ff", 1.98, -40, "high"),
+    Crossing("ss_1v62_105_rc_high", "ss", 1.62, 105, "high"),
+    Crossing("tt_1v8_m40", "tt", 1.8, -40, None),
+    Crossing("tt_1v8_105", "tt", 1.8, 105, None),
+)
+
+# bench: (figure, label, format)
+FIGURES = {
+    "trim": (("err_pct", "error at the best code, %", "{:.2f}"),
+             ("best_code", "best code", "{:.0f}"),
+             ("step_min_pct", "smallest code step, %", "{:.2f}"),
+             ("step_max_pct", "largest code step, %", "{:.2f}"),
+             ("swing_min_v", "smallest RAMP swing, V", "{:.4f}"),
+             ("swing_max_v", "largest RAMP swing, V", "{:.4f}")),
+    "cmp_delay": (("tdh_ns", "cmp_h delay, ns", "{:.2f}"),
+                  ("tdl_ns", "cmp_l delay, ns", "{:.2f}")),
+    "core": (("step_top_mv", "reversal step at the top, mV", "{:+.1f}"),
+             ("step_bottom_mv", "reversal step at the bottom, mV", "{:+.1f}")),
+    "headroom": (("knee_low_v", "headroom, low knee, V", "{:.3f}"),
+                 ("knee_high_v", "headroom, high knee, V", "{:.3f}")),
+    "pd": (("idd_ua", "power-down supply current, uA", "{:.2f}"),),
+}
+
+SUPPLY_BENCH = "supply_sweep"
+SUPPLY_CORNER = "slow_cold"
+SUPPLY_VOLTAGES = (1.55, 1.60, 1.62, 1.65, 1.70, 1.75, 1.80, 1.85, 1.90, 1.95, 1.98)
+SUPPLY_FIGURES = ("i_charge_ua", "i_discharge_ua")
+SUPPLY_REFERENCE = 1.62
+# Rbias and Ibias of benches/arrays.spice
+FIXTURE_OHMS = 10e6
+FIXTURE_BIAS = 10e-6
+
+CROSSINGS_HEADING = "## Figures at the crossings"
+SUPPLY_HEADING = "## Array currents against the supply"
+
+INTRO = """# Corner crossings
+
+The three sign-off corners tie the process to one supply, one temperature and one side of the passives:
+slow_cold is ss at 1.62 V, -40 C with high R and C, and fast_hot is ff at 1.98 V, 105 C with low R and C.
+A figure can be worst where these pairings are broken, for example the comparators' delay with slow
+transistors at the hot end or the trim steps with the capacitor low and the current slow. We run each
+block's shortest bench once at six such crossings, without mismatch, on the schematic.
+
+| crossing | process | VDD | temperature | R and C |
+|---|---|---|---|---|
+""" + "".join(f"| {one.name} | {one.process} | {one.vdd:.2f} V | {one.temp} C | {one.rc or 'typical'} |\n"
+              for one in CROSSINGS)
+
+
+def write_config(folder, crossings=CROSSINGS):
+    """A configuration that holds the sign-off one and adds the crossings and the supply sweep bench.
+
+    It stays under build/ because CI runs every configuration in signoff/.
+    """
+    lines = [f'include = "{SIGNOFF_CONFIG}"', ""]
+    for one in crossings:
+        lines += ["[[corner]]", f'name = "{one.name}"', f'process = "{one.process}"', f"vdd = {one.vdd}",
+                  f"temp = {one.temp}"]
+        if one.rc:
+            lines += [f'res = "{one.rc}"', f'cap = "{one.rc}"']
+        lines += ["params = {vref = 1.2, ibias = 10e-6}", ""]
+    lines += ["[[bench]]", f'name = "{SUPPLY_BENCH}"', f'deck = "benches/{SUPPLY_BENCH}.sp"', ""]
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "crossings.toml"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def _absolute(path):
+    return path if path.is_absolute() else ROOT / path
+
+
+def run_crossings(out, benches, crossings, cores):
+    config = write_config(_absolute(out))
+    runs = out / "runs"
+    command = ["signoff", "sim", str(config.relative_to(ROOT)) if config.is_relative_to(ROOT) else str(config),
+               *benches, "--corner", ",".join(one.name for one in crossings), "--samples", "0",
+               "--out", str(runs), "-j", str(cores)]
+    output = run_signoff(command)
+    figures = {}
+    for bench in benches:
+        needed = [name for name, _, _ in FIGURES[bench]]
+        for one in crossings:
+            figures[(bench, one.name)] = read_run(_absolute(runs) / "spec" / bench / one.name, needed)
+    return command, output, figures
+
+
+def crossings_section(figures, command, module_command, description):
+    names = [one.name for one in CROSSINGS]
+    lines = [CROSSINGS_HEADING, "",
+             "A blank cell was not run in the record below. The trim bench runs the whole circuit at all eight "
+             "codes; cmp_delay times the comparators on a 2.5 mV/ns ramp; core takes the step that a reversal "
+             "leaves on RAMP; headroom gives the knees of the arrays; pd gives the supply current in "
+             "power-down.", "",
+             "| bench | figure | " + " | ".join(names) + " |",
+             "|---|---|" + "---|" * len(names)]
+    for bench, columns in FIGURES.items():
+        for figure, label, form in columns:
+            cells = [form.format(figures[(bench, name)][figure]) if (bench, name) in figures else ""
+                     for name in names]
+            lines.append(f"| {bench} | {label} | " + " | ".join(cells) + " |")
+    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}.", ""]
+    return "\n".join(lines)
+
+
+def run_supply(out, cores):
+    config = write_config(_absolute(out))
+    runs = out / "supply"
+    voltages = ",".join(f"{value:g}" for value in SUPPLY_VOLTAGES)
+    command = ["signoff", "sim", str(config.relative_to(ROOT)) if config.is_relative_to(ROOT) else str(config),
+               SUPPLY_BENCH, "--corner", SUPPLY_CORNER, "--at", f"vdd={voltages}", "--samples", "0",
+               "--out", str(runs), "-j", str(cores)]
+    output = run_signoff(command)
+    found = {}
+    for value in SUPPLY_VOLTAGES:
+        folder = _absolute(runs) / "spec" / SUPPLY_BENCH / f"{SUPPLY_CORNER}_vdd_{value:g}"
+        found[value] = read_run(folder, SUPPLY_FIGURES)
+    return command, output, found
+
+
+def supply_section(found, command, module_command, description):
+    reference = found[SUPPLY_REFERENCE]
+    lines = [SUPPLY_HEADING, "",
+             f"The arrays at code 4 with RAMP held at 0.7 V, at {SUPPLY_CORNER} (ss, -40 C, high R and C), for VDD "
+             f"from 1.55 V, below the specified range, to 1.98 V. Each change is taken against "
+             f"{SUPPLY_REFERENCE:.2f} V.", "",
+             "Note that the array fixture's 10 MOhm from VDD to the IBIAS pin adds (VDD - V(IBIAS)) / 10 MOhm to "
+             "the 10 uA bias, so part of each change is the fixture's own. That part is given beside the "
+             "currents, with V(IBIAS) taken as fixed.", "",
+             "| VDD | charge, uA | change | discharge, uA | change | fixture's bias change |",
+             "|---|---|---|---|---|---|"]
+    for value, figures in found.items():
+        charge, discharge = figures["i_charge_ua"], figures["i_discharge_ua"]
+        fixture = 100 * (value - SUPPLY_REFERENCE) / FIXTURE_OHMS / FIXTURE_BIAS
+        lines.append(f"| {value:.2f} V | {charge:.4f} | {100 * (charge / reference['i_charge_ua'] - 1):+.2f}% | "
+                     f"{discharge:.4f} | {100 * (discharge / reference['i_discharge_ua'] - 1):+.2f}% | "
+                     f"{fixture:+.2f}% |")
+    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}.", ""]
+    return "\n".join(lines)
+
+
+def sections(text):
+    """The crossings and supply sections of an existing document, empty where absent."""
+    crossings = supply = ""
+    if CROSSINGS_HEADING in text:
+        crossings = text[text.index(CROSSINGS_HEADING):]
+        if SUPPLY_HEADING in crossings:
+            crossings = crossings[:crossings.index(SUPPLY_HEADING)]
+    if SUPPLY_HEADING in text:
+        supply = text[text.index(SUPPLY_HEADING):]
+        if CROSSINGS_HEADING in supply:
+            supply = supply[:supply.index(CROSSINGS_HEADING)]
+    return crossings.rstrip("\n"), supply.rstrip("\n")
+
+
+def write_doc(path, crossings=None, supply=None):
+    """Writes the document with the section given and keeps the other one as it stands."""
+    old_crossings, old_supply = sections(path.read_text() if path.is_file() else "")
+    parts = [INTRO.rstrip("\n")]
+    for new, old in ((crossings, old_crossings), (supply, old_supply)):
+        text = (new if new is not None else old).rstrip("\n")
+        if text:
+            parts.append(text)
+    path.write_text("\n\n".join(parts) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--supply", action="store_true", help=f"run the supply sweep at {SUPPLY_CORNER} instead")
+    parser.add_argument("--benches", default=",".join(FIGURES), help="benches, with commas between them")
+    parser.add_argument("--crossings", default=",".join(one.name for one in CROSSINGS),
+                        help="crossings, with commas between them")
+    parser.add_argument("--out", type=pathlib.Path, default=OUT, help="folder for the configuration and the runs")
+    parser.add_argument("--cores", type=int, default=2, help="runs at a time")
+    parser.add_argument("--doc", type=pathlib.Path, default=DOC)
+    arguments = parser.parse_args(argv)
+    module_command = shlex.join(["python3", "-m", "redramp.crossings", *(sys.argv[1:] if argv is None else argv)])
+
+    benches = arguments.benches.split(",")
+    known = {one.name: one for one in CROSSINGS}
+    unknown = [name for name in benches if name not in FIGURES]
+    unknown += [name for name in arguments.crossings.split(",") if name not in known]
+    if unknown:
+        parser.error(f"unknown bench or crossing: {', '.join(unknown)}")
+    crossings = [known[name] for name in arguments.crossings.split(",")]
+
+    try:
+        if arguments.supply:
+            command, output, found = run_supply(arguments.out, arguments.cores)
+            write_doc(arguments.doc, supply=supply_section(found, command, module_command,
+                                                           run_description(output)))
+        else:
+            command, output, figures = run_crossings(arguments.out, benches, crossings, arguments.cores)
+            write_doc(arguments.doc, crossings=crossings_section(figures, command, module_command,
+                                                                 run_description(output)))
+    except RecordError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    print(f"crossings: written to {arguments.doc}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
