@@ -1,5 +1,6 @@
 # redramp: benches, tests and tables
 CONFIG := signoff/redramp.toml
+CORE := signoff/redramp_core.toml
 PYTHON ?= python3
 
 .PHONY: osc test pytest signoff blocks tables sizes plots gds clean mismatch crossings supply-sweep
@@ -8,13 +9,14 @@ PYTHON ?= python3
 osc:
 	signoff sim $(CONFIG) osc --corner typ --samples 0
 
-test: pytest signoff
+test: pytest gds signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# every bench at every corner, then the rows still open
-signoff:
+# the drawn core's DRC, LVS and row, then every bench at every corner, then the rows still open
+signoff: gds
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -31,8 +33,10 @@ tables:
 sizes:
 	$(PYTHON) -m redramp.size
 
-plots:
-	$(PYTHON) doc/make_plots.py
+# RAMP and CLK, frequency against code, and the drawn core; PLOTS_FROM may name a finished signoff run
+plots: gds
+	$(PYTHON) doc/make_plots.py $(PLOTS_FROM)
+	$$PYTHON_EXE layout/plot_core.py build/gds/redramp_core.gds doc/core_layout.png
 
 # trim figures of 30 mismatch samples at typ into doc/mismatch.md: 31 trim runs of about 16 min, two at a time
 mismatch:

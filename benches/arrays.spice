@@ -5,6 +5,7 @@ VDD vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 Rbias vdd ibias 10Meg
 Vl vl 0 {vref/3}
+Vref vref 0 {vref}
 Vpd pd 0 0
 Vt0 t0_src 0 {t0*vdd}
 Vt1 t1_src 0 {t1*vdd}
@@ -16,7 +17,7 @@ Vchgb chgb 0 {chgb*vdd}
 
 xbias vdd 0 pd ibias vbn vcn vbp vcp vbnc vbpc ready redramp_bias
 xcontrol vdd 0 pd pd trim0 trim1 trim2 chgb pdb chg spr sprb en0 en1 en2 enb0 enb1 enb2 redramp_control
-xcore vdd 0 pd pdb pd en0 en1 en2 enb0 enb1 enb2 chgb chg spr sprb vbn vcn vbp vcp vl ramp redramp_core
+xcore vdd 0 pd pdb pd en0 en1 en2 enb0 enb1 enb2 chgb chg spr sprb vbn vcn vbp vcp vl vref ramp redramp_core
 * the comparators' tail gates
 Cvbnc vbnc 0 1p
 Cvbpc vbpc 0 1p

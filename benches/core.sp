@@ -19,7 +19,7 @@ Rchgb chgb_src chgb 500
 
 xbias vdd 0 pd ibias vbn vcn vbp vcp vbnc vbpc ready redramp_bias
 xcontrol vdd 0 pd pd trim0 trim1 trim2 chgb pdb chg spr sprb en0 en1 en2 enb0 enb1 enb2 redramp_control
-xcore vdd 0 pd pdb pd en0 en1 en2 enb0 enb1 enb2 chgb chg spr sprb vbn vcn vbp vcp vl ramp redramp_core
+xcore vdd 0 pd pdb pd en0 en1 en2 enb0 enb1 enb2 chgb chg spr sprb vbn vcn vbp vcp vl vref ramp redramp_core
 xladder vref 0 vh vl redramp_ladder
 Cvbnc vbnc 0 1p
 Cvbpc vbpc 0 1p

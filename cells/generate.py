@@ -55,7 +55,7 @@ def array(letter, polarity):
 
 CORE_HEAD = f"""{STAMP}
 * redramp_core: trimmed charge and discharge arrays, steering, hold switch and timing capacitor
-.subckt redramp_core VDD VSS PD PDB HOLD EN0 EN1 EN2 ENB0 ENB1 ENB2 CHGB CHG SPR SPRB VBN VCN VBP VCP VL RAMP
+.subckt redramp_core VDD VSS PD PDB HOLD EN0 EN1 EN2 ENB0 ENB1 ENB2 CHGB CHG SPR SPRB VBN VCN VBP VCP VL VREF RAMP
 
 * NMOS cascode gate lines: VCN through a transmission gate, VSS when off; Imin follows PDB alone
 XTNM gnm PDB VCN VSS {NFET} W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, static
@@ -89,8 +89,10 @@ XSND dumpn CHG nout VSS {NFET} W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as X
 XSPR RAMP SPR pout VDD {PFET} W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/0.15: saturates near 1.03 V, knee 0.4 V clear
 XSPD dumpp SPRB pout VDD {PFET} W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XSPR
 
-* dump nodes: a diode holds each one while its array is idle
-XDN dumpn dumpn VDD VDD {PFET} W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.5 at 11 uA
+* dump nodes, held while their array is idle near the threshold at which it rejoins RAMP.
+* The discharge array's dump follows VREF a low-Vt VGS down, about 0.1 V under VH at every corner,
+* where a diode from VDD sat anywhere from 0.57 to 1.27 V (reversal step, core bench).
+XDN VDD VREF dumpn VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ follower, wide for a small VGS at 11 uA; VREF sees its gate only
 XDP dumpp dumpp VSS VSS {NFET} W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.5 at 11 uA
 
 * hold to the VL tap while parked and until the bias is back after power-down

@@ -5,7 +5,7 @@
 * HOLD keeps RAMP at VL and CLK low from then until the bias raises READY after PD falls.
 xbias VDD VSS park IBIAS vbn vcn vbp vcp vbnc vbpc ready redramp_bias
 xcontrol VDD VSS park hold TRIM0 TRIM1 TRIM2 chgb pdb chg spr sprb en0 en1 en2 enb0 enb1 enb2 redramp_control
-xcore VDD VSS park pdb hold en0 en1 en2 enb0 enb1 enb2 chgb chg spr sprb vbn vcn vbp vcp vl RAMP redramp_core
+xcore VDD VSS park pdb hold en0 en1 en2 enb0 enb1 enb2 chgb chg spr sprb vbn vcn vbp vcp vl VREF RAMP redramp_core
 xladder VREF VSS vh vl redramp_ladder
 xcmph VDD VSS park vbnc RAMP vh hib redramp_cmp_h
 xcmpl VDD VSS park vbpc RAMP vl lob redramp_cmp_l

@@ -29,8 +29,8 @@ Each row gives the failing case, its severity, the fix and the run that covers i
      - fatal
      - each array is steered to RAMP or to a dump node, one series switch a branch; the model takes the step
        from a core run
-     - core bench (the step at each reversal, printed); at the top it is -6.2 mV at typ and -15.1 mV at
-       slow_cold against the plan's 2 mV (Design failures, "Reversal step larger than its budget"); model_match comes with the model
+     - core bench (the step at each reversal, printed); three attempts brought the top step to about -2 to -3 mV
+       at every corner (Design failures, "Reversal step larger than its budget"); model_match comes with the model
    * - R3
      - a VCN made from a PMOS copy of a VBP that power-down parks at VDD stays at 0 V after PD falls, so the
        bias has a zero-current state
@@ -70,9 +70,9 @@ Each row gives the failing case, its severity, the fix and the run that covers i
      - after a 0.5 us PD pulse taken at VH, the first cycle started 60 to 95 mV above VL, and no row failed
      - serious
      - PD now forces a discharge and the latch parks (hold switch on, blocks off) only once RAMP is below VL;
-       while parked the charge array is steered to its dump; the case is the project's row wake_restart
-       (within 5 mV of VL); the start is now 5 to 7 mV below VL and the row stays open
-     - wake_restart (wake bench), listed
+       while parked the charge array is steered to its dump; HOLD keeps RAMP on the tap until the bias is
+       back after PD falls; the case is the project's row wake_restart (within 5 mV of VL)
+     - wake_restart (wake bench)
    * - S2
      - the 4 MHz variant shares comparators that take 4 to 7 ns, so its swing reaches 0.673 V at slow_cold, and
        doubling their current breaks the power limit
@@ -83,6 +83,67 @@ Each row gives the failing case, its severity, the fix and the run that covers i
      - the 1 MHz variant's first period runs long while the bias settles, so its second period ends after the
        2 us wake limit
      - serious
-     - not built yet; the variant's entry sets the rule (hold RAMP at VL until the bias has settled, 0.8 us at
-       slow_cold). The first 2 MHz period is 25 to 28% long today.
+     - the variant is not built yet. HOLD now keeps RAMP at VL and CLK low until READY shows the arrays' bias
+       is back, and the first 2 MHz period is within 1.6% of the final one at every corner (see L4)
      - listed (variant_1m)
+
+Review of the first landing
+---------------------------
+
+The first whole circuit was read net by net and simulated at the three corners, at seven crossings and over 20
+mismatch samples of the osc bench. Cases L1 to L8 came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - comparator random offset about 9 mV sigma each, so 20 samples swung RAMP 0.606 to 0.651 V and a 3-sigma
+       part 0.590 or 0.665 V
+     - serious
+     - pairs and mirror loads sized for 2 mV sigma each; mirrors written as repeated units
+     - the project's rows swing_mismatch_min and swing_mismatch_max (osc, 20 samples, three sigma about the
+       mean); the cmp_delay bench prints each offset
+   * - L2
+     - cmp_l's PMOS tail in triode at slow_cold (57 mV VSD at the trip)
+     - serious
+     - the tails keep VDS at least 50 mV above Vdsat at the trip at every corner
+     - the cmp_delay bench prints each tail's VDS and Vdsat at the trip
+   * - L3
+     - reversal step -15.1 mV at slow_cold against the plan's 2 mV
+     - serious
+     - three recorded attempts (Design failures, "Reversal step larger than its budget"); the model carries the
+       remaining 2 to 3 mV
+     - core bench at the three corners; model_match with the model
+   * - L4
+     - first period after PD 25 to 28% long
+     - serious
+     - 2/0.5 cascode units and HOLD until the bias raises READY
+     - the project's row first_period (wake bench, within 3%)
+   * - L5
+     - the arrays' branches weighed 1.115, 2.108 and 4.098 units, because one wide device stood for its units,
+       and a drawn core would have run 11% fast
+     - fatal once drawn
+     - every array and bias stack written as repeated unit devices by cells/generate.py, which a test holds to
+       the committed cells
+     - code_step_min, code_step_max and freq_trimmed on the extracted core (trim bench); tests/test_generate.py
+   * - L6
+     - the bias's NMOS copy cascodes had 47 mV VDS at slow_cold
+     - minor
+     - 2/0.5 cascode units and a 15 kOhm PMOS drop resistor give them 151 mV
+     - make supply-sweep (Crossings and supply sweep, in doc/crossings.md)
+   * - L7
+     - the dump levels in the notes were wrong (0.57 and 1.27 V, not 0.4 and 1.0 V)
+     - minor
+     - corrected; the dump node now follows VREF
+     - reading
+   * - L8
+     - clk_swing_pct was a peak-to-peak that glitches could pass
+     - minor
+     - the figure now comes from each period's high and low plateau levels
+     - main_corners; the measurement tests for a glitching CLK that never reaches the rails

@@ -36,7 +36,7 @@ def waveform(folder):
     axes[1].set_xlabel("time (us)")
     for axis in axes:
         axis.grid(True)
-    figure.suptitle("osc bench, typ, code 4 (schematic)")
+    figure.suptitle("osc bench, typ, code 4 (extracted core)")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "osc_typ.png", dpi=80)
 
@@ -57,10 +57,16 @@ def trim_curves(folder):
     axis.set_ylabel("frequency (MHz)")
     axis.grid(True)
     axis.legend()
-    axis.set_title("trim bench (schematic)")
+    axis.set_title("trim bench (extracted core)")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "trim_codes.png", dpi=80)
 
 if __name__ == "__main__":
-    waveform(simulate("osc", ["typ"]))
-    trim_curves(simulate("trim", CORNERS))
+    # a finished signoff run (build/signoff/redramp, say) serves both plots without simulating again
+    if len(sys.argv) > 1:
+        finished = pathlib.Path(sys.argv[1])
+        waveform(finished)
+        trim_curves(finished)
+    else:
+        waveform(simulate("osc", ["typ"]))
+        trim_curves(simulate("trim", CORNERS))

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PROPERTIES = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # implants, npc and cut layers only clutter a picture at this scale
-HIDDEN = {(93, 44), (94, 20), (95, 20), (66, 44), (67, 44), (68, 44), (69, 44), (70, 44)}
+HIDDEN = {(93, 44), (94, 20), (95, 20), (125, 44), (66, 44), (67, 44), (68, 44), (69, 44), (70, 44)}
 
 
 def main(gds=ROOT / "build/gds/redramp_core.gds", png=ROOT / "doc/core_layout.png", width=1200):

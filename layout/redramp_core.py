@@ -19,7 +19,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -34,7 +34,7 @@ X0 = 1.0
 
 SMALL = ["XTNM", "XTPM", "XOFM", "XTN0", "XTP0", "XOF0", "XTN1", "XTP1", "XOF1", "XTN2", "XTP2", "XOF2",
          "XUNM", "XUPM", "XONM", "XUN0", "XUP0", "XON0", "XUN1", "XUP1", "XON1", "XUN2", "XUP2", "XON2",
-         "XSND", "XDP", "XDN", "XSPD", "XSNR", "XSPR", "XHLD"]
+         "XSND", "XDN", "XDP", "XSPD", "XSNR", "XSPR", "XHLD"]
 
 
 def snap(value):
@@ -53,14 +53,14 @@ def ports(path=SCHEMATIC):
 
 
 def small_devices(path=SCHEMATIC):
-    """{name: (drain, gate, source, NMOS?, W, L)} for the switches, read from the schematic."""
+    """{name: (drain, gate, source, NMOS?, W, L, low Vt?)} for the switches, read from the schematic."""
     found = {}
     for line in path.read_text().splitlines():
         words = line.split()
         if words and words[0] in SMALL:
             sizes = dict(re.findall(r"\b([WL])=([\d.]+)", line))
             found[words[0]] = (words[1], words[2], words[3], "nfet" in words[5],
-                               float(sizes["W"]), float(sizes["L"]))
+                               float(sizes["W"]), float(sizes["L"]), words[5].endswith("_lvt"))
     missing = [name for name in SMALL if name not in found]
     if missing:
         raise SystemExit(f"{path}: no line for {', '.join(missing)}")
@@ -69,8 +69,17 @@ def small_devices(path=SCHEMATIC):
 
 SIZES = small_devices()
 
+
+def fingers(width):
+    """Fingers that keep a wide switch within the arrays' depth, each on the grid."""
+    count = max(1, -int(-width // generate.SOURCE[0]))
+    while abs(snap(width / count) * count - width) > 1e-6:
+        count += 1
+    return count
+
+
 # Depths from each band's bank edge: the deepest diffusion, the VBN or VBP track, the supply rail over its tap
-DEPTH = max(generate.SOURCE[0], *(sizes[4] for sizes in SIZES.values()))
+DEPTH = max(generate.SOURCE[0], *(sizes[4] / fingers(sizes[4]) for sizes in SIZES.values()))
 VBIAS_TRACK = DEPTH + 1.2
 RAIL = (DEPTH + 1.9, DEPTH + 2.9)
 TAP_CENTRE = DEPTH + 2.4
@@ -139,6 +148,7 @@ class Layout:
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(CELL)
         self.bank = []     # (x, net, frame) of every stub into the track bank
+        self.rails = {}    # net: (frame, local y of the rail's bank-side edge)
 
     def rect(self, layer, x1, y1, x2, y2):
         number, datatype = LAYERS[layer]
@@ -156,6 +166,12 @@ class Layout:
     def to_rail(self, frame, x, y):
         """met1 from a pin at local y down (away from the bank) into the rail."""
         frame.rect("met1", x - PAD / 2, -RAIL[0] - 0.01, x + PAD / 2, y + CUT / 2 + 0.06)
+
+    def to_far_rail(self, frame, x, y, net):
+        """met1 from a pin straight across the bank into the other band's rail; the pin's x slot must be free there."""
+        far, edge = self.rails[net]
+        ya, yb = sorted((frame.y(y - CUT / 2 - 0.06), far.y(edge - 0.5)))
+        self.rect("met1", x - PAD / 2, ya, x + PAD / 2, yb)
 
     def to_bias(self, frame, x, y):
         """met1 from a pin down to the VBN or VBP track, with its via."""
@@ -182,25 +198,42 @@ class Layout:
         frame.rect("li", x, bottom - 0.51, x + CUT, high + 0.08)
         return bottom - 0.335
 
-    def switch(self, frame, x, width, length, nets, nmos):
-        """One transistor with its source and drain strips either side of the gate; returns its right edge."""
+    def switch(self, frame, x, width, length, nets, nmos, fingers=1, low_vt=False):
+        """One transistor in fingers, source and drain strips alternating from the left; returns its right edge.
+
+        A strip on the other band's rail runs straight across the bank to it.
+        """
         drain, gate, source = nets
-        rail = "VSS" if nmos else "VDD"
-        left, right = source, drain
-        span = 2 * SIDE + length
+        rail, far_rail = ("VSS", "VDD") if nmos else ("VDD", "VSS")
+        pitch = SIDE + length
+        span = fingers * pitch + SIDE
         frame.rect("diff", x, -width, x + span, 0)
-        frame.rect("poly", x + SIDE, -width - 0.13, x + SIDE + length, 0.16)
-        for net, cut in ((left, x + 0.06), (right, x + span - 0.06 - CUT)):
+        if low_vt:
+            # lvtn 0.18 past the diffusion, as Magic draws it round a low-Vt gate
+            frame.rect("lvtn", x - 0.18, -width - 0.18, x + span + 0.18, 0.18)
+        for strip in range(fingers + 1):
+            net = drain if strip % 2 else source
+            if strip == 0:
+                cut = x + 0.06
+            elif strip == fingers:
+                cut = x + span - 0.06 - CUT
+            else:
+                cut = x + strip * pitch + (SIDE - CUT) / 2
             towards = -1 if net == rail else 1
             y = self.diff_contact(frame, cut, -width, 0, towards)
             frame.pin(cut + CUT / 2, y)
-            if towards > 0:
+            if net == far_rail:
+                self.to_far_rail(frame, cut + CUT / 2, y, net)
+            elif towards > 0:
                 self.to_bank(frame, cut + CUT / 2, net)
             else:
                 self.to_rail(frame, cut + CUT / 2, y)
-        centre = x + SIDE + length / 2
-        frame.pin(centre, self.gate_contact(frame, centre, length, 0))
-        self.to_bank(frame, centre, gate)
+        for finger in range(fingers):
+            start = x + SIDE + finger * pitch
+            frame.rect("poly", start, -width - 0.13, start + length, 0.16)
+            centre = start + length / 2
+            frame.pin(centre, self.gate_contact(frame, centre, length, 0))
+            self.to_bank(frame, centre, gate)
         return x + span
 
     def unit(self, frame, x, middle, cascode_gate, output, dummy):
@@ -418,11 +451,13 @@ def place(layout, pmos_y0):
         layout.label("met2", net, (first + last) / 2 + offset, frame.y(-VBIAS_TRACK))
 
     # switches beside the arrays, each in an x slot of its own
+    layout.rails = {"VSS": (nframe, -RAIL[0]), "VDD": (pframe, -RAIL[0])}
     x = rows_end + 1.0
     for name in SMALL:
-        drain, gate, source, nmos, width, length = SIZES[name]
+        drain, gate, source, nmos, width, length, low_vt = SIZES[name]
         frame = nframe if nmos else pframe
-        x = layout.switch(frame, x, width, length, (drain, gate, source), nmos) + 0.6
+        count = fingers(width)
+        x = layout.switch(frame, x, width / count, length, (drain, gate, source), nmos, count, low_vt) + 0.6
     switch_end = x
 
     # implants over each band's devices, taps and rails across the whole width

@@ -13,9 +13,17 @@ one segment below VREF and VL two segments above VSS (5/6 and 2/6, so 1.0 V and 
 With VBP pulled to VDD in power-down, the first charge started 0.5 us after PD fell and the first period was
 1.08 us against 0.50 us (typ, schematic, with early comparators). The PMOS reference has an estimated 10 pF of
 array gates on VBP, and its 10 uA needed that long to bring VBP down by 1.05 V. One unit of the NMOS copy
-(0.35 uA) now stays on in power-down and keeps VBP within 0.18 V of its working level. The first period is now
-620 ns against a final 487 ns at typ (wake bench, schematic), still 25 to 28% long over the corners, and
-settling ends at 0.99 to 1.23 us against the 2 us limit. This is open for the 1 MHz variant.
+(0.35 uA) now stays on in power-down and keeps VBP within 0.18 V of its working level. That left the first period 620 ns against a final 487 ns at typ (wake bench, schematic), still 25 to 28% long
+over the corners, because the charge array's current started about 100 ns after CLK rose while its cascode gate
+line came down from VDD.
+
+Two changes closed it. The cascode units went from 8/1.5 to 2/0.5, which cuts the gate capacitance on the lines
+by twelve, and that alone brought the first period to 11.8% long at typ. Then the latch gained HOLD. After PD
+falls, HOLD keeps RAMP on the VL tap, CLK low and the charge array on its dump until READY rises. READY comes from
+a replica charge unit in the bias that fills a 8 um MIM plate, so it rises only once VBP and VCP carry the arrays'
+current (about 0.3 us). The first period is now 1.2 to 1.5% short of the final one, because the first ramp
+starts at VL without the loop's undershoot (wake bench, schematic: -1.21% typ, -1.53% slow_cold, -1.29%
+fast_hot), and the project's row first_period holds it within 3%.
 
 ## Power-down current of the logic at fast_hot
 
@@ -37,19 +45,30 @@ Pulling the first stage's output of cmp_h low in power-down opened a path from t
 device whose gate sits at VL, 0.14 uA at fast_hot. That node is left undriven now, and the later stages hold HIB
 high.
 
-## Reversal step larger than its budget (open)
+## Reversal step larger than its budget
 
-The core bench leaves a step on RAMP of -6.2 mV at the top reversal at typ, -15.1 mV at slow_cold and
+The first core bench left a step on RAMP of -6.2 mV at the top reversal at typ, -15.1 mV at slow_cold and
 +3.5 mV at fast_hot, and +1.4 to +2.7 mV at the bottom (make blocks, schematic), against the 2 mV budget of
-the plan. The discharge array's output node carries an estimated 130 fF of cascode drains. While the array is
-idle that node rests at the dump level, VDD less a PMOS VSG (about 0.4 V at slow_cold and 1.0 V at fast_hot by
-the sizing tables), and it must jump to VH when the array rejoins RAMP. The same node follows RAMP through the
-triode NMOS switch while discharging, which adds its capacitance to the ramp and makes the falling slope 5%
-shallower than the rising one at typ. Narrower cascodes, or a steering switch biased as a second cascode, would
-both cut it. The trim rows are met at every corner with it, and the model will take the step from this bench,
-so it is left for the corner work.
+the plan. The discharge array's output node carried about 130 fF of cascode drains. While the array is idle
+that node rests at the dump level, which was VDD less a PMOS VSG, and it must jump to VH when the array rejoins
+RAMP. The dump level is 0.57 V at slow_cold and 1.27 V at fast_hot, not the 0.4 and 1.0 V that the first notes
+gave. The same node follows RAMP through the triode NMOS switch while discharging, which made the falling slope
+5% shallower than the rising one at typ. Three attempts were made (core bench, top step at typ, slow_cold and
+fast_hot):
 
-## Restart after a short PD pulse (open)
+1. Cascode units of 2/0.5 in place of 8/1.5, a quarter of the drain area: -1.6 and -6.8 mV at typ and slow_cold
+   on the schematic, and -2.6, -11.0 and +3.6 mV on the extracted core, whose wiring adds 40 fF to the node.
+   The two slopes now differ by 1.5%.
+2. The dump node held by a low-Vt NMOS follower from VREF (W = 20 um) in place of the PMOS diode, so its level
+   no longer moves with VDD: -3.2, -2.7 and -4.0 mV on the schematic.
+3. The follower widened to 60 um for a smaller VGS: -2.5, -1.7 and -3.1 mV on the schematic.
+
+The design keeps attempt 3. On the extracted core the top step is -4.4 mV at typ, -3.5 mV at slow_cold and
+-5.4 mV at fast_hot, and the bottom step -0.3 to -2.0 mV (core bench, extracted core). That is still twice the
+plan's budget, but it no longer changes sign between corners and its worst case fell from 11 to 5.4 mV, because
+the dump level sits about 0.1 V under VH everywhere. The model takes the step from the core bench.
+
+## Restart after a short PD pulse
 
 The wake bench's second case takes PD high for 0.5 us just as RAMP turns at VH. The plan held RAMP at the VL tap
 at once, and the review found that the first cycle then starts 60 to 95 mV above VL. PD now forces a discharge,
@@ -63,6 +82,42 @@ VL tap as it stood before the pulse. These attempts were run at the three corner
 4. As 3, with the discharge array steered to its dump on PARK as well: -4.8 to -6.8 mV, and -5.6 to -9.1 mV
    with the tap back at 2 pF.
 
-The design keeps attempt 2 (-5.7 mV at typ, -7.4 mV at slow_cold, -4.9 mV at fast_hot). The cause that remains
-is the loop's own undershoot. Parking happens about 15 mV below VL, the tap (53 kOhm) takes that charge from
-RAMP's 4.1 pF, and it recovers with 0.32 us, so 0.25 us after parking the start is still 5 to 7 mV low.
+The first design kept attempt 2 (-5.7 mV at typ, -7.4 mV at slow_cold, -4.9 mV at fast_hot). The cause that
+remained was the loop's own undershoot. Parking happens about 15 mV below VL, the tap (53 kOhm) takes that charge
+from RAMP's 4.1 pF, and it recovers with 0.32 us, so 0.25 us after parking the start was still 5 to 7 mV low.
+
+5. HOLD (see "First period twice as long after power-down") keeps RAMP on the tap for about 0.3 us more after PD
+   falls, and the start is now taken where the first ramp really begins, at the first CLK rising edge. With a
+   4.4 um READY plate the start was -6.1 mV at slow_cold, with 6.2 um -5.1 mV, and with the 8 um plate that the
+   design keeps it is -2.7 mV at typ, -4.0 mV at slow_cold and -1.5 mV at fast_hot (wake bench, schematic).
+
+## Array units not the devices that would be drawn
+
+Imin was one 208 um device and the branches 8, 16 and 32 um ones. The kit's current per um depends on W, so
+the branches weighed 1.115, 2.108 and 4.098 units, and the largest code step reached 3.995% at tt, -40 C. Every
+mirror source and cascode of the arrays and the bias stacks is now a repeated unit (8/3 source, 2/0.5 cascode),
+typed out by cells/generate.py, and the bias's reference stack is 29 of the same units. Code 4 then runs at
+2.064 MHz at typ (osc bench, schematic), the plan's ratio of 26 to 29 units.
+
+## Headroom sweep stepping gmin at every point
+
+Under the kit's compatibility mode (ngbehavior hsa), the headroom bench's DC sweep of RAMP fell back to gmin
+stepping at nearly every point, and one sweep of 500 points took 221 s at slow_cold where the same deck without
+that mode took 6 s. A shunt to every node made it worse, and a smaller gmin only stopped the stepping. The
+sweep is now a 2 ms transient ramp of RAMP, linearized onto one voltage grid for all codes, and the whole bench
+takes about 30 s a corner. The MIM's displacement current at that slope is 3 nA, 0.03% of Imin, and it cancels
+in every branch current.
+
+## Final window of the wake bench too short at slow_cold
+
+With HOLD lengthened to about 0.3 us the wake bench failed at slow_cold, because its final window (4.5 to 6.5 us)
+held three CLK rising edges, two whole periods of 544 ns, where the measurement needs three. Two microseconds
+hold only 3.7 such periods, so the phase decides. The first case now runs to 7 us and the final window is 4.5 to
+7 us, which holds three whole periods of up to 0.63 us at any phase.
+
+## RAMP capacitance from the MIM's top plate contact
+
+The first drawn core put 186 fF of wiring on RAMP, about 5% of the timing capacitor. Magic counts metal-4 over
+the bottom plate as RAMP-to-VSS capacitance even where the capacitor layer lies between them, about 40 fF for
+each fully covered plate. The top plates are now contacted at their inner corners only, with RAMP brought in
+through the gap, and the extraction gives 15 fF on RAMP.
