@@ -15,11 +15,12 @@ Rpd pd_in pd 500
 Vpdb pdb_in 0 PWL(0 0 0.2u 0 0.201u {vdd})
 Rpdb pdb_in pdb 500
 
-* bias stand-in: the 5 uA diodes of the bias block, pulled to their rails in power-down
-Ibias_n vdd vbnc {ibias/2}
+* bias stand-in: the 8/1.5 diodes of the bias block, each fed 14/29 of IBIAS as there (4.8 uA),
+* and pulled to their rails in power-down
+Ibias_n vdd vbnc {ibias*14/29}
 Xdiode_n vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xoff_n vbnc pd 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Ibias_p vbpc 0 {ibias/2}
+Ibias_p vbpc 0 {ibias*14/29}
 Xdiode_p vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xoff_p vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -44,9 +45,9 @@ Clob lob 0 5f
 
 * second pair for the quasi-static trip point and input capacitance, always on
 Vzero pd_on 0 0
-Ibias_n2 vdd vbnc2 {ibias/2}
+Ibias_n2 vdd vbnc2 {ibias*14/29}
 Xdiode_n2 vbnc2 vbnc2 0 0 sky130_fd_pr__nfet_01v8 W=8 L=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Ibias_p2 vbpc2 0 {ibias/2}
+Ibias_p2 vbpc2 0 {ibias*14/29}
 Xdiode_p2 vbpc2 vbpc2 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vth_h vh2 0 {vhn}
 Vth_l vl2 0 {vln}
@@ -137,18 +138,37 @@ let cin_l_ff = abs(imag(i(vin_l)))/(2*pi*1e6)*1e15
 echo "cin_h_ff = $&cin_h_ff"
 echo "cin_l_ff = $&cin_l_ff"
 
-* quasi-static trip points
-let sweep_lo = $vh0 - 0.01
-let sweep_hi = $vh0 + 0.01
-dc Vin_h $&sweep_lo $&sweep_hi 20u
+* quasi-static trip points, swept 50 mV either side to hold a mismatch sample's offset
+let sweep_lo = $vh0 - 0.05
+let sweep_hi = $vh0 + 0.05
+dc Vin_h $&sweep_lo $&sweep_hi 25u
 meas dc trip_h when v(hib2)=$half cross=1
+set trip_h = $&trip_h
 let offset_h_mv = (trip_h - $vh0)*1e3
 echo "offset_h_mv = $&offset_h_mv"
-let sweep_lo = $vl0 - 0.01
-let sweep_hi = $vl0 + 0.01
-dc Vin_l $&sweep_lo $&sweep_hi 20u
+let sweep_lo = $vl0 - 0.05
+let sweep_hi = $vl0 + 0.05
+dc Vin_l $&sweep_lo $&sweep_hi 25u
 meas dc trip_l when v(lob2)=$half cross=1
+set trip_l = $&trip_l
 let offset_l_mv = (trip_l - $vl0)*1e3
 echo "offset_l_mv = $&offset_l_mv"
+
+* tail headroom with each input held at its trip point; tail_margin is VDS less Vdsat
+alter Vin_h dc = $trip_h
+alter Vin_l dc = $trip_l
+op
+let tail_vds_h_mv = v(xstatic_h.tail)*1e3
+let tail_vdsat_h_mv = @m.xstatic_h.xt_0.msky130_fd_pr__nfet_01v8[vdsat]*1e3
+let tail_margin_h_mv = tail_vds_h_mv - tail_vdsat_h_mv
+let tail_vds_l_mv = (v(vdd) - v(xstatic_l.tail))*1e3
+let tail_vdsat_l_mv = abs(@m.xstatic_l.xt_0.msky130_fd_pr__pfet_01v8[vdsat])*1e3
+let tail_margin_l_mv = tail_vds_l_mv - tail_vdsat_l_mv
+echo "tail_vds_h_mv = $&tail_vds_h_mv"
+echo "tail_vdsat_h_mv = $&tail_vdsat_h_mv"
+echo "tail_margin_h_mv = $&tail_margin_h_mv"
+echo "tail_vds_l_mv = $&tail_vds_l_mv"
+echo "tail_vdsat_l_mv = $&tail_vdsat_l_mv"
+echo "tail_margin_l_mv = $&tail_margin_l_mv"
 .endc
 .end

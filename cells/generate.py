@@ -106,7 +106,7 @@ XCT3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W={{mim}} L={{mim}}
 """
 
 # MIM plate side in um; four plates make the timing capacitor
-MIM_SIDE = 21.5
+MIM_SIDE = 21.05
 # side of the READY delay's MIM plate
 READY_MIM = 8
 

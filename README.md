@@ -7,14 +7,15 @@ threshold. A three-bit current trim moves the frequency by about 3% a code, so t
 to 2.00 MHz within 3%. PD parks the circuit at VL with CLK low, and the first cycle after PD falls starts from VL.
 
 ```
- VREF ──[ladder]──┬── VH ──────────────────────────▶ [cmp_h] ── HIB ──┐
-                  └── VL ──┬───────────────────────▶ [cmp_l] ── LOB ──┤
-                           │ hold                       ▲   ▲         ▼
- IBIAS ──[bias]── VBN VCN VBP VCP ──▶ [core] ── RAMP ───┴───┘      [latch] ── CLK (50 fF)
-            │     VBNC VBPC ──▶ cmp    ▲  ▲     (200 fF)              │  │
- TRIM[2:0] ─┼──────────────────────────┘  └──────── CHGB ─────────────┘  │
- PD ────────┼────────────────────────────────────────────────────────────┘ (latch input)
-            └◀── PARK from the latch drives the PD pins of bias, core, cmp_h and cmp_l
+ VREF ──┬─[ladder]──┬── VH ─────────────────────────▶ [cmp_h] ── HIB ──┐
+        │           └── VL ──┬──────────────────────▶ [cmp_l] ── LOB ──┤
+        │                    │ hold                       ▲   ▲        ▼
+        └────────────────────┼──▶ [core] ── RAMP ─────────┴───┘     [latch] ── CLK (50 fF)
+ IBIAS ──[bias]── VBN VCN VBP VCP ──▶ ▲  ▲   (200 fF)                 │ │ │
+           │  VBNC VBPC ──▶ cmp_h, cmp_l │                               │ │ │
+           └── READY ───────────────────┼───────────────────────────────┘ │ │
+ TRIM[2:0] ──▶ [control] ── EN, SPR, CHG ┘◀── HOLD, CHGB ──────────────────┘ │
+ PD ──▶ [latch]; PARK from the latch drives the PD pins of bias, control, core and comparators
 ```
 
 ## Results
@@ -65,15 +66,19 @@ cells, and `make plots` remakes the PNG plots in `doc/`.
   every corner and holds each figure to the specification's limits in `signoff/redramp.limits.toml`, an exact
   copy of the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
-- Python 3.11 with numpy and pytest; matplotlib for `make plots` only.
+- Magic, netgen and KLayout, which `signoff` runs for the drawn core's DRC, LVS and extraction.
+- Python 3.11 with numpy, pytest and gdstk (the layout script); matplotlib for `make plots` only, and
+  `$PYTHON_EXE`'s klayout module for the layout plot.
 
 CI (`.ci/run`) installs what is missing, runs `make test` and fails when signoff says FAIL. In a fresh clone with
 an empty HOME on 8 cores, `make test` took 333 s, almost all of it in `signoff run`.
 
 ## Architecture
 
-Each leaf is one hand-written SPICE subcircuit in `cells/`. The top level `cells/redramp.spice` holds the six
-instances and one estimated wire load per net, and is included by the benches.
+Every leaf is one SPICE subcircuit in `cells/`. The core and the bias are typed out by `cells/generate.py`,
+because their mirrors are repeated unit devices (an 8/3 source under a 2/0.5 cascode) exactly as they are drawn;
+the other leaves are hand-written. The top level `cells/redramp.spice` holds the seven instances and one
+estimated wire load per net between blocks, and is included by the benches.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -81,45 +86,67 @@ instances and one estimated wire load per net, and is included by the benches.
 | PD | input | power-down, active high |
 | TRIM0, TRIM1, TRIM2 | input | trim code, 0 (lowest current) to 7, static |
 | IBIAS | input | 10 uA bias current, sunk by the IP |
-| VREF | input | 1.2 V reference, loaded only by the ladder (5 uA) |
+| VREF | input | 1.2 V reference, loaded by the ladder (5 uA) and one gate in the core |
 | RAMP | output | triangle from about 0.385 to 1.015 V, 200 fF load |
 | CLK | output | high while RAMP rises, CMOS levels into 50 fF |
 
 | Cell | Contents |
 |---|---|
-| redramp_bias | NMOS input stack fed by IBIAS alone (VCN at the IBIAS pin, VBN 20 kOhm below it), an NMOS copy into the PMOS stack (VBP, VCP), the comparators' tail lines VBNC and VBPC, power-down cuts |
-| redramp_core | charge (PMOS) and discharge (NMOS) arrays of 0.345 uA units with cascodes, Imin = 26 units and branches of 1, 2 and 4, trim by cascode gate, a steering pair per array to RAMP or a dump node, the hold switch to VL, the 3.72 pF MIM |
+| redramp_bias | NMOS input stack of 29 units fed by IBIAS alone (VCN at the IBIAS pin, VBN 20 kOhm below it), an NMOS copy into the PMOS stack (VBP, VCP), the comparators' tail lines VBNC and VBPC, power-down cuts, and READY from a replica charge unit |
+| redramp_control | the core's gate logic: PD and HOLD polarities, the steering gate and the trim decode |
+| redramp_core | the drawn core: charge (PMOS) and discharge (NMOS) arrays of 0.345 uA units with cascodes, Imin = 26 units and branches of 1, 2 and 4, trim by cascode gate, a steering pair per array to RAMP or a dump node, the dump holders, the hold switch to VL, four 21.05 um MIM plates |
 | redramp_ladder | six 40 kOhm res_high_po segments, VH at 5/6 and VL at 2/6 of VREF, 1.94 pF of MIM on each tap |
 | redramp_cmp_h | NMOS pair with mirror load, diode-clamped common-source stage, high-gain common-source stage, inverter; HIB low while RAMP is above VH |
 | redramp_cmp_l | the same with a PMOS pair; LOB low while RAMP is below VL |
-| redramp_latch | NAND SR latch, the park latch, the switch driver and the CLK driver |
+| redramp_latch | NAND SR latch, the park latch, HOLD, the switch driver and the CLK driver |
+
+The core's gate logic sits in its own leaf so that the drawn cell holds only the arrays, their switches and
+the capacitor. The drawn core's ports are VDD, VSS, PD, PDB, HOLD, EN0 to EN2, ENB0 to ENB2, CHGB, CHG, SPR,
+SPRB, VBN, VCN, VBP, VCP, VL, VREF and RAMP.
+
+### The drawn core
+
+`layout/redramp_core.py` draws the core with gdstk (`make gds` writes `build/gds/redramp_core.gds`, which is
+never committed). Each polarity is one row of 33 units between two shorted dummies, in the common-centroid
+order `MMM2MMM1MMM2MMMM0MMMM2MMM1MMM2MMM` (M is Imin, 0 to 2 the trim branches), the NMOS row over the
+substrate tap and the PMOS row mirrored above it in one n-well. A bank of metal-2 tracks runs between the rows,
+the switches sit to their right and the four MIM plates above them. The cell is 262.65 by 81.9 um. Every port
+is a label on its metal-2 track inside the cell; there is no LEF yet. `signoff/redramp_core.toml` holds it to
+zero DRC errors in KLayout and Magic, an LVS match in netgen and the headroom row on its extraction, and in
+`signoff/redramp.toml` every whole-circuit bench simulates that C-only extraction.
+
+![drawn core](doc/core_layout.png)
 
 ### Power-down and wake-up
 
-Two port changes against the plan serve power-down. The latch has an output PARK, and PARK, not PD, drives the
-PD pins of the bias, the core and both comparators. When PD rises, the latch forces a discharge and CLK goes
-low. Once RAMP is below VL, PARK rises: the hold switch ties RAMP to the VL tap, the array cascodes go to their
-rails, the comparators and the bias copies switch off, and the latch waits in its charge state. When PD falls,
-PARK falls at once, CLK rises and the first charge starts from VL. A PD pulse shorter than the discharge simply
+The latch has two outputs that the plan does not. PARK, not PD, drives the PD pins of the bias, the core and
+both comparators. When PD rises, the latch forces a discharge and CLK goes low. Once RAMP is below VL, PARK
+rises: the array cascodes go to their rails, the comparators and the bias copies switch off, and the latch
+waits in its charge state. HOLD rises with PARK and ties RAMP to the VL tap.
+
+When PD falls, PARK falls at once and the bias, the arrays and the comparators wake, but HOLD stays high until
+the bias raises READY. READY comes from a replica charge unit that fills an 8 um MIM plate, so it rises only
+once VBP and VCP carry the arrays' current, about 0.3 us after PD falls. Until then RAMP stays at VL, CLK stays
+low and the charge array runs into its dump. When HOLD falls, CLK rises and the first charge starts from VL at
+full current, so the first period is within 1.6% of the final one. A PD pulse shorter than the discharge simply
 ends the forced discharge, and the next cycle starts from VL as usual.
 
-This replaces the plan's immediate hold, which shared a charged RAMP with the VL tap (case S1 of the Design review of the
-redramp plan). It takes up to about 0.3 us after PD rises before the circuit is parked.
+One unit of the NMOS copy (0.35 uA) stays on in power-down, so VBP rests close to its working level. This unit
+is most of the power-down current.
 
-One unit of the NMOS copy (0.35 uA) stays on in power-down, so VBP rests 0.18 V from its working level and
-settles about 0.3 us after PD falls at typ, where it took 0.5 us when it was parked at VDD. This unit is most of the 0.36 uA of power-down current at fast_hot.
-
-The charge array is steered to its dump while parked (a second change against the plan's steering by CHGB
-alone), because switching its cascode gates otherwise pushed charge into RAMP and the VL tap.
+The charge array is steered to its dump while HOLD is high, because switching its cascode gates otherwise
+pushes charge into RAMP and the VL tap. The discharge array's dump is held by a low-Vt follower from VREF, about
+0.1 V under VH at every corner, so the step that a reversal leaves on RAMP stays small and of one sign.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | the six leaf subcircuits and the top level |
+| cells/ | the seven leaf subcircuits, their generator and the top level |
 | benches/ | the decks, their post scripts, the trim command and the shared bench fixture |
 | redramp/ | raw-file reader, waveform measurements, ngspice runs for command benches, sizing |
 | sizing/ | sweep decks, their generators and the generated tables |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | pytest tests, with the inputs that the project writes in tests/cases/ |
-| doc/ | design review, design failures, plots and their script |
+| tests/ | pytest tests, with the inputs that the project writes in tests/cases/ and the planted faults in tests/faults/ |
+| layout/ | the drawn core's gdstk script and its plot |
+| doc/ | design review, design failures, crossings, mismatch record, plots and their script |

@@ -121,3 +121,11 @@ The first drawn core put 186 fF of wiring on RAMP, about 5% of the timing capaci
 the bottom plate as RAMP-to-VSS capacitance even where the capacitor layer lies between them, about 40 fF for
 each fully covered plate. The top plates are now contacted at their inner corners only, with RAMP brought in
 through the gap, and the extraction gives 15 fF on RAMP.
+
+## Trim window moved by the new comparators
+
+The comparators sized for 2 mV of random offset put a larger pair on RAMP (cmp_l's input is about 150 fF at its
+trip point) and take 4.8 to 7.0 ns. Every frequency fell by about 3.5%, and slow_cold's best code (7) ran at
+1.932 MHz, 3.4% low, while fast_hot's code 0 ran at 1.928 MHz (trim bench, extracted core). The window was still
+symmetric, so the MIM plates went from 21.5 to 21.05 um, which takes about 0.15 pF off RAMP and raises every
+frequency by 3.6%.
