@@ -756,15 +756,16 @@ class Sizing:
             ("NMOS cascodes", stacks("N", "C"), True),
             ("PMOS sources", stacks("P", "S"), True),
             ("PMOS cascodes", stacks("P", "C"), True),
-            ("VBNC tails", [("redramp_bias", "XMNBD")] + [("redramp_cmp_h", name) for name in ("XT", "XL2", "XL3")],
+            ("VBNC tails", [("redramp_bias", "XMNBD")] + [("redramp_cmp_h", name) for name in ("XT_", "XL2", "XL3")],
              False),
-            ("VBPC tails", [("redramp_bias", "XMPPD")] + [("redramp_cmp_l", name) for name in ("XT", "XL2", "XL3")],
+            ("VBPC tails", [("redramp_bias", "XMPPD")] + [("redramp_cmp_l", name) for name in ("XT_", "XL2", "XL3")],
              False),
         ]
         for group, members, repeated in groups:
             built = {}
+            # a name that ends in "_" stands for its repeated units (the comparators' tails, XT_0 ...)
             for cell, name in members:
-                if repeated:
+                if repeated or name.endswith("_"):
                     for instance, device in self.cells.units(cell, name).items():
                         built[(cell, instance)] = device
                 else:
