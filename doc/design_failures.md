@@ -99,6 +99,11 @@ mirror source and cascode of the arrays and the bias stacks is now a repeated un
 typed out by cells/generate.py, and the bias's reference stack is 29 of the same units. Code 4 then runs at
 2.064 MHz at typ (osc bench, schematic), the plan's ratio of 26 to 29 units.
 
+`make sizes` still flags the 2/0.5 cascode unit, whose W is under the sizing rule's 7 um and whose L sits on a
+model bin edge. That rule guards the ratio between mirror devices of unlike widths, and every cascode of the
+arrays and the bias is the same unit, so the flag is left standing rather than the cascodes widened, which
+would bring back their drain and gate capacitance.
+
 ## Headroom sweep stepping gmin at every point
 
 Under the kit's compatibility mode (ngbehavior hsa), the headroom bench's DC sweep of RAMP fell back to gmin
