@@ -106,7 +106,9 @@ mismatch samples of the osc bench. Cases L1 to L8 came from that reading.
      - comparator random offset about 9 mV sigma each, so 20 samples swung RAMP 0.606 to 0.651 V and a 3-sigma
        part 0.590 or 0.665 V
      - serious
-     - pairs and mirror loads sized for 2 mV sigma each; mirrors written as repeated units
+     - pairs and mirror loads sized for the kit's mismatch, mirrors written as repeated units; the cmp_delay
+       bench gives 2.5 mV (cmp_h) and 2.4 mV (cmp_l) sigma over 19 samples, still over the 2 mV budget, while
+       the osc bench's swing sigma fell from 12.3 to 3.3 mV
      - the project's rows swing_mismatch_min and swing_mismatch_max (osc, 20 samples, three sigma about the
        mean); the cmp_delay bench prints each offset
    * - L2

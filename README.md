@@ -20,43 +20,56 @@ to 2.00 MHz within 3%. PD parks the circuit at VL with CLK low, and the first cy
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads; nothing is drawn or extracted yet, and
-the model does not exist yet. Run A is `signoff run signoff/redramp.toml`, the run that CI makes; run B is
-`make blocks` (block runs that no row reads).
+Every figure below comes from the whole circuit with the drawn core's C-only extraction and the other blocks as
+schematics with estimated wire loads between them, unless its row says otherwise. The model does not exist yet.
+
+- Run A is the clean-clone CI run of commit 3591fdb (`signoff run signoff/redramp.toml`, as CI makes it).
+- Run E is the core bench (`signoff sim signoff/redramp.toml core`) on the extracted core of commit 88c16fb,
+  whose MIM plates were still 21.5 um.
+- Run F is the cmp_delay bench alone (`signoff sim signoff/redramp.toml cmp_delay`, at the three corners and
+  over 20 samples at typ) with the comparators of commit 7248a30.
+- Run D is `signoff run signoff/redramp_core.toml` in the same CI run, the drawn core alone.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| untrimmed frequency, code 4 (main_typical) | 1.90 to 2.10 MHz, typ only | 2.054 MHz | | | A |
-| frequency error at the best code (freq_trimmed) | 3%, on the extracted core | 0.43% | 1.06% | 1.48% | A (schematic until the core is drawn) |
-| smallest code step | 2% at least | 3.06% | 2.98% | 3.05% | A |
-| largest code step | 4% at most | 3.86% | 3.88% | 3.88% | A |
+| untrimmed frequency, code 4 (main_typical) | 1.90 to 2.10 MHz, typ only | 2.043 MHz | | | A |
+| frequency error at the best code (freq_trimmed) | 3%, on the extracted core | 1.07% (code 3) | 0.13% (code 7) | 0.10% (code 0) | A |
+| smallest code step | 2% at least | 2.92% | 2.97% | 3.01% | A |
+| largest code step | 4% at most | 3.70% | 3.63% | 3.65% | A |
 | codes monotonic | 1 | 1 | 1 | 1 | A |
-| duty, code 4 | 47 to 53% | 49.29% | 49.93% | 48.69% | A |
-| duty, 20 mismatch samples | 47 to 53% | 48.81 to 49.54% | | | A |
-| smallest RAMP peak-to-peak, eight codes | 0.60 V at least | 0.625 V | 0.628 V | 0.626 V | A |
-| largest RAMP peak-to-peak, eight codes | 0.66 V at most | 0.632 V | 0.636 V | 0.634 V | A |
-| headroom, low knee | 0.37 V at most | 0.165 V | 0.165 V | 0.173 V | A |
-| headroom, high knee | 1.03 V at least | 1.620 V | 1.445 V | 1.787 V | A |
-| wake-up, PD falling to the first period within 3% | 2 us at most | 1.11 us | 1.23 us | 0.99 us | A |
-| supply current in power-down | 2 uA at most | 0.34 uA | 0.33 uA | 0.36 uA | A |
-| active power, code 4 | 250 uW at most, typ only | 148 uW | | | A |
-| CLK swing, every period | 90% of VDD at least | 102.3% | 103.7% | 100.0% | A |
-| restart after a 0.5 us PD pulse (project row) | within 5 mV of VL | -5.7 mV | -7.4 mV | -4.9 mV | A, open |
-| cycle jitter, an estimate from .noise (stretch) | 300 ps at most | 194 ps | 169 ps | 217 ps | A |
-| reversal step on RAMP, top / bottom | 2 mV (plan budget) | -6.2 / +2.7 mV | -15.1 / +1.9 mV | +3.5 / +1.4 mV | B |
-| comparator delay, cmp_h / cmp_l, 2.5 mV/ns | 3.5 to 6 ns (plan budget) | 5.36 / 4.35 ns | 5.67 / 5.58 ns | 4.91 / 4.39 ns | B |
+| smallest RAMP peak-to-peak, eight codes | 0.60 V at least | 0.630 V | 0.630 V | 0.628 V | A |
+| largest RAMP peak-to-peak, eight codes | 0.66 V at most | 0.639 V | 0.639 V | 0.637 V | A |
+| duty, code 4 | 47 to 53% | 49.69% | 49.73% | 49.59% | A |
+| duty, 20 mismatch samples | 47 to 53% | 49.46 to 49.90% | | | A |
+| RAMP peak-to-peak, 20 samples, mean less 3 sigma (project row) | 0.60 V at least | 0.625 V | | | A |
+| RAMP peak-to-peak, 20 samples, mean plus 3 sigma (project row) | 0.66 V at most | 0.646 V | | | A |
+| headroom, low knee | 0.37 V at most | 0.149 V | 0.140 V | 0.171 V | A, and D alone |
+| headroom, high knee | 1.03 V at least | 1.615 V | 1.442 V | 1.780 V | A |
+| wake-up, PD falling to the first period within 3% | 2 us at most | 0.87 us | 0.94 us | 0.81 us | A |
+| first period after PD against the final one (project row) | within 3% | -1.42% | -1.19% | -1.55% | A |
+| restart after a 0.5 us PD pulse (project row) | within 5 mV of VL | -3.3 mV | -4.2 mV | -2.7 mV | A |
+| supply current in power-down | 2 uA at most | 0.35 uA | 0.35 uA | 0.36 uA | A |
+| active power, code 4 | 250 uW at most, typ only | 204 uW | | | A |
+| CLK swing from its plateau levels, every period | 90% of VDD at least | 100.0% | 100.0% | 100.0% | A |
+| cycle jitter, an estimate from .noise (stretch) | 300 ps at most | 96 ps | 111 ps | 160 ps | A, schematic comparators and ladder |
+| drawn core: DRC (KLayout and Magic), LVS, area | clean, match | 0 errors, 167 devices and 22 ports match, 21,275 um² | | | D |
+| reversal step on RAMP, top / bottom (core bench, extracted core with 21.5 um plates) | 2 mV (plan budget) | -4.4 / -0.9 mV | -3.5 / -2.0 mV | -5.4 / -0.3 mV | E |
+| comparator delay, cmp_h / cmp_l, 2.5 mV/ns | 3.5 to 6 ns (plan budget) | 5.81 / 5.94 ns | 5.86 / 6.08 ns | 4.82 / 5.84 ns | F, schematic |
+| comparator offset, cmp_h / cmp_l, sigma over 19 mismatch samples | 2 mV (plan budget) | 2.5 / 2.4 mV | | | F, schematic, budget missed |
 
-Run A ends SIGNOFF OPEN: every row that failed is listed in `signoff/pending`, with the model, the trim engine,
-the drawn core, the planted faults, the 1 MHz and 4 MHz variants and the datasheet still to come. The frequency
-at each code is plotted in `doc/trim_codes.png`, and RAMP and CLK at typ in `doc/osc_typ.png` (both from
-`make plots`, schematic).
+Run A ends SIGNOFF OPEN and run D SIGNOFF PASS. The rows still open are listed in `signoff/pending`: the model, the trim engine
+with its flow and their faults, the 1 MHz and 4 MHz variants, the datasheet, and the mismatch and crossing
+records. The frequency at each code is plotted in `doc/trim_codes.png`, and RAMP and CLK at typ in
+`doc/osc_typ.png` (both from `make plots`). The reversal step is twice the plan's budget and kept after three
+recorded attempts (Design failures, "Reversal step larger than its budget"), and the model will carry it.
 
 ## Commands
 
     make          # the oscillator at typ, code 4: frequency, duty, RAMP and CLK swing, power
     make test     # the measurement and sizing tests, then `signoff run` on every corner, then signoff/pending
 
-`make blocks` runs the core and comparator block benches at the three corners, `make tables` regenerates the
+`make blocks` runs the core and comparator block benches at the three corners, `make gds` draws the core,
+`make mismatch`, `make crossings` and `make supply-sweep` make the records in `doc/`, `make tables` regenerates the
 sizing tables in `sizing/`, `make sizes` prints the sizes that `redramp/size.py` derives from them against the
 cells, and `make plots` remakes the PNG plots in `doc/`.
 
@@ -71,7 +84,9 @@ cells, and `make plots` remakes the PNG plots in `doc/`.
   `$PYTHON_EXE`'s klayout module for the layout plot.
 
 CI (`.ci/run`) installs what is missing, runs `make test` and fails when signoff says FAIL. In a fresh clone with
-an empty HOME on 8 cores, `make test` took 333 s, almost all of it in `signoff run`.
+an empty HOME on 8 cores, `make test` took 1939 s (run A, with two other simulations sharing the machine), almost
+all of it in `signoff run signoff/redramp.toml`, whose trim bench takes about 15 minutes a corner on the
+extracted core.
 
 ## Architecture
 

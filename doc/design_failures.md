@@ -134,3 +134,13 @@ trip point) and take 4.8 to 7.0 ns. Every frequency fell by about 3.5%, and slow
 1.932 MHz, 3.4% low, while fast_hot's code 0 ran at 1.928 MHz (trim bench, extracted core). The window was still
 symmetric, so the MIM plates went from 21.5 to 21.05 um, which takes about 0.15 pF off RAMP and raises every
 frequency by 3.6%.
+
+## Comparator offset over its budget (open)
+
+The first landing's pairs (3.2/0.35 NMOS and 6/0.35 PMOS) gave about 9 mV of random offset each, and 20 osc
+samples swung RAMP 0.606 to 0.651 V. The pairs are now 24/0.5 NMOS and 120/0.5 low-Vt PMOS a side, with longer
+mirror loads, and the cmp_delay bench gives 2.5 mV (cmp_h) and 2.4 mV (cmp_l) sigma over 19 samples at typ
+(schematic), against the 2 mV of the review's budget. The remainder comes from the later stages, whose share a
+longer first-stage load would cut at the cost of delay, and cmp_l's delay already reaches 7.0 ns at ss, 1.62 V,
+105 C. The swing rows hold over mismatch (3.3 mV sigma, 0.625 to 0.646 V at three sigma), so the budget is left
+open for the 4 MHz variant's comparators.
