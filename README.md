@@ -54,8 +54,8 @@ schematics with estimated wire loads between them, unless its row says otherwise
 | cycle jitter, an estimate from .noise (stretch) | 300 ps at most | 96 ps | 111 ps | 160 ps | A, schematic comparators and ladder |
 | drawn core: DRC (KLayout and Magic), LVS, area | clean, match | 0 errors, 167 devices and 22 ports match, 21,275 um² | | | D |
 | reversal step on RAMP, top / bottom (core bench, extracted core with 21.5 um plates) | 2 mV (plan budget) | -4.4 / -0.9 mV | -3.5 / -2.0 mV | -5.4 / -0.3 mV | E |
-| comparator delay, cmp_h / cmp_l, 2.5 mV/ns | 3.5 to 6 ns (plan budget) | 5.81 / 5.94 ns | 5.86 / 6.08 ns | 4.82 / 5.84 ns | F, schematic |
-| comparator offset, cmp_h / cmp_l, sigma over 19 mismatch samples | 2 mV (plan budget) | 2.5 / 2.4 mV | | | F, schematic, budget missed |
+| comparator delay, cmp_h / cmp_l, 2.5 mV/ns | 3.5 to 6 ns (plan budget) | 5.81 / 5.94 ns | 5.86 / 6.08 ns | 4.82 / 5.84 ns | F, schematic; cmp_l 0.08 ns over at slow_cold |
+| comparator offset, cmp_h / cmp_l, sigma over 19 mismatch samples | 2 mV (plan budget) | 2.5 / 2.4 mV | | | F, schematic (one of the 20 samples gave no offset); budget missed |
 
 Run A ends SIGNOFF OPEN and run D SIGNOFF PASS. The rows still open are listed in `signoff/pending`: the model, the trim engine
 with its flow and their faults, the 1 MHz and 4 MHz variants, the datasheet, and the mismatch and crossing
