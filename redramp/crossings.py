@@ -58,7 +58,8 @@ The three sign-off corners tie the process to one supply, one temperature and on
 slow_cold is ss at 1.62 V, -40 C with high R and C, and fast_hot is ff at 1.98 V, 105 C with low R and C.
 A figure can be worst where these pairings are broken, for example the comparators' delay with slow
 transistors at the hot end or the trim steps with the capacitor low and the current slow. We run each
-block's shortest bench once at six such crossings, without mismatch, on the schematic.
+block's shortest bench once at six such crossings, without mismatch, with the drawn core's extraction
+and the other blocks as schematics.
 
 | crossing | process | VDD | temperature | R and C |
 |---|---|---|---|---|
@@ -118,7 +119,7 @@ def crossings_section(figures, command, module_command, description):
             cells = [form.format(figures[(bench, name)][figure]) if (bench, name) in figures else ""
                      for name in names]
             lines.append(f"| {bench} | {label} | " + " | ".join(cells) + " |")
-    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}.", ""]
+    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}, and redramp_core is simulated from the C-only extraction of its layout.", ""]
     return "\n".join(lines)
 
 
@@ -154,7 +155,7 @@ def supply_section(found, command, module_command, description):
         lines.append(f"| {value:.2f} V | {charge:.4f} | {100 * (charge / reference['i_charge_ua'] - 1):+.2f}% | "
                      f"{discharge:.4f} | {100 * (discharge / reference['i_discharge_ua'] - 1):+.2f}% | "
                      f"{fixture:+.2f}% |")
-    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}.", ""]
+    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}, and redramp_core is simulated from the C-only extraction of its layout.", ""]
     return "\n".join(lines)
 
 

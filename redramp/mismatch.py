@@ -23,6 +23,7 @@ COLUMNS = (
     ("swing_min_v", "smallest swing V", "{:.4f}"),
     ("swing_max_v", "largest swing V", "{:.4f}"),
 )
+SECTION = "## Trim over mismatch"
 LIMITS = {"err_pct": (None, 3), "step_min_pct": (2, None), "step_max_pct": (None, 4),
           "swing_min_v": (0.60, None), "swing_max_v": (None, 0.66)}
 
@@ -138,7 +139,7 @@ def _outside(name, value):
 
 def format_doc(nominal, samples, module_command, command, description):
     lines = [
-        "# Trim over mismatch",
+        SECTION,
         "",
         "The trim bench runs the whole circuit at the eight trim codes and picks the code nearest 2.00 MHz. "
         "Here it is run once without mismatch and then for each mismatch sample at typ, with signoff's fixed "
@@ -148,7 +149,7 @@ def format_doc(nominal, samples, module_command, command, description):
         "",
         f"The record was made by `{module_command}`, which runs `{shlex.join(command)}` and reads each run's "
         f"printed figures from `spec/trim/{CORNER}_sample_N/command.log` under the output folder, and its seed "
-        f"from the model header beside it. {description}.",
+        f"from the model header beside it. {description}, and redramp_core is simulated from the C-only extraction of its layout.",
         "",
         "| run | seed | " + " | ".join(heading for _, heading, _ in COLUMNS) + " |",
         "|---" * (len(COLUMNS) + 2) + "|",
@@ -180,8 +181,19 @@ def format_doc(nominal, samples, module_command, command, description):
         lines.append(f"| {heading} | {spread.format(mean)} | {spread.format(sigma)} | "
                      f"{form.format(least)} | {form.format(greatest)} |")
     codes = sorted({int(figures["best_code"]) for figures in samples})
-    lines += ["", f"Best codes taken by the samples: {', '.join(str(code) for code in codes)}.", ""]
+    misses = [index for index, figures in enumerate(samples, start=1)
+              if any(_outside(name, figures[name]) for name, _, _ in COLUMNS)]
+    verdict = (f"Every one of the {len(samples)} samples meets those limits." if not misses else
+               f"Samples {', '.join(str(index) for index in misses)} miss a limit.")
+    lines += ["", f"Best codes taken by the samples: {', '.join(str(code) for code in codes)}. {verdict}", ""]
     return "\n".join(lines)
+
+
+def write_section(path, section):
+    """Replaces the trim section of the document, or adds it, and keeps what comes before it."""
+    old = path.read_text() if path.is_file() else "# Mismatch\n"
+    kept = old[:old.index(SECTION)] if SECTION in old else old
+    path.write_text(kept.rstrip("\n") + "\n\n" + section.rstrip("\n") + "\n")
 
 
 def main(argv=None):
@@ -216,7 +228,7 @@ def main(argv=None):
     except RecordError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
-    arguments.doc.write_text(text)
+    write_section(arguments.doc, text)
     print(f"mismatch: {len(samples)} samples written to {arguments.doc}")
     return 0
 

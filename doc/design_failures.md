@@ -144,3 +144,14 @@ mirror loads, and the cmp_delay bench gives 2.5 mV (cmp_h) and 2.4 mV (cmp_l) si
 longer first-stage load would cut at the cost of delay, and cmp_l's delay already reaches 7.0 ns at ss, 1.62 V,
 105 C. The swing rows hold over mismatch (3.3 mV sigma, 0.625 to 0.646 V at three sigma), so the budget is left
 open for the 4 MHz variant's comparators.
+
+## Comparator delay at the slow, hot crossing
+
+At ss, 1.62 V, 105 C with high R and C, a crossing that the sign-off corners leave out, the cmp_delay bench
+gives 6.43 ns for cmp_h and 6.88 ns for cmp_l on its 2.5 mV/ns ramp (`make crossings`, doc/crossings.md),
+against the plan's 3.5 to 6 ns for each comparator. The tails take a fixed share of IBIAS, so nothing
+speeds the stages up where slow devices meet a hot die and a low supply. The causes inside the comparators
+were not separated by further runs. The loop is slower there but the trim absorbs it: the trim bench at the same crossing
+meets every trim row (best code 7, 0.66% off 2.00 MHz, steps 2.98 to 3.60%, swing 0.634 to 0.642 V). The
+period model takes each corner's delays from its own block runs, so the delay is carried where it acts. No
+change was made; the 4 MHz variant needs faster comparators anyway and is listed as pending.

@@ -19,8 +19,55 @@ so a part at three sigma still swings 0.625 to 0.646 V against the specification
 
 ## Trim over mismatch
 
-`make mismatch` runs the trim bench at typ over 30 samples and records per sample the best code, its error and
-the smallest and largest code step (`python3 -m redramp.mismatch --samples 30`). It has not been run on the
-current design: one trim sample takes about 13 minutes with the extracted core, so the record needs about seven
-hours of one core. Its two-sample test run was made on an earlier design and is not kept here. The frequency
-spread above (0.6% sigma at code 4) is what the best-code error and the steps of each sample will move with.
+The trim bench runs the whole circuit at the eight trim codes and picks the code nearest 2.00 MHz. Here it is run once without mismatch and then for each mismatch sample at typ, with signoff's fixed seeds, so the spread of the best code's error, the code steps and the RAMP swing can be read per sample. A step is f(k+1)/f(k) - 1 between adjacent codes, and the swing is RAMP's peak-to-peak per period over all eight codes.
+
+The record was made by `python3 -m redramp.mismatch --samples 30 --cores 4`, which runs `signoff sim signoff/redramp.toml trim --corner typ --samples 30 --out build/mismatch -j 2` and reads each run's printed figures from `spec/trim/typ_sample_N/command.log` under the output folder, and its seed from the model header beside it. Schematic of redramp_control, redramp_bias, redramp_ladder, redramp_cmp_h, redramp_cmp_l and 1 more, and redramp_core is simulated from the C-only extraction of its layout.
+
+| run | seed | best code | error % | smallest step % | largest step % | smallest swing V | largest swing V |
+|---|---|---|---|---|---|---|---|
+| no mismatch |  | 3 | 1.06 | 2.92 | 3.69 | 0.6303 | 0.6387 |
+| sample 1 | 1 | 3 | 0.57 | 2.94 | 3.72 | 0.6243 | 0.6327 |
+| sample 2 | 2 | 4 | 1.44 | 2.98 | 3.64 | 0.6343 | 0.6428 |
+| sample 3 | 3 | 3 | 0.91 | 2.89 | 3.60 | 0.6308 | 0.6393 |
+| sample 4 | 4 | 3 | 1.58 | 2.86 | 3.60 | 0.6331 | 0.6410 |
+| sample 5 | 5 | 3 | 1.39 | 3.00 | 3.72 | 0.6290 | 0.6369 |
+| sample 6 | 6 | 3 | 0.47 | 2.95 | 3.79 | 0.6246 | 0.6331 |
+| sample 7 | 7 | 3 | 1.35 | 2.97 | 3.65 | 0.6318 | 0.6394 |
+| sample 8 | 8 | 3 | 1.39 | 2.99 | 3.65 | 0.6308 | 0.6394 |
+| sample 9 | 9 | 4 | 1.09 | 2.80 | 3.66 | 0.6343 | 0.6428 |
+| sample 10 | 10 | 3 | 0.32 | 2.93 | 3.63 | 0.6305 | 0.6393 |
+| sample 11 | 11 | 4 | 1.48 | 2.96 | 3.73 | 0.6312 | 0.6385 |
+| sample 12 | 12 | 3 | 0.80 | 2.90 | 3.70 | 0.6292 | 0.6368 |
+| sample 13 | 13 | 3 | 1.23 | 2.87 | 3.65 | 0.6343 | 0.6436 |
+| sample 14 | 14 | 3 | 0.94 | 2.94 | 3.62 | 0.6284 | 0.6365 |
+| sample 15 | 15 | 3 | 1.24 | 2.98 | 3.74 | 0.6303 | 0.6377 |
+| sample 16 | 16 | 3 | 1.55 | 2.88 | 3.61 | 0.6275 | 0.6371 |
+| sample 17 | 17 | 4 | 0.53 | 2.85 | 3.61 | 0.6369 | 0.6457 |
+| sample 18 | 18 | 3 | 0.58 | 2.94 | 3.64 | 0.6304 | 0.6385 |
+| sample 19 | 19 | 3 | 0.60 | 2.92 | 3.70 | 0.6271 | 0.6355 |
+| sample 20 | 20 | 3 | 1.22 | 2.82 | 3.65 | 0.6324 | 0.6404 |
+| sample 21 | 21 | 3 | 1.17 | 2.96 | 3.64 | 0.6343 | 0.6423 |
+| sample 22 | 22 | 3 | 0.16 | 2.96 | 3.64 | 0.6228 | 0.6310 |
+| sample 23 | 23 | 3 | 1.21 | 2.98 | 3.68 | 0.6319 | 0.6394 |
+| sample 24 | 24 | 3 | 0.52 | 2.94 | 3.68 | 0.6299 | 0.6377 |
+| sample 25 | 25 | 4 | 1.52 | 2.96 | 3.73 | 0.6320 | 0.6397 |
+| sample 26 | 26 | 3 | 1.21 | 2.94 | 3.67 | 0.6260 | 0.6346 |
+| sample 27 | 27 | 3 | 0.26 | 2.91 | 3.62 | 0.6250 | 0.6332 |
+| sample 28 | 28 | 4 | 1.61 | 2.87 | 3.80 | 0.6309 | 0.6388 |
+| sample 29 | 29 | 4 | 0.97 | 2.81 | 3.67 | 0.6351 | 0.6439 |
+| sample 30 | 30 | 3 | 0.30 | 2.93 | 3.62 | 0.6268 | 0.6346 |
+
+Bold figures are outside the specification's limits (error 3% at most, steps 2 to 4%, swing 0.60 to 0.66 V).
+
+Over the 30 samples:
+
+| figure | mean | sigma | least | greatest |
+|---|---|---|---|---|
+| best code | 3.23 | 0.43 | 3 | 4 |
+| error % | 0.99 | 0.45 | 0.16 | 1.61 |
+| smallest step % | 2.92 | 0.05 | 2.80 | 3.00 |
+| largest step % | 3.67 | 0.05 | 3.60 | 3.80 |
+| smallest swing V | 0.6302 | 0.0035 | 0.6228 | 0.6369 |
+| largest swing V | 0.6384 | 0.0036 | 0.6310 | 0.6457 |
+
+Best codes taken by the samples: 3, 4. Every one of the 30 samples meets those limits.
