@@ -3,7 +3,7 @@ CONFIG := signoff/redramp.toml
 CORE := signoff/redramp_core.toml
 PYTHON ?= python3
 
-.PHONY: osc test pytest signoff blocks tables sizes plots gds clean mismatch crossings supply-sweep
+.PHONY: osc test pytest signoff blocks tables sizes plots gds clean mismatch crossings supply-sweep logic flow model yield
 
 # the main job: the whole circuit at the typical corner, untrimmed
 osc:
@@ -25,6 +25,16 @@ signoff: gds
 blocks:
 	signoff sim $(CONFIG) core cmp_delay --corner typ,slow_cold,fast_hot --out build/signoff/blocks
 
+# the period model against the whole circuit at the three corners
+model: gds
+	signoff sim $(CONFIG) model --corner typ,slow_cold,fast_hot --samples 0 --out build/signoff/model
+
+# the trim engine's Icarus benches, and the engine through ORFS on sky130hd (about 4 minutes on two cores)
+logic:
+	signoff sim $(CONFIG) logic --corner typ
+flow:
+	flow/run.sh build/orfs
+
 # generated sizing tables (slow: about a minute)
 tables:
 	$(PYTHON) sizing/make_tables.py
@@ -38,13 +48,18 @@ plots: gds
 	$(PYTHON) doc/make_plots.py $(PLOTS_FROM)
 	$$PYTHON_EXE layout/plot_core.py build/gds/redramp_core.gds doc/core_layout.png
 
-# trim figures of 30 mismatch samples at typ into doc/mismatch.md: 31 trim runs of about 16 min, two at a time
+# trim figures of 30 mismatch samples at typ into doc/mismatch.md: 31 trim runs of about 8 min, four at a time
 mismatch:
-	$(PYTHON) -m redramp.mismatch --samples 30
+	$(PYTHON) -m redramp.mismatch --samples 30 --cores 4
 
-# block benches at six corner crossings into doc/crossings.md: six trim runs set the time, about an hour
+# block benches at six corner crossings into doc/crossings.md: six trim runs set the time, about half an hour
 crossings:
-	$(PYTHON) -m redramp.crossings
+	$(PYTHON) -m redramp.crossings --cores 3
+
+# yield after trim from model draws into doc/yield.md and doc/yield.png, and the trim engine bench's
+# oscillator table tests/cases/oscillator_codes.txt: 33 block runs of about a minute, six at a time
+yield:
+	$(PYTHON) -m redramp.trim_yield --cores 6
 
 # code-4 array currents for VDD from 1.55 to 1.98 V at slow_cold, into doc/crossings.md
 supply-sweep:

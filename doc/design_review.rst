@@ -30,7 +30,10 @@ Each row gives the failing case, its severity, the fix and the run that covers i
      - each array is steered to RAMP or to a dump node, one series switch a branch; the model takes the step
        from a core run
      - core bench (the step at each reversal, printed); three attempts brought the top step to about -2 to -3 mV
-       at every corner (Design failures, "Reversal step larger than its budget"); model_match comes with the model
+       at every corner (Design failures, "Reversal step larger than its budget"); the model bench takes each
+       step from a run of the core with the comparators and the latch, as the level from which the next ramp
+       starts at its steady slope, puts it in the period where it acts, and model_match holds the model within
+       1% of the whole circuit at every code and corner (0.05 to 0.14%)
    * - R3
      - a VCN made from a PMOS copy of a VBP that power-down parks at VDD stays at 0 V after PD falls, so the
        bias has a zero-current state
@@ -47,7 +50,8 @@ Each row gives the failing case, its severity, the fix and the run that covers i
      - one comparator delay per corner leaves the model 0.47% off at code 0 and 0.37% at code 7
      - serious
      - the model measures tdH and tdL at each code's own slope
-     - comes with the model (model_match); sizing/cmp_delay.csv holds the delays against slope today
+     - model bench: tdH and tdL of every code from a delay run with RAMP at that code's own slopes, then
+       model_match against the whole circuit at all eight codes at every corner
    * - R6
      - a latch that sticks after its third period made period 3 the final one, and settle_us passed
      - serious
@@ -121,7 +125,8 @@ mismatch samples of the osc bench. Cases L1 to L8 came from that reading.
      - serious
      - three recorded attempts (Design failures, "Reversal step larger than its budget"); the model carries the
        remaining 2 to 3 mV
-     - core bench at the three corners; model_match with the model
+     - core bench at the three corners; the model bench's step runs (top step -2.7 to -10 mV as the level that
+       the next ramp starts from, which includes the current's settling after the reversal) and model_match
    * - L4
      - first period after PD 25 to 28% long
      - serious

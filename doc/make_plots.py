@@ -1,4 +1,4 @@
-"""Plots for the README and the datasheet: RAMP and CLK at typ, and frequency against trim code."""
+"""Plots for the README and the datasheet: RAMP and CLK, frequency against code and temperature, the wake-up."""
 
 import pathlib
 import subprocess
@@ -24,8 +24,27 @@ def simulate(bench, corners):
     return folder
 
 
+def run_file(folder, bench, corner, name):
+    """A file of one bench run in a finished signoff folder, never one of a planted fault's runs."""
+    found = [path for path in folder.rglob(f"{bench}/{corner}/{name}")
+             if not any("fault" in part for part in path.relative_to(folder).parts)]
+    if len(found) != 1:
+        raise SystemExit(f"{folder}: {len(found)} runs of {bench} at {corner} hold {name}, one expected")
+    return found[0]
+
+
+def printed(folder, bench, corner):
+    """The 'name = number' lines that a command bench printed."""
+    figures = {}
+    for line in run_file(folder, bench, corner, "command.log").read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name.strip()] = value.strip()
+    return figures
+
+
 def waveform(folder):
-    data = raw.read(next(folder.rglob("osc/typ/osc.raw")))
+    data = raw.read(run_file(folder, "osc", "typ", "osc.raw"))
     t = data["time"] * 1e6
     window = (t >= 2.2) & (t <= 3.3)
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 3.6), sharex=True)
@@ -44,14 +63,11 @@ def waveform(folder):
 def trim_curves(folder):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
-        printed = {}
-        for line in next(folder.rglob(f"trim/{corner}/command.log")).read_text().splitlines():
-            name, _, value = line.partition(" = ")
-            if name.startswith("freq_code"):
-                printed[int(name[len("freq_code"):-len("_mhz")])] = float(value)
-        if sorted(printed) != list(range(8)):
-            raise SystemExit(f"trim at {corner}: codes {sorted(printed)} printed, 0 to 7 needed")
-        axis.plot(range(8), [printed[code] for code in range(8)], "o-", label=corner)
+        found = {int(name[len("freq_code"):-len("_mhz")]): float(value)
+                 for name, value in printed(folder, "trim", corner).items() if name.startswith("freq_code")}
+        if sorted(found) != list(range(8)):
+            raise SystemExit(f"trim at {corner}: codes {sorted(found)} printed, 0 to 7 needed")
+        axis.plot(range(8), [found[code] for code in range(8)], "o-", label=corner)
     axis.axhspan(1.94, 2.06, color="0.85", label="2.00 MHz +-3%")
     axis.set_xlabel("TRIM code")
     axis.set_ylabel("frequency (MHz)")
@@ -61,12 +77,62 @@ def trim_curves(folder):
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "trim_codes.png", dpi=80)
 
+
+def wake(folder):
+    data = raw.read(run_file(folder, "wake", "typ", "wake1.raw"))
+    t = data["time"] * 1e6
+    window = t <= 2.5
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 4.4), sharex=True)
+    axes[0].plot(t[window], data["v(ramp)"][window], label="RAMP")
+    axes[0].plot(t[window], data["v(xdut.vl)"][window], "--", label="VL tap")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="upper right", fontsize="small")
+    axes[1].plot(t[window], data["v(xdut.ready)"][window], label="READY")
+    axes[1].plot(t[window], data["v(xdut.hold)"][window], label="HOLD")
+    axes[1].set_ylabel("V")
+    axes[1].legend(loc="upper right", fontsize="small")
+    axes[2].plot(t[window], data["v(clk)"][window])
+    axes[2].set_ylabel("CLK (V)")
+    axes[2].set_xlabel("time (us); PD falls at 0.2 us")
+    for axis in axes:
+        axis.grid(True)
+    figure.suptitle("wake bench, typ, code 4 (extracted core)")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "wake_typ.png", dpi=80)
+
+
+def tempco(folder):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner in CORNERS:
+        found = {}
+        for name, value in printed(folder, "model", corner).items():
+            if name.startswith("freq_trimmed_") and name.endswith("c_mhz"):
+                label = name[len("freq_trimmed_"):-len("c_mhz")]
+                found[-int(label[1:]) if label.startswith("m") else int(label)] = float(value)
+        if len(found) < 3:
+            raise SystemExit(f"model at {corner}: {len(found)} temperatures printed, 3 needed")
+        temperatures = sorted(found)
+        axis.plot(temperatures, [found[temperature] for temperature in temperatures], "o-", label=corner)
+    axis.axhspan(1.94, 2.06, color="0.85", label="2.00 MHz +-3%")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("frequency (MHz)")
+    axis.grid(True)
+    axis.legend()
+    axis.set_title("after one trim at 27 C (model)")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "tempco.png", dpi=80)
+
+
 if __name__ == "__main__":
     # a finished signoff run (build/signoff/redramp, say) serves both plots without simulating again
     if len(sys.argv) > 1:
         finished = pathlib.Path(sys.argv[1])
         waveform(finished)
         trim_curves(finished)
+        wake(finished)
+        tempco(finished)
     else:
         waveform(simulate("osc", ["typ"]))
         trim_curves(simulate("trim", CORNERS))
+        wake(simulate("wake", ["typ"]))
+        tempco(simulate("model", CORNERS))

@@ -120,6 +120,21 @@ def run_signoff(command):
     return output
 
 
+def recorded(log, module_command, read_only, simulate):
+    """signoff's output, from simulate() or from an earlier run's log, with the module's command line.
+
+    The log keeps the command line and the output, so --read-only can redo a record without simulating.
+    """
+    if read_only:
+        if not log.is_file():
+            raise RecordError(f"{log} is missing: no earlier run to read")
+        module_command, output = log.read_text().split("\n", 1)
+        return module_command.removeprefix("# "), output
+    output = simulate()
+    log.write_text(f"# {module_command}\n{output}")
+    return module_command, output
+
+
 def run_description(output):
     """signoff's own line on what was simulated (for example 'Schematic of redramp_core, ...')."""
     for line in output.splitlines():
@@ -212,17 +227,9 @@ def main(argv=None):
     command = signoff_command(arguments.samples, arguments.out, arguments.cores)
     module_command = shlex.join(["python3", "-m", "redramp.mismatch", *(sys.argv[1:] if argv is None else argv)])
     out = arguments.out if arguments.out.is_absolute() else ROOT / arguments.out
-    log = out / "signoff.log"
     try:
-        # signoff.log keeps the module's command line and signoff's output, so --read-only can redo the record
-        if arguments.read_only:
-            if not log.is_file():
-                raise RecordError(f"{log} is missing: no earlier run to read")
-            module_command, output = log.read_text().split("\n", 1)
-            module_command = module_command.removeprefix("# ")
-        else:
-            output = run_signoff(command)
-            log.write_text(f"# {module_command}\n{output}")
+        module_command, output = recorded(out / "signoff.log", module_command, arguments.read_only,
+                                          lambda: run_signoff(command))
         nominal, samples = collect(out, arguments.samples)
         text = format_doc(nominal, samples, module_command, command, run_description(output))
     except RecordError as error:

@@ -21,7 +21,8 @@ to 2.00 MHz within 3%. PD parks the circuit at VL with CLK low, and the first cy
 ## Results
 
 Every figure below comes from the whole circuit with the drawn core's C-only extraction and the other blocks as
-schematics with estimated wire loads between them, unless its row says otherwise. The model does not exist yet.
+schematics with estimated wire loads between them, unless its row says otherwise. The model's rows come from
+the period model on block runs at each corner, and the trim engine's from Icarus and the OpenROAD flow.
 
 - Run A is the clean-clone CI run of commit 3591fdb (`signoff run signoff/redramp.toml`, as CI makes it).
 - Run E is the core bench (`signoff sim signoff/redramp.toml core`) on the extracted core of commit 88c16fb,
@@ -29,6 +30,10 @@ schematics with estimated wire loads between them, unless its row says otherwise
 - Run F is the cmp_delay bench alone (`signoff sim signoff/redramp.toml cmp_delay`, at the three corners and
   over 20 samples at typ) with the comparators of commit 7248a30.
 - Run D is `signoff run signoff/redramp_core.toml` in the same CI run, the drawn core alone.
+- Run G is the clean-clone CI run that lands the model, the trim engine and its flow.
+- Run M is `make mismatch` (the trim bench over 30 samples at typ, doc/mismatch.md), run C is `make
+  crossings` (block benches at six corner crossings, doc/crossings.md) and run Y is `make yield` (the trim
+  procedure on model draws, doc/yield.md).
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -56,12 +61,18 @@ schematics with estimated wire loads between them, unless its row says otherwise
 | reversal step on RAMP, top / bottom (core bench, extracted core with 21.5 um plates) | 2 mV (plan budget) | -4.4 / -0.9 mV | -3.5 / -2.0 mV | -5.4 / -0.3 mV | E |
 | comparator delay, cmp_h / cmp_l, 2.5 mV/ns | 3.5 to 6 ns (plan budget) | 5.81 / 5.94 ns | 5.86 / 6.08 ns | 4.82 / 5.84 ns | F, schematic; cmp_l 0.08 ns over at slow_cold |
 | comparator offset, cmp_h / cmp_l, sigma over 19 mismatch samples | 2 mV (plan budget) | 2.5 / 2.4 mV | | | F, schematic (one of the 20 samples gave no offset); budget missed |
+| trim over 30 mismatch samples: best-code error, steps, swing | 3%, 2 to 4%, 0.60 to 0.66 V | 0.16 to 1.61%, 2.80 to 3.80%, 0.623 to 0.646 V | | | M |
+| trim at six corner crossings: best-code error, steps | 3%, 2 to 4% | 0.25 to 1.74%, 2.87 to 3.79% | | | C |
+| model against the whole circuit, eight codes (model_match) | 1% at most | 0.051% | 0.071% | 0.140% | G, model |
+| drift from -40 to 105 C after one trim at 27 C (tempco, stretch) | 5% at most | 0.53% | 0.53% | 0.80% | G, model |
+| trim engine bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | | G, Icarus |
+| trim engine setup and hold slack, router violations | 0 ns, 0 ns, 0 | 6.82 ns, 0.11 ns, 0 | | | G, ORFS sky130hd, slow and fast libraries, 5% derate |
 
-Run A ends SIGNOFF OPEN and run D SIGNOFF PASS. The rows still open are listed in `signoff/pending`: the model, the trim engine
-with its flow and their faults, the 1 MHz and 4 MHz variants, the datasheet, and the mismatch and crossing
-records. The frequency at each code is plotted in `doc/trim_codes.png`, and RAMP and CLK at typ in
-`doc/osc_typ.png` (both from `make plots`). The reversal step is twice the plan's budget and kept after three
-recorded attempts (Design failures, "Reversal step larger than its budget"), and the model will carry it.
+Run G ends SIGNOFF OPEN and its run of the drawn core SIGNOFF PASS. The items still open are listed in
+`signoff/pending`: the 1 MHz and 4 MHz variants. The datasheet (`doc/datasheet.md`) gives every row with its
+worst figure at each corner, the trim procedure and the wake-up timing, with the plots that `make plots` makes.
+The reversal step is twice the plan's budget and kept after three recorded attempts (Design failures,
+"Reversal step larger than its budget"); the model carries it in its period equation.
 
 ## Commands
 
@@ -69,9 +80,12 @@ recorded attempts (Design failures, "Reversal step larger than its budget"), and
     make test     # the measurement and sizing tests, then `signoff run` on every corner, then signoff/pending
 
 `make blocks` runs the core and comparator block benches at the three corners, `make gds` draws the core,
-`make mismatch`, `make crossings` and `make supply-sweep` make the records in `doc/`, `make tables` regenerates the
-sizing tables in `sizing/`, `make sizes` prints the sizes that `redramp/size.py` derives from them against the
-cells, and `make plots` remakes the PNG plots in `doc/`.
+`make model` runs the period model against the whole circuit at the three corners, `make logic` runs the trim
+engine's Icarus benches and `make flow` takes the engine through the OpenROAD flow. `make mismatch`, `make
+crossings`, `make supply-sweep` and `make yield` make the records in `doc/` (`make yield` also writes the trim
+engine bench's oscillator table, `tests/cases/oscillator_codes.txt`), `make tables` regenerates the sizing
+tables in `sizing/`, `make sizes` prints the sizes that `redramp/size.py` derives from them against the cells,
+and `make plots` remakes the PNG plots in `doc/`.
 
 ## What the project needs
 
@@ -80,8 +94,10 @@ cells, and `make plots` remakes the PNG plots in `doc/`.
   copy of the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
 - Magic, netgen and KLayout, which `signoff` runs for the drawn core's DRC, LVS and extraction.
-- Python 3.11 with numpy, pytest and gdstk (the layout script); matplotlib for `make plots` only, and
-  `$PYTHON_EXE`'s klayout module for the layout plot.
+- Icarus Verilog for the trim engine's benches, and Yosys with its built-in slang reader, OpenROAD and
+  OpenROAD-flow-scripts (in `$FLOW_HOME`, with the sky130hd platform) for its flow.
+- Python 3.11 with numpy, pytest and gdstk (the layout script); matplotlib for `make plots` and `make yield`
+  only, and `$PYTHON_EXE`'s klayout module for the layout plot.
 
 CI (`.ci/run`) installs what is missing, runs `make test` and fails when signoff says FAIL. In a fresh clone with
 an empty HOME on 8 cores, `make test` took 1939 s (run A, with two other simulations sharing the machine), almost
@@ -141,7 +157,7 @@ waits in its charge state. HOLD rises with PARK and ties RAMP to the VL tap.
 
 When PD falls, PARK falls at once and the bias, the arrays and the comparators wake, but HOLD stays high until
 the bias raises READY. READY comes from a replica charge unit that fills an 8 um MIM plate, so it rises only
-once VBP and VCP carry the arrays' current, about 0.3 us after PD falls. Until then RAMP stays at VL, CLK stays
+once VBP and VCP carry the arrays' current, 0.38 to 0.40 us after PD falls at the three corners. Until then RAMP stays at VL, CLK stays
 low and the charge array runs into its dump. When HOLD falls, CLK rises and the first charge starts from VL at
 full current, so the first period is within 1.6% of the final one. A PD pulse shorter than the discharge simply
 ends the forced discharge, and the next cycle starts from VL as usual.
@@ -153,15 +169,62 @@ The charge array is steered to its dump while HOLD is high, because switching it
 pushes charge into RAMP and the VL tap. The discharge array's dump is held by a low-Vt follower from VREF, about
 0.1 V under VH at every corner, so the step that a reversal leaves on RAMP stays small and of one sign.
 
+### The period model and the trim
+
+`redramp/model.py` computes each code's period as T = C (VH - VL)(1/Ich + 1/Idis) + tdH (1 + Ich/Idis) +
+tdL (1 + Idis/Ich), plus the time that the reversal steps at the top and the bottom leave on the next ramp. The
+model bench (`benches/model.py`) takes every parameter from block runs at its corner: the arrays' currents over
+VL to VH at each code, the capacitance on RAMP from the ramp times with the comparators and the load, the
+ladder's taps, each code's delays with RAMP at that code's own slopes, and the steps from a run of the core
+with the latch. It then runs the whole circuit at the eight codes and prints the largest difference, and it
+repeats the block runs at -40, 27 and 105 C for the drift after one trim at 27 C.
+
+The production trim measures code 4, predicts the best code from the model's typical step table, measures
+that code and its neighbour toward 2.00 MHz and keeps the nearest (`redramp/trim.py`). `make yield` applies it
+to model draws whose spread comes from the model bench's block runs over 30 mismatch samples (doc/yield.md).
+
+### The trim engine
+
+`rtl/redramp_trim.sv` runs the same procedure on chip. A start edge sets TRIM to 4. After a settling window of
+2^10 cycles of the 50 MHz clock, the engine counts synchronised CLK rising edges over 2^14 cycles (655 at
+2.00 MHz). It multiplies code 4's count by each entry of the step table and compares the products with the
+target times code 4's entry, so the prediction needs no division. It then measures the predicted code and its
+neighbour toward the target (only the neighbour when the prediction is code 4), keeps the measured code whose
+count is nearest the target, ties to the lower code, and raises done if |count - target| × 100 ≤ 3 × target,
+else fail.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 50 MHz system clock |
+| rst_n | input | 1 | asynchronous reset, active low, released synchronously inside |
+| start | input | 1 | a rising edge starts a trim; ignored while busy |
+| osc_clk | input | 1 | CLK of the oscillator, asynchronous, through a two-flop synchroniser |
+| target | input | 12 | CLK rising edges expected in one window (655 for 2.00 MHz) |
+| trim | output | 3 | TRIM[2:0]; 4 after reset; holds the kept code after done or fail |
+| busy | output | 1 | high while a trim runs |
+| done | output | 1 | the kept code's count is within 3% of target, until the next start |
+| fail | output | 1 | no measured code is within 3% of target, until the next start |
+
+The logic bench (`benches/logic.py`) runs the self-checking bench `tb/redramp_trim_tb.sv` in Icarus around a
+behavioural oscillator whose frequency at each code comes from `tests/cases/oscillator_codes.txt` (the model at
+the three corners and four mismatch draws, written by `make yield`), checks that the engine keeps the code that
+the model calls best and raises fail where no code is within 3%, and runs the reset test, which counts X and Z
+on the outputs. The flow bench runs `flow/run.sh`, the stock OpenROAD-flow-scripts flow for sky130hd with the
+slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries and a 5% derate, and reads the worst slack and
+the router's violations from its reports.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | the seven leaf subcircuits, their generator and the top level |
-| benches/ | the decks, their post scripts, the trim command and the shared bench fixture |
-| redramp/ | raw-file reader, waveform measurements, ngspice runs for command benches, sizing |
+| benches/ | the decks, their post scripts, the trim, model, logic and flow commands and the shared bench fixture |
+| redramp/ | raw-file reader, waveform measurements, ngspice runs for command benches, sizing, the period model, the trim procedure and its yield |
+| rtl/ | the trim engine and its synchroniser |
+| tb/ | the trim engine's self-checking bench, its reset test and the behavioural oscillator |
+| flow/ | the trim engine's ORFS configuration, constraints and run script |
 | sizing/ | sweep decks, their generators and the generated tables |
 | signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
 | tests/ | pytest tests, with the inputs that the project writes in tests/cases/ and the planted faults in tests/faults/ |
 | layout/ | the drawn core's gdstk script and its plot |
-| doc/ | design review, design failures, crossings, mismatch record, plots and their script |
+| doc/ | datasheet, design review, design failures, crossings, mismatch and yield records, plots and their script |

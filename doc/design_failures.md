@@ -155,3 +155,24 @@ were not separated by further runs. The loop is slower there but the trim absorb
 meets every trim row (best code 7, 0.66% off 2.00 MHz, steps 2.98 to 3.60%, swing 0.634 to 0.642 V). The
 period model takes each corner's delays from its own block runs, so the delay is carried where it acts. No
 change was made; the 4 MHz variant needs faster comparators anyway and is listed as pending.
+
+## Loop delay over the plan's budget
+
+The model bench's delay runs time each code from RAMP crossing a threshold to the reversal of CHGB, with
+RAMP at that code's own slope. That loop delay is 7.0 to 7.4 ns at typ, 7.9 to 8.3 ns at slow_cold and 5.7
+to 6.7 ns at fast_hot, against the plan's 4 to 7 ns. The comparators alone take 4.8 to 6.1 ns on the
+cmp_delay bench's 2.5 mV/ns ramp, and the latch adds the rest. The frequency
+plan was re-centred on the measured frequencies after the comparators changed (Design failures, "Trim
+window moved by the new comparators"), so the trim still brings every corner, crossing and mismatch sample
+within 1.8% of 2.00 MHz, and the swing stays within 0.62 to 0.65 V. The delay is left as it is and carried
+by the model, which takes it at each code's slope.
+
+## Reversal step read low by a short fit
+
+The core bench fits lines to RAMP 10 to 60 ns on each side of a reversal and gave a top step of -3.5 to
+-5.4 mV. After a reversal the new array current takes tens of ns to settle, so the ramp's start is bent and
+a fit that begins 10 ns after the reversal misses part of the step. The model bench instead takes the step
+as the level from which the next ramp, at its steady slope, reaches the far threshold when it does. By
+that definition the top step is -8.1 to -9.0 mV at typ, -2.7 to -2.9 mV at slow_cold and -8.4 to -10.0 mV
+at fast_hot, and the bottom step +0.5 to +1.9 mV. The model puts the step into the period with that
+definition, and model_match holds it to the whole circuit.
