@@ -30,7 +30,8 @@ the period model on block runs at each corner, and the trim engine's from Icarus
 - Run F is the cmp_delay bench alone (`signoff sim signoff/redramp.toml cmp_delay`, at the three corners and
   over 20 samples at typ) with the comparators of commit 7248a30.
 - Run D is `signoff run signoff/redramp_core.toml` in the same CI run, the drawn core alone.
-- Run G is the clean-clone CI run that lands the model, the trim engine and its flow.
+- Run G is the clean-clone CI run of commit d66f843, which adds the model, the trim engine and its flow. It
+  gave the same worst figure as run A for every row that run A holds.
 - Run M is `make mismatch` (the trim bench over 30 samples at typ, doc/mismatch.md), run C is `make
   crossings` (block benches at six corner crossings, doc/crossings.md) and run Y is `make yield` (the trim
   procedure on model draws, doc/yield.md).
@@ -67,12 +68,17 @@ the period model on block runs at each corner, and the trim engine's from Icarus
 | drift from -40 to 105 C after one trim at 27 C (tempco, stretch) | 5% at most | 0.53% | 0.53% | 0.80% | G, model |
 | trim engine bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | | G, Icarus |
 | trim engine setup and hold slack, router violations | 0 ns, 0 ns, 0 | 6.82 ns, 0.11 ns, 0 | | | G, ORFS sky130hd, slow and fast libraries, 5% derate |
+| loop delay, threshold crossing to CHGB, codes 0 and 7, tdH / tdL | 4 to 7 ns (plan budget) | 7.0 to 7.4 / 7.1 to 7.3 ns | 7.9 to 8.3 / 7.9 ns | 5.7 to 5.9 / 6.6 to 6.7 ns | G, model bench's delay runs; budget missed |
+| reversal step as the next ramp's starting level, codes 0 and 7, top / bottom | 2 mV (plan budget) | -8.1 to -9.0 / +0.5 to +0.6 mV | -2.7 to -2.9 / +1.1 mV | -8.4 to -10.0 / +1.6 to +1.9 mV | G, model bench's step runs; budget missed |
 
-Run G ends SIGNOFF OPEN and its run of the drawn core SIGNOFF PASS. The items still open are listed in
-`signoff/pending`: the 1 MHz and 4 MHz variants. The datasheet (`doc/datasheet.md`) gives every row with its
+Run G ends SIGNOFF PASS for both configurations, the whole circuit and the drawn core, with both planted faults
+of each caught. The items still open are listed in `signoff/pending`: the 1 MHz and 4 MHz variants, which no
+row reads yet. The datasheet (`doc/datasheet.md`) gives every row with its
 worst figure at each corner, the trim procedure and the wake-up timing, with the plots that `make plots` makes.
-The reversal step is twice the plan's budget and kept after three recorded attempts (Design failures,
-"Reversal step larger than its budget"); the model carries it in its period equation.
+The reversal step and the loop delay are over the plan's budgets. The step was kept after three recorded
+attempts (Design failures, "Reversal step larger than its budget"), the core bench's short fit reads it low
+(Design failures, "Reversal step read low by a short fit"), and the model carries both in its period
+equation, so the trim and model rows hold with them.
 
 ## Commands
 
@@ -99,10 +105,10 @@ and `make plots` remakes the PNG plots in `doc/`.
 - Python 3.11 with numpy, pytest and gdstk (the layout script); matplotlib for `make plots` and `make yield`
   only, and `$PYTHON_EXE`'s klayout module for the layout plot.
 
-CI (`.ci/run`) installs what is missing, runs `make test` and fails when signoff says FAIL. In a fresh clone with
-an empty HOME on 8 cores, `make test` took 1939 s (run A, with two other simulations sharing the machine), almost
-all of it in `signoff run signoff/redramp.toml`, whose trim bench takes about 15 minutes a corner on the
-extracted core.
+CI (`.ci/run`) installs what is missing, checks that the tools above are there, runs `make test` and fails when
+signoff says FAIL. In a fresh clone with an empty HOME on 8 cores, `make test` took 1220 s (run G, alone on the
+machine): 801 s for the rows of `signoff/redramp.toml` and 395 s for its two planted faults. The trim and model
+benches set the time, at about 8 and 6 to 7 minutes a corner on the extracted core.
 
 ## Architecture
 

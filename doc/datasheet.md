@@ -31,7 +31,7 @@ it counts CLK against a 50 MHz system clock, picks the code nearest the target a
 | TRIM0, TRIM1, TRIM2 | input | trim code, 0 (lowest frequency) to 7, static while running |
 | IBIAS | input | 10 uA bias current, sunk by the IP |
 | VREF | input | 1.2 V reference, loaded by the ladder (5 uA) and one gate |
-| RAMP | output | triangle, about 0.39 to 1.02 V, for a PWM comparator of up to 200 fF |
+| RAMP | output | triangle, about 0.39 to 1.02 V, characterised into 200 fF (the PWM comparator) |
 | CLK | output | high while RAMP rises, CMOS levels into 50 fF |
 
 ## Operating conditions
@@ -40,8 +40,8 @@ it counts CLK against a 50 MHz system clock, picks the code nearest the target a
 |---|---|
 | supply VDD | 1.62 to 1.98 V |
 | junction temperature | -40 to 105 C |
-| IBIAS | 10 uA from a source of 10 MOhm or more (characterised with 10 MOhm and 1 pF to VDD) |
-| VREF | 1.2 V through 1 kOhm or less |
+| IBIAS | 10 uA, characterised from a source with 10 MOhm and 1 pF to VDD, whose 10 MOhm adds about 1.2% at typ |
+| VREF | 1.2 V, characterised through 1 kOhm |
 | RAMP load | 200 fF |
 | CLK load | 50 fF |
 | PD and TRIM drive | CMOS levels, characterised through 500 Ohm with 1 ns edges |
@@ -55,7 +55,8 @@ with estimated wire loads), from the model, or from the logic and its flow.
 
 - Run A is the clean-clone CI run of commit 3591fdb (`signoff run signoff/redramp.toml`); the circuit has
   not changed since.
-- Run G is the clean-clone CI run that lands the model, the trim engine and its flow.
+- Run G is the clean-clone CI run of commit d66f843, which adds the model, the trim engine and its flow. It
+  gave the same worst figure as run A for every row that run A holds.
 - Run M is `make mismatch`, the trim bench over 30 mismatch samples at typ (doc/mismatch.md).
 - Run Y is `make yield`, the model's mismatch draws (doc/yield.md).
 - Run W is the wake bench alone at the three corners (`signoff sim signoff/redramp.toml wake --corner
@@ -88,9 +89,9 @@ error 0.16 to 1.61%, the steps 2.80 to 3.80% and the swing 0.623 to 0.646 V.
 
 ## Trim
 
-Each code adds current to both arrays: Imin is 26 unit currents of about 0.345 uA and the three branches are
-1, 2 and 4 units, so the frequency rises by about 3.6% at code 0 down to 2.9% at code 7 and the trim spans
-1.25 in frequency. The corners land at the two ends of the range: slow_cold needs code 7 and fast_hot code 0.
+Each code step adds current to both arrays: Imin is 26 unit currents of about 0.345 uA and the three branches
+are 1, 2 and 4 units, so the frequency rises by 3.7% from code 0 to 1 down to 2.9% from code 6 to 7 at typ,
+and the trim spans 1.25 in frequency. The corners land at the two ends of the range: slow_cold needs code 7 and fast_hot code 0.
 
 The production procedure needs three measurements at most. We measure the frequency at code 4, predict the
 best code from the typical step table below, measure that code and its neighbour toward 2.00 MHz, and keep the
@@ -126,9 +127,9 @@ which turns off the arrays, the comparators and the bias copies, and HOLD, which
 ladder stays on, drawing from VREF only, and the supply current falls to about 0.35 uA.
 
 When PD falls, the bias and the arrays wake at once, but HOLD keeps RAMP at VL and CLK low until the bias
-raises READY, 0.38 to 0.40 us later (run W). CLK then rises and the first charge starts from VL at full current, so the
-first period is within 1.6% of the final one at every corner and the frequency is within 3% of its final value
-0.81 to 0.94 us after PD falls (run A). After a PD pulse of 0.5 us the first ramp starts within 5 mV of VL.
+raises READY, 0.38 to 0.40 us later (run W). CLK then rises and the first charge starts from VL at full
+current, so the first period is within 1.6% of the final one at every corner and the frequency is within 3% of
+its final value 0.81 to 0.94 us after PD falls. After a PD pulse of 0.5 us the first ramp starts within 5 mV of VL.
 
 | Event | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
@@ -145,19 +146,20 @@ most one falling ramp later (about half a period, 0.25 us at typ and code 4).
 
 ![frequency against code at the three corners](trim_codes.png)
 
-Frequency against code at the three corners, from the trim bench on the extracted core (`make plots`).
+Frequency against code at the three corners, from the trim bench on the extracted core (run G, `make plots`).
 
 ![RAMP and CLK](osc_typ.png)
 
-RAMP and CLK at typ, code 4, over two periods (osc bench, extracted core).
+RAMP and CLK at typ, code 4, over two periods (osc bench, extracted core, run G).
 
 ![wake-up](wake_typ.png)
 
-The wake-up at typ: PD falls at 0.2 us, READY releases HOLD and CLK starts (wake bench, extracted core).
+The wake-up at typ: PD falls at 0.2 us, READY releases HOLD and CLK starts (wake bench, extracted core, run G).
 
 ![frequency against temperature](tempco.png)
 
-Frequency against temperature after one trim at 27 C, from the model at each corner's process and supply.
+Frequency against temperature after one trim at 27 C, from the model at each corner's process and supply
+(model bench, run G).
 
 ![yield after trim](yield.png)
 

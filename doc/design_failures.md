@@ -176,3 +176,18 @@ as the level from which the next ramp, at its steady slope, reaches the far thre
 that definition the top step is -8.1 to -9.0 mV at typ, -2.7 to -2.9 mV at slow_cold and -8.4 to -10.0 mV
 at fast_hot, and the bottom step +0.5 to +1.9 mV. The model puts the step into the period with that
 definition, and model_match holds it to the whole circuit.
+
+## Model temperature lost at each reset
+
+The model bench repeats its block runs at -40, 27 and 105 C in one ngspice process per run, setting the
+temperature with `option temp=` in the control block. ngspice's `reset` reloads the header's `.temp`, so
+every analysis after the first ran at the corner's own temperature and the first tempco figures came out
+near zero. The bench now sets the temperature after each `reset` and checks the "Doing analysis at TEMP"
+line of every log against the temperature that it asked for.
+
+## Whole-circuit window too short at slow_cold
+
+The model bench's whole-circuit runs first measured four full CLK periods between 1.5 and 4.2 us. At
+slow_cold, code 0 runs at 1.60 MHz, so the window holds 4.3 periods and, with the wrong phase, only three
+full ones, and the bench stopped with too few edges. Three full periods are now required; the period is
+steady within about 0.06% from 1.2 us, so three give the mean to well under the model's 1%.
