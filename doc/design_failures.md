@@ -181,8 +181,8 @@ definition, and model_match holds it to the whole circuit.
 
 The model bench repeats its block runs at -40, 27 and 105 C in one ngspice process per run, setting the
 temperature with `option temp=` in the control block. ngspice's `reset` reloads the header's `.temp`, so
-every analysis after the first ran at the corner's own temperature and the first tempco figures came out
-near zero. The bench now sets the temperature after each `reset` and checks the "Doing analysis at TEMP"
+every analysis after the first ran at the corner's own temperature and the first tempco figures were
+wrong. The bench now sets the temperature after each `reset` and checks the "Doing analysis at TEMP"
 line of every log against the temperature that it asked for.
 
 ## Whole-circuit window too short at slow_cold
