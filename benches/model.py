@@ -128,6 +128,12 @@ STATIC_NETS = {"ramp", "vh", "vl", "chgb", "park", "hold", "vbn", "vcn", "vbp", 
 LOOP_NETS = STATIC_NETS | {"hib", "lob", "ready", "clk"}
 
 
+def code_setting(code, direction):
+    """alterparam lines for a code and a direction (1 discharges) in a control block."""
+    b0, b1, b2 = bits(code)
+    return f"alterparam t0 = {b0}\nalterparam t1 = {b1}\nalterparam t2 = {b2}\nalterparam chgb = {direction}\n"
+
+
 def code_parameters(code):
     b0, b1, b2 = bits(code)
     return f".param t0={b0} t1={b1} t2={b2}\n"
@@ -143,11 +149,7 @@ Rramp ramp_src ramp 100
 {runs}.endc
 """
 
-ARRAYS_RUN = """alterparam t0 = {bit0}
-alterparam t1 = {bit1}
-alterparam t2 = {bit2}
-alterparam chgb = {direction}
-reset
+ARRAYS_RUN = """{setting}reset
 {temperature}tran 2.5u 0.5m 0 2.5u
 write {name}_{code}_{direction}.raw v(ramp) i(vramp) v(vh) v(vl)
 """
@@ -165,9 +167,9 @@ def harmonic_mean(v, i, low, high, points=2001):
 def arrays(folder, temperature):
     """VH, VL and each code's charge and discharge currents, averaged over VL to VH."""
     name = f"arrays_{tag(temperature)}"
-    runs = "".join(ARRAYS_RUN.format(name=name, code=code, direction=direction, bit0=b0, bit1=b1, bit2=b2,
+    runs = "".join(ARRAYS_RUN.format(name=name, code=code, direction=direction, setting=code_setting(code, direction),
                                      temperature=temperature_line(temperature))
-                   for code in CODES for direction in (0, 1) for b0, b1, b2 in [bits(code)])
+                   for code in CODES for direction in (0, 1))
     deck = ARRAYS.format(inputs=INPUTS, static=STATIC, loads=wire_loads(STATIC_NETS), low=SWEEP_LOW,
                          high=SWEEP_HIGH, runs=runs)
     simulate(deck, name, folder, temperature)
@@ -202,11 +204,7 @@ CAPACITANCE = """.param t0=0 t1=0 t2=0 chgb=0 start=0.4
 {runs}.endc
 """
 
-CAPACITANCE_RUN = """alterparam t0 = {bit0}
-alterparam t1 = {bit1}
-alterparam t2 = {bit2}
-alterparam chgb = {direction}
-alterparam start = {start:.6f}
+CAPACITANCE_RUN = """{setting}alterparam start = {start:.6f}
 reset
 {temperature}tran 0.2n {stop:.4e} 0 0.5n
 write {name}_{code}_{direction}.raw v(ramp)
@@ -219,9 +217,8 @@ def ramp_times(folder, temperature, high, low, currents, codes, most=5e-12):
     runs = ""
     for code in codes:
         for direction, kind in enumerate(("charge", "discharge")):
-            b0, b1, b2 = bits(code)
             runs += CAPACITANCE_RUN.format(
-                name=name, code=code, direction=direction, bit0=b0, bit1=b1, bit2=b2,
+                name=name, code=code, direction=direction, setting=code_setting(code, direction),
                 start=low - 0.03 if direction == 0 else high + 0.03,
                 stop=most * (high - low + 0.08) / currents[(code, kind)], temperature=temperature_line(temperature))
     deck = CAPACITANCE.format(inputs=INPUTS, static=STATIC, comparators=COMPARATORS,

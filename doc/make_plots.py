@@ -60,22 +60,30 @@ def waveform(folder):
     figure.savefig(ROOT / "doc" / "osc_typ.png", dpi=80)
 
 
-def trim_curves(folder):
+def frequency_plot(curves, label, title, name):
+    """One frequency curve for each corner against the 2.00 MHz window."""
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for corner, (x, y) in curves.items():
+        axis.plot(x, y, "o-", label=corner)
+    axis.axhspan(1.94, 2.06, color="0.85", label="2.00 MHz +-3%")
+    axis.set_xlabel(label)
+    axis.set_ylabel("frequency (MHz)")
+    axis.grid(True)
+    axis.legend()
+    axis.set_title(title)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name, dpi=80)
+
+
+def trim_curves(folder):
+    curves = {}
     for corner in CORNERS:
         found = {int(name[len("freq_code"):-len("_mhz")]): float(value)
                  for name, value in printed(folder, "trim", corner).items() if name.startswith("freq_code")}
         if sorted(found) != list(range(8)):
             raise SystemExit(f"trim at {corner}: codes {sorted(found)} printed, 0 to 7 needed")
-        axis.plot(range(8), [found[code] for code in range(8)], "o-", label=corner)
-    axis.axhspan(1.94, 2.06, color="0.85", label="2.00 MHz +-3%")
-    axis.set_xlabel("TRIM code")
-    axis.set_ylabel("frequency (MHz)")
-    axis.grid(True)
-    axis.legend()
-    axis.set_title("trim bench (extracted core)")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "trim_codes.png", dpi=80)
+        curves[corner] = (range(8), [found[code] for code in range(8)])
+    frequency_plot(curves, "TRIM code", "trim bench (extracted core)", "trim_codes.png")
 
 
 def wake(folder):
@@ -102,7 +110,7 @@ def wake(folder):
 
 
 def tempco(folder):
-    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    curves = {}
     for corner in CORNERS:
         found = {}
         for name, value in printed(folder, "model", corner).items():
@@ -112,19 +120,12 @@ def tempco(folder):
         if len(found) < 3:
             raise SystemExit(f"model at {corner}: {len(found)} temperatures printed, 3 needed")
         temperatures = sorted(found)
-        axis.plot(temperatures, [found[temperature] for temperature in temperatures], "o-", label=corner)
-    axis.axhspan(1.94, 2.06, color="0.85", label="2.00 MHz +-3%")
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("frequency (MHz)")
-    axis.grid(True)
-    axis.legend()
-    axis.set_title("after one trim at 27 C (model)")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "tempco.png", dpi=80)
+        curves[corner] = (temperatures, [found[temperature] for temperature in temperatures])
+    frequency_plot(curves, "temperature (C)", "after one trim at 27 C (model)", "tempco.png")
 
 
 if __name__ == "__main__":
-    # a finished signoff run (build/signoff/redramp, say) serves both plots without simulating again
+    # a finished signoff run (build/signoff/redramp, say) serves every plot without simulating again
     if len(sys.argv) > 1:
         finished = pathlib.Path(sys.argv[1])
         waveform(finished)

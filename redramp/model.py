@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass, fields
 
+from . import measure
+
 CODES = range(8)
 TARGET = 2.00e6
 STEP_DENOMINATOR = 1024
@@ -100,16 +102,11 @@ def frequencies(parameters):
 
 
 def best_code(frequency_by_code, target=TARGET):
-    """The code whose frequency is nearest target; a tie goes to the lower code."""
-    values = list(frequency_by_code)
-    if len(values) != len(CODES):
-        raise ModelError(f"{len(CODES)} frequencies are needed (got {len(values)})")
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise ModelError(f"frequencies must be finite and positive (got {values!r})")
-    if not (math.isfinite(target) and target > 0):
-        raise ModelError(f"target must be finite and positive (got {target!r})")
-    errors = [abs(value - target) for value in values]
-    return errors.index(min(errors))
+    """The code whose frequency is nearest target, picked as the trim bench picks it; a tie goes to the lower code."""
+    try:
+        return measure.trim_figures(list(frequency_by_code), target)["best_code"]
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def step_table(frequency_by_code, reference=4, denominator=STEP_DENOMINATOR):
