@@ -191,3 +191,10 @@ The model bench's whole-circuit runs first measured four full CLK periods betwee
 slow_cold, code 0 runs at 1.60 MHz, so the window holds 4.3 periods and, with the wrong phase, only three
 full ones, and the bench stopped with too few edges. Three full periods are now required; the period is
 steady within about 0.06% from 1.2 us, so three give the mean to well under the model's 1%.
+
+## Yield record without its nominal run
+
+The first `make yield` asked signoff for the model bench's block runs over 30 samples at typ and took the
+nominal typ run from the same call. A bench with no row of its own gets only its samples from `--samples`,
+so there was no nominal run to read and the record stopped. The nominal runs of all three corners now come
+from the second call, `--samples 0` at typ, slow_cold and fast_hot.
