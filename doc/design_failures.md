@@ -196,5 +196,5 @@ steady within about 0.06% from 1.2 us, so three give the mean to well under the 
 
 The first `make yield` asked signoff for the model bench's block runs over 30 samples at typ and took the
 nominal typ run from the same call. A bench with no row of its own gets only its samples from `--samples`,
-so there was no nominal run to read and the record stopped. The nominal runs of all three corners now come
+so it would have found no nominal run to read. The run was stopped once its folders showed this, and started again. The nominal runs of all three corners now come
 from the second call, `--samples 0` at typ, slow_cold and fast_hot.
