@@ -107,7 +107,9 @@ and `make plots` remakes the PNG plots in `doc/`.
 
 CI (`.ci/run`) installs what is missing, checks that the tools above are there, runs `make test` and fails when
 signoff says FAIL. In a fresh clone with an empty HOME on 8 cores, `make test` took 1220 s (run G, alone on the
-machine): 801 s for the rows of `signoff/redramp.toml` and 395 s for its two planted faults. The trim and model
+machine): 801 s for the rows of `signoff/redramp.toml` and 395 s for its two planted faults. Run H, the
+clean-clone CI run of commit f331f5b, ended SIGNOFF PASS for both configurations with every figure of run G
+unchanged, in 1399 s. The trim and model
 benches set the time, at about 8 and 6 to 7 minutes a corner on the extracted core.
 
 ## Architecture
