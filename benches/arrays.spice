@@ -1,5 +1,6 @@
-* redramp array fixture: bias and core with static controls, RAMP left to the deck.
-* The deck sets t0, t1, t2 (the trim code's bits) and chgb (1 to discharge).
+* redramp array fixture: bias and control with static controls for the part's core.
+* The deck sets t0, t1, t2 (the trim code's bits) and chgb (1 to discharge), adds the core as xcore
+* and drives node ramp.
 
 VDD vdd 0 {vdd}
 Ibias vdd ibias {ibias}
@@ -17,7 +18,6 @@ Vchgb chgb 0 {chgb*vdd}
 
 xbias vdd 0 pd ibias vbn vcn vbp vcp vbnc vbpc ready redramp_bias
 xcontrol vdd 0 pd pd trim0 trim1 trim2 chgb pdb chg spr sprb en0 en1 en2 enb0 enb1 enb2 redramp_control
-xcore vdd 0 pd pdb pd en0 en1 en2 enb0 enb1 enb2 chgb chg spr sprb vbn vcn vbp vcp vl vref ramp redramp_core
 * the comparators' tail gates
 Cvbnc vbnc 0 1p
 Cvbpc vbpc 0 1p

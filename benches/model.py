@@ -443,6 +443,8 @@ WHOLE = """.param t0=0 t1=0 t2=0
 Vpd pd_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
 Rpd pd_src pd 500
 .include benches/fixture.spice
+.include benches/code.spice
+.include benches/2m/dut.spice
 .save v(clk)
 .control
 {runs}.endc

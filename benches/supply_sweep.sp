@@ -3,6 +3,7 @@ redramp supply sweep: code-4 charge and discharge currents at RAMP = 0.7 V
 .param t0=0 t1=0 t2=1 chgb=0
 
 .include benches/arrays.spice
+.include benches/2m/dut_core.spice
 
 * i(vramp) is the current that the core pushes into RAMP
 Vramp ramp 0 0.7

@@ -1,38 +1,34 @@
-"""Trim bench: the whole circuit at codes 0 to 7 in one ngspice process, with the terms of the frequency budget."""
+"""Trim bench: the whole circuit stepped through codes 0 to 7 in one transient, with the terms of the frequency budget."""
 
+import argparse
 import os
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from redramp import measure, spice  # noqa: E402
+from redramp import measure, spice, windows  # noqa: E402
 
-TARGET = 2.00e6
-START = 2.2e-6
 CODES = range(8)
 
-# codes 0 to 7 share one model load; PD is released at 0.2 us as in the osc bench
-RUN = """alterparam t0 = {bit0}
-alterparam t1 = {bit1}
-alterparam t2 = {bit2}
-reset
-tran 0.4n 6u 0 0.5n
-write trim{code}.raw v(ramp) v(clk) i(vddm) v(xdut.vh) v(xdut.vl)
-"""
-
-OSCILLATION = """.param t0=0 t1=0 t2=0
-Vpd pd_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
+# PD is released at 0.2 us as in the osc bench; TRIM steps to the next code after each code's window
+OSCILLATION = """Vpd pd_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
 Rpd pd_src pd 500
 .include benches/fixture.spice
+.include benches/{part}/dut.spice
+{code_sources}
 .save v(ramp) v(clk) i(vddm) v(xdut.vh) v(xdut.vl)
+.tran 0.4n {stop:.6e} 0 {step:.6e}
 .control
-{runs}.endc
+run
+write trim.raw v(ramp) v(clk) i(vddm) v(xdut.vh) v(xdut.vl)
+.endc
 """
 
 # charge (CHGB low) and discharge currents of codes 0 and 7 with RAMP held at mid-ramp
 CURRENTS = """.param t0=0 t1=0 t2=0 chgb=0
 .include benches/arrays.spice
+.include benches/{part}/dut_core.spice
 Vramp ramp 0 0.7
 .control
 foreach code 0 1
@@ -51,9 +47,23 @@ end
 """
 
 
-def currents(folder):
+def code_sources(steps, vdd):
+    """TRIM bits as PWL sources through 500 Ohm, stepping with 1 ns edges at each code's start."""
+    lines = []
+    for bit in range(3):
+        points = [(0.0, 0.0)]
+        for code, time in enumerate(steps):
+            level = vdd * ((code >> bit) & 1)
+            if level != points[-1][1]:
+                points += [(time, points[-1][1]), (time + 1e-9, level)]
+        values = " ".join(f"{time:.6e} {level:g}" for time, level in points)
+        lines += [f"Vt{bit} t{bit}_src 0 pwl({values})", f"Rt{bit} t{bit}_src trim{bit} 500"]
+    return "\n".join(lines)
+
+
+def currents(folder, part):
     """Charge and discharge currents of codes 0 and 7 at RAMP = 0.7 V, keyed by (code, direction)."""
-    log = spice.run(CURRENTS, "currents", folder)
+    log = spice.run(CURRENTS.replace("{part}", part), "currents", folder)
     found = {}
     for line in log.read_text().splitlines():
         words = line.split()
@@ -66,28 +76,35 @@ def currents(folder):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("part", choices=("2m", "1m", "4m"), help="the part's bench folder under benches/")
+    part = parser.parse_args().part
     folder = spice.environment()[2]
     vdd = spice.corner_value("vdd")
-    runs = "".join(RUN.format(code=code, bit0=code & 1, bit1=(code >> 1) & 1, bit2=code >> 2)
-                   for code in CODES)
-    spice.run(OSCILLATION.replace("{runs}", runs), "trim", folder)
+    target = spice.corner_value("fclk")
+    steps, code_windows = windows.trim(target)
+    deck = OSCILLATION.format(part=part, code_sources=code_sources(steps, vdd), stop=code_windows[-1][1],
+                              step=1 / (1000 * target), vdd="{vdd}")
+    spice.run(deck, "trim", folder)
 
+    data = spice.load(folder, "trim.raw")
     frequencies, swings, slopes = [], [], {}
-    for code in CODES:
-        data = spice.load(folder, f"trim{code}.raw")
-        t, ramp = data["time"], data["v(ramp)"]
-        figures = measure.oscillation(t, ramp, data["v(clk)"], data["i(vddm)"], vdd, START)
+    for code, (start, stop) in zip(CODES, code_windows):
+        window = data["time"] <= stop
+        t, ramp = data["time"][window], data["v(ramp)"][window]
+        figures = measure.oscillation(t, ramp, data["v(clk)"][window], data["i(vddm)"][window], vdd, start)
         frequencies.append(1e6 * figures["freq_mhz"])
         swings += [figures["swing_min_v"], figures["swing_max_v"]]
         print(f"freq_code{code}_mhz = {figures['freq_mhz']:.5f}")
         if code in (0, 7):
-            rising, falling = measure.ramp_slopes(t, ramp, START, t[-1], 0.55, 0.85)
+            rising, falling = measure.ramp_slopes(t, ramp, start, stop, 0.55, 0.85)
             slopes[(code, "charge")], slopes[(code, "discharge")] = rising, -falling
-            window = t >= START
-            difference = measure.average(t[window], data["v(xdut.vh)"][window] - data["v(xdut.vl)"][window])
+            inside = t >= start
+            difference = measure.average(t[inside], data["v(xdut.vh)"][window][inside]
+                                         - data["v(xdut.vl)"][window][inside])
             print(f"vh_vl_code{code}_v = {difference:.5f}")
 
-    trim = measure.trim_figures(frequencies, TARGET)
+    trim = measure.trim_figures(frequencies, target)
     for name in ("err_pct", "step_min_pct", "step_max_pct", "monotonic", "best_code"):
         print(f"{name} = {trim[name]:.4g}")
     print(f"swing_min_v = {min(swings):.4f}")
@@ -95,7 +112,7 @@ def main():
 
     # frequency budget terms: each code's currents and the capacitance that they see on RAMP
     capacitances = []
-    for (code, direction), current in sorted(currents(folder).items()):
+    for (code, direction), current in sorted(currents(folder, part).items()):
         print(f"i_code{code}_{direction}_ua = {1e6 * current:.4f}")
         capacitances.append(current / slopes[(code, direction)])
     print(f"c_ramp_pf = {1e12 * float(np.mean(capacitances)):.4f}")

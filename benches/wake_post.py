@@ -6,26 +6,24 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from redramp import measure, raw  # noqa: E402
-
-RELEASE = 0.2005e-6
-# 2.5 us holds three whole periods of 0.63 us, whatever the phase
-FINAL = (4.5e-6, 7.0e-6)
-PULSE = 0.5e-6
+from redramp import measure, raw, windows  # noqa: E402
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = os.environ["SIGNOFF_DIR"]
+    fclk = windows.target()
+    final_window = windows.wake_final(fclk)
+    pulse = windows.wake_pulse(fclk)
 
     first = raw.read(os.path.join(folder, "wake1.raw"))
     t, clk = first["time"], first["v(clk)"]
-    settle = measure.settle(t, clk, vdd / 2, RELEASE, *FINAL)
+    settle = measure.settle(t, clk, vdd / 2, windows.RELEASE, *final_window)
     print(f"settle_us = {1e6 * settle:.4f}")
 
     # the first period after PD falls against the mean period of the final window
-    final = float(np.mean(measure.clock_periods(t, clk, vdd / 2, *FINAL)))
-    opening = float(measure.clock_periods(t, clk, vdd / 2, RELEASE, FINAL[0])[0])
+    final = float(np.mean(measure.clock_periods(t, clk, vdd / 2, *final_window)))
+    opening = float(measure.clock_periods(t, clk, vdd / 2, windows.RELEASE, final_window[0])[0])
     print(f"first_period_ns = {1e9 * opening:.3f}")
     print(f"final_period_ns = {1e9 * final:.3f}")
     print(f"first_period_err_pct = {100 * (opening - final) / final:.3f}")
@@ -40,11 +38,11 @@ def main():
 
     # the first ramp starts at the first CLK rising edge after PD falls, once HOLD has let go
     edges = measure.rising_edges(t, second["v(clk)"], vdd / 2)
-    edges = edges[edges > pulse_at + PULSE]
+    edges = edges[edges > pulse_at + pulse]
     if len(edges) == 0:
         raise measure.MeasureError("no CLK rising edge after the PD pulse")
     start = float(np.interp(edges[0], t, ramp))
-    print(f"restart_delay_ns = {1e9 * (edges[0] - pulse_at - PULSE):.2f}")
+    print(f"restart_delay_ns = {1e9 * (edges[0] - pulse_at - pulse):.2f}")
     print(f"restart_mv = {1e3 * (start - undisturbed):.3f}")
     print(f"restart_level_v = {start:.4f}")
 

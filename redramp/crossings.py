@@ -78,7 +78,7 @@ def write_config(folder, crossings=CROSSINGS):
                   f"temp = {one.temp}"]
         if one.rc:
             lines += [f'res = "{one.rc}"', f'cap = "{one.rc}"']
-        lines += ["params = {vref = 1.2, ibias = 10e-6}", ""]
+        lines += ["params = {vref = 1.2, ibias = 10e-6, fclk = 2.0e6}", ""]
     lines += ["[[bench]]", f'name = "{SUPPLY_BENCH}"', f'deck = "benches/{SUPPLY_BENCH}.sp"', ""]
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "crossings.toml"

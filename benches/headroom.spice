@@ -1,4 +1,4 @@
-redramp headroom: branch currents of both arrays against a forced RAMP
+* headroom bench: branch currents of both arrays against a forced RAMP
 * codes 0, 1, 2 and 4 in both directions; RAMP swept from 0 V to VDD
 .param t0=0 t1=0 t2=0 chgb=0
 
@@ -7,6 +7,7 @@ redramp headroom: branch currents of both arrays against a forced RAMP
 .include cells/redramp_control.spice
 
 .include benches/arrays.spice
+* the deck adds the part's core
 
 * RAMP forced as a fraction x of VDD, swept by a 2 ms transient; i(vramp) is the current into the core.
 * A DC sweep takes about 30 times longer here, because it steps gmin at nearly every point under the
@@ -46,4 +47,3 @@ foreach dir 0 1
   end
 end
 .endc
-.end

@@ -1,9 +1,13 @@
-redramp comparators: active-edge delay, supply current, offset, kickback and input capacitance
+* cmp_delay bench: active-edge delay, supply current, offset, kickback and input capacitance of the
+* part's comparators, on a ramp as steep as the part's at code 4 (2.5 mV/ns at 2 MHz)
 
-.param slope=2.5e6
+.param slope={1.25*fclk}
 .param vhn={vref*5/6} vln={vref*2/6}
 .param tstart=0.3u vtop=1.03 vbottom=0.37
 .param trise={(vtop-vln)/slope} thalf={(vtop-vbottom)/slope}
+.param tend={tstart+trise+3*thalf+50n}
+.csparam slope={slope}
+.csparam tend={tend}
 
 VDD vdd 0 {vdd}
 Vsupply_h vdd vdd_h 0
@@ -38,8 +42,7 @@ Vramp ramp_in 0 PWL(0 {vln} {tstart} {vln} {tstart+trise} {vtop} {tstart+trise+t
 Rramp ramp_in ramp 500
 Cramp ramp 0 200f
 
-Xcmp_h vdd_h 0 pd vbnc ramp vh hib redramp_cmp_h
-Xcmp_l vdd_l 0 pd vbpc ramp vl lob redramp_cmp_l
+* the deck adds the part's comparators: Xcmp_h and Xcmp_l on ramp, Xstatic_h and Xstatic_l on the second pair
 Chib hib 0 5f
 Clob lob 0 5f
 
@@ -53,23 +56,21 @@ Vth_h vh2 0 {vhn}
 Vth_l vl2 0 {vln}
 Vin_h ramp_h2 0 DC {vhn} AC 1
 Vin_l ramp_l2 0 DC {vln} AC 1
-Xstatic_h vdd 0 pd_on vbnc2 ramp_h2 vh2 hib2 redramp_cmp_h
-Xstatic_l vdd 0 pd_on vbpc2 ramp_l2 vl2 lob2 redramp_cmp_l
 Chib2 hib2 0 5f
 Clob2 lob2 0 5f
 
 .control
 set num_threads=1
-tran 0.05n 1.4u 0 0.1n
+tran 0.05n $&tend 0 0.1n
 
 * thresholds and edge times; the numbers follow the .param lines above
 let half = v(vdd)[0]/2
 let vh0 = v(vh_src)[0]
 let vl0 = v(vl_src)[0]
 let t0 = 0.3u
-let tup = t0 + (1.03 - vl0)/2.5e6
-let tdown = tup + 0.66/2.5e6
-let tup2 = tdown + 0.66/2.5e6
+let tup = t0 + (1.03 - vl0)/slope
+let tdown = tup + 0.66/slope
+let tup2 = tdown + 0.66/slope
 set half = $&half
 set vh0 = $&vh0
 set vl0 = $&vl0
@@ -116,10 +117,10 @@ meas tran hib_wake_min min v(hib) from=0.2u to=$&t0
 echo "hib_wake_min_v = $&hib_wake_min"
 
 * kickback at each tap, peak to peak over the run and at the crossing
-meas tran vh_max max v(vh) from=$&t0 to=1.4u
-meas tran vh_min min v(vh) from=$&t0 to=1.4u
-meas tran vl_max max v(vl) from=$&t0 to=1.4u
-meas tran vl_min min v(vl) from=$&t0 to=1.4u
+meas tran vh_max max v(vh) from=$&t0 to=$&tend
+meas tran vh_min min v(vh) from=$&t0 to=$&tend
+meas tran vl_max max v(vl) from=$&t0 to=$&tend
+meas tran vl_min min v(vl) from=$&t0 to=$&tend
 let kick_h_mv = (vh_max - vh_min)*1e3
 let kick_l_mv = (vl_max - vl_min)*1e3
 echo "kick_h_mv = $&kick_h_mv"
@@ -171,4 +172,3 @@ echo "tail_vds_l_mv = $&tail_vds_l_mv"
 echo "tail_vdsat_l_mv = $&tail_vdsat_l_mv"
 echo "tail_margin_l_mv = $&tail_margin_l_mv"
 .endc
-.end

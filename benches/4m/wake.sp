@@ -1,0 +1,4 @@
+redramp_4m wake: start after power-down, and a restart after a short PD pulse
+.include benches/4m/dut.spice
+.include benches/wake.spice
+.end
