@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Types out redramp_core.spice and redramp_bias.spice, whose mirror stacks are repeated unit devices."""
+"""Types out the three cores and redramp_bias.spice, whose mirror stacks are repeated unit devices."""
 
+import functools
 import pathlib
 import sys
 
@@ -54,8 +55,8 @@ def array(letter, polarity):
 
 
 CORE_HEAD = f"""{STAMP}
-* redramp_core: trimmed charge and discharge arrays, steering, hold switch and timing capacitor
-.subckt redramp_core VDD VSS PD PDB HOLD EN0 EN1 EN2 ENB0 ENB1 ENB2 CHGB CHG SPR SPRB VBN VCN VBP VCP VL VREF RAMP
+* {{name}}: trimmed charge and discharge arrays, steering, hold switch and timing capacitor
+.subckt {{name}} VDD VSS PD PDB HOLD EN0 EN1 EN2 ENB0 ENB1 ENB2 CHGB CHG SPR SPRB VBN VCN VBP VCP VL VREF RAMP
 
 * NMOS cascode gate lines: VCN through a transmission gate, VSS when off; Imin follows PDB alone
 XTNM gnm PDB VCN VSS {NFET} W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, static
@@ -98,21 +99,25 @@ XDP dumpp dumpp VSS VSS {NFET} W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0
 * hold to the VL tap while parked and until the bias is back after power-down
 XHLD RAMP HOLD VL VSS {NFET} W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: 4.1 pF in under 30 ns
 
-* timing capacitor, four equal plates within the kit's 30 um generator limit, top plates on RAMP
-XCT0 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W={{mim}} L={{mim}} $ {{mim}} um square
-XCT1 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W={{mim}} L={{mim}}
-XCT2 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W={{mim}} L={{mim}}
-XCT3 RAMP VSS sky130_fd_pr__cap_mim_m3_1 W={{mim}} L={{mim}}
 """
 
-# MIM plate side in um; four plates make the timing capacitor
-MIM_SIDE = 21.05
+# timing capacitor of each part: plate count and plate side in um, all plates equal
+TIMING = {
+    "redramp_core": (4, 21.05),
+    "redramp_core_1m": (8, 22.1),
+    "redramp_core_4m": (4, 14),
+}
+# largest plate side that the kit's MIM generator draws
+MIM_LIMIT = 30
 # side of the READY delay's MIM plate
 READY_MIM = 8
 
 
-def core():
-    lines = [CORE_HEAD.rstrip("\n")]
+def core(name="redramp_core"):
+    count, side = TIMING[name]
+    if side > MIM_LIMIT:
+        raise SystemExit(f"{name}: {side:g} um plates are over the kit generator's {MIM_LIMIT} um")
+    lines = [CORE_HEAD.replace("{name}", name).rstrip("\n")]
     for k in range(3):
         lines.append(CORE_GATES.format(k=k, nfet=NFET, pfet=PFET).rstrip("\n"))
     lines.append(CORE_PGATES_HEAD.rstrip("\n"))
@@ -125,8 +130,14 @@ def core():
     lines.append("")
     lines.append("* charge array, the same units in PMOS")
     lines += array("P", (PFET, "VDD", "VBP", "VCP", "pout", ("gpm", "gp0", "gp1", "gp2")))
-    lines.append(CORE_TAIL.replace("{mim}", f"{MIM_SIDE:g}").rstrip("\n"))
-    lines.append(".ends redramp_core")
+    lines.append(CORE_TAIL.rstrip("\n"))
+    lines.append("")
+    lines.append(f"* timing capacitor, {count} equal plates within the kit's {MIM_LIMIT} um generator limit, "
+                 "top plates on RAMP")
+    for index in range(count):
+        line = f"XCT{index} RAMP VSS sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g}"
+        lines.append(f"{line} $ {side:g} um square" if index == 0 else line)
+    lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
 
@@ -205,7 +216,8 @@ def bias(rn=19.14, rp=14.35):
     return "\n".join(lines) + "\n"
 
 
-OUTPUTS = {"redramp_core.spice": core, "redramp_bias.spice": bias}
+OUTPUTS = {f"{name}.spice": functools.partial(core, name) for name in TIMING}
+OUTPUTS["redramp_bias.spice"] = bias
 
 
 def main(folder=HERE):
