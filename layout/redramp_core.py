@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws redramp_core in SKY130: both trim arrays in rows, their switches beside them, the MIM plates above."""
+"""Draws a redramp core in SKY130: both trim arrays in rows, their switches at the row ends, the MIM plates above."""
 
 import importlib.util
 import pathlib
@@ -9,7 +9,6 @@ import sys
 import gdstk
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELL = "redramp_core"
 
 _spec = importlib.util.spec_from_file_location("generate", ROOT / "cells" / "generate.py")
 generate = importlib.util.module_from_spec(_spec)
@@ -30,44 +29,54 @@ PAD = 0.26            # met1 stub width, wide enough for a via1
 SIDE = 0.5            # source or drain strip beside a switch gate
 TRACK_PITCH = 0.6     # met2 tracks, 0.3 wide
 FIRST_TRACK = 0.9     # from the devices' bank edge
-X0 = 1.0
+X0 = 1.0              # devices from the left edge, and the right margin
+ROW_GAP = 1.0         # between a row end and its switches
+MIM_GAP = 2.0         # between plates
+MIM_MARGIN = 0.2      # met3 bottom plate round its capm
+MIM_REACH = 1.3       # met4 over a plate's contact corner
+MIM_CLEAR = 1.0       # from the VDD rail to the bottom plates
 
-SMALL = ["XTNM", "XTPM", "XOFM", "XTN0", "XTP0", "XOF0", "XTN1", "XTP1", "XOF1", "XTN2", "XTP2", "XOF2",
-         "XUNM", "XUPM", "XONM", "XUN0", "XUP0", "XON0", "XUN1", "XUP1", "XON1", "XUN2", "XUP2", "XON2",
-         "XSND", "XDN", "XDP", "XSPD", "XSNR", "XSPR", "XHLD"]
+# gate-line switches at the rows' left end; steering pairs, hold switch and dump holders at their output end
+GATE_SWITCHES = ["XTNM", "XTPM", "XOFM", "XTN0", "XTP0", "XOF0", "XTN1", "XTP1", "XOF1", "XTN2", "XTP2", "XOF2",
+                 "XUNM", "XUPM", "XONM", "XUN0", "XUP0", "XON0", "XUN1", "XUP1", "XON1", "XUN2", "XUP2", "XON2"]
+OUTPUT_SWITCHES = ["XSND", "XSNR", "XSPR", "XSPD", "XHLD", "XDP", "XDN"]
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 def snap(value):
     return round(value / GRID) * GRID
 
 
-SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
+class Schematic:
+    """Ports, switch sizes and timing plates of one core, read from its generated netlist."""
 
+    def __init__(self, cell):
+        self.cell = cell
+        self.path = ROOT / "cells" / f"{cell}.spice"
+        lines = [line.split() for line in self.path.read_text().splitlines()]
+        heads = [words[2:] for words in lines if words[:2] == [".subckt", cell]]
+        if not heads:
+            raise SystemExit(f"{self.path}: no .subckt {cell}")
+        self.ports = heads[0]
 
-def ports(path=SCHEMATIC):
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", CELL]:
-            return words[2:]
-    raise SystemExit(f"{path}: no .subckt {CELL}")
-
-
-def small_devices(path=SCHEMATIC):
-    """{name: (drain, gate, source, NMOS?, W, L, low Vt?)} for the switches, read from the schematic."""
-    found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0] in SMALL:
-            sizes = dict(re.findall(r"\b([WL])=([\d.]+)", line))
-            found[words[0]] = (words[1], words[2], words[3], "nfet" in words[5],
-                               float(sizes["W"]), float(sizes["L"]), words[5].endswith("_lvt"))
-    missing = [name for name in SMALL if name not in found]
-    if missing:
-        raise SystemExit(f"{path}: no line for {', '.join(missing)}")
-    return found
-
-
-SIZES = small_devices()
+        # switches as {name: (drain, gate, source, NMOS?, W, L, low Vt?)}
+        self.switches = {}
+        plates = []
+        for words in lines:
+            sizes = {key: float(value) for key, value in re.findall(r"\b([WL])=([\d.]+)", " ".join(words))}
+            if words and words[0] in GATE_SWITCHES + OUTPUT_SWITCHES:
+                self.switches[words[0]] = (words[1], words[2], words[3], "nfet" in words[5],
+                                           sizes["W"], sizes["L"], words[5].endswith("_lvt"))
+            elif len(words) > 3 and words[3] == MIM:
+                if words[1:3] != ["RAMP", "VSS"]:
+                    raise SystemExit(f"{self.path}: {words[0]} is not a timing plate from RAMP to VSS")
+                plates.append((sizes["W"], sizes["L"]))
+        missing = [name for name in GATE_SWITCHES + OUTPUT_SWITCHES if name not in self.switches]
+        if missing:
+            raise SystemExit(f"{self.path}: no line for {', '.join(missing)}")
+        if not plates or len(set(plates)) > 1 or plates[0][0] != plates[0][1]:
+            raise SystemExit(f"{self.path}: the timing plates must be equal squares")
+        self.plate_count, self.plate_side = len(plates), plates[0][0]
 
 
 def fingers(width):
@@ -78,17 +87,11 @@ def fingers(width):
     return count
 
 
-# Depths from each band's bank edge: the deepest diffusion, the VBN or VBP track, the supply rail over its tap
-DEPTH = max(generate.SOURCE[0], *(sizes[4] / fingers(sizes[4]) for sizes in SIZES.values()))
-VBIAS_TRACK = DEPTH + 1.2
-RAIL = (DEPTH + 1.9, DEPTH + 2.9)
-TAP_CENTRE = DEPTH + 2.4
-NMOS_Y0 = RAIL[1] + 0.3
-
 # bank tracks from the NMOS row up; None leaves a guard track
 ORDER = ["nout", None, "gnm", "gn0", "gn1", "gn2", "anm", "an0", "an1", "an2",
          "ap2", "ap1", "ap0", "apm", "gp2", "gp1", "gp0", "gpm", None, "pout"]
-GUARDED = {"nout", "pout", "RAMP"}
+# empty tracks kept each side of the output nodes along their length
+GUARDED = {"nout": 1, "pout": 1, "RAMP": 1}
 
 
 def centroid_order(counts):
@@ -144,11 +147,20 @@ class Frame:
 
 
 class Layout:
-    def __init__(self):
+    def __init__(self, schematic):
+        self.schematic = schematic
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
-        self.cell = self.library.new_cell(CELL)
+        self.cell = self.library.new_cell(schematic.cell)
         self.bank = []     # (x, net, frame) of every stub into the track bank
         self.rails = {}    # net: (frame, local y of the rail's bank-side edge)
+
+        # depths from each band's bank edge: the deepest diffusion, the VBN or VBP track, the supply rail over its tap
+        widths = [sizes[4] / fingers(sizes[4]) for sizes in schematic.switches.values()]
+        self.depth = max(generate.SOURCE[0], *widths)
+        self.vbias_track = self.depth + 1.2
+        self.rail = (self.depth + 1.9, self.depth + 2.9)
+        self.tap_centre = self.depth + 2.4
+        self.nmos_y0 = self.rail[1]
 
     def rect(self, layer, x1, y1, x2, y2):
         number, datatype = LAYERS[layer]
@@ -165,7 +177,7 @@ class Layout:
 
     def to_rail(self, frame, x, y):
         """met1 from a pin at local y down (away from the bank) into the rail."""
-        frame.rect("met1", x - PAD / 2, -RAIL[0] - 0.01, x + PAD / 2, y + CUT / 2 + 0.06)
+        frame.rect("met1", x - PAD / 2, -self.rail[0] - 0.01, x + PAD / 2, y + CUT / 2 + 0.06)
 
     def to_far_rail(self, frame, x, y, net):
         """met1 from a pin straight across the bank into the other band's rail; the pin's x slot must be free there."""
@@ -175,8 +187,9 @@ class Layout:
 
     def to_bias(self, frame, x, y):
         """met1 from a pin down to the VBN or VBP track, with its via."""
-        frame.rect("met1", x - PAD / 2, -VBIAS_TRACK - 0.16, x + PAD / 2, y + CUT / 2 + 0.06)
-        frame.rect("via1", x - 0.075, -VBIAS_TRACK - 0.075, x + 0.075, -VBIAS_TRACK + 0.075)
+        track = -self.vbias_track
+        frame.rect("met1", x - PAD / 2, track - 0.16, x + PAD / 2, y + CUT / 2 + 0.06)
+        frame.rect("via1", x - 0.075, track - 0.075, x + 0.075, track + 0.075)
 
     # devices
 
@@ -282,22 +295,45 @@ class Layout:
                 self.to_bank(frame, pin_x, net)
         return end
 
+    def switches(self, nframe, pframe, names, x):
+        """Switches from x, each in an x slot of its own, NMOS in the NMOS band; returns the next free x."""
+        for name in names:
+            drain, gate, source, nmos, width, length, low_vt = self.schematic.switches[name]
+            count = fingers(width)
+            x = self.switch(nframe if nmos else pframe, x, width / count, length, (drain, gate, source), nmos,
+                            count, low_vt) + 0.6
+        return x
+
+    def edge_pins(self):
+        """Where each port in the track bank leaves the cell: the left edge for the gate switches' nets,
+        the right edge for the output end's. RAMP leaves on its met4 bus instead, clear of the switching nets."""
+        pins = {}
+        for net in self.schematic.ports:
+            stubs = [x for x, name, _ in self.bank if name == net]
+            if stubs and net != "RAMP":
+                pins[net] = 0.16 if min(stubs) < self.rows_x0 else self.width - 0.16
+        return pins
+
+    def riser(self):
+        """x of RAMP's way up to the plates, just past its last stub."""
+        return max(x for x, net, _ in self.bank if net == "RAMP") + 0.6
+
     # bands
 
     def tap_strip(self, frame, x1, x2, nmos):
-        """Substrate or well tap under the rail, with its implant, and the met1 rail over it."""
-        low, high = -TAP_CENTRE - 0.205, -TAP_CENTRE + 0.205
+        """Substrate or well tap under the rail, with its implant."""
+        centre = -self.tap_centre
+        low, high = centre - 0.205, centre + 0.205
         frame.rect("tap", x1, low, x2, high)
         implant = "psdm" if nmos else "nsdm"
         frame.rect(implant, x1 - 0.125, low - 0.125, x2 + 0.125, high + 0.125)
-        frame.rect("li", x1 + 0.04, -TAP_CENTRE - 0.085, x2 - 0.04, -TAP_CENTRE + 0.085)
+        frame.rect("li", x1 + 0.04, centre - 0.085, x2 - 0.04, centre + 0.085)
         count = int((x2 - x1 - 0.4) / 0.5)
         start = (x1 + x2) / 2 - (count - 1) * 0.25
         for index in range(count):
             cx = start + index * 0.5
-            frame.rect("licon", cx - 0.085, -TAP_CENTRE - 0.085, cx + 0.085, -TAP_CENTRE + 0.085)
-            frame.rect("mcon", cx - 0.085, -TAP_CENTRE - 0.085, cx + 0.085, -TAP_CENTRE + 0.085)
-        frame.rect("met1", x1 - 0.3, -RAIL[1], x2 + 0.3, -RAIL[0])
+            frame.rect("licon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
+            frame.rect("mcon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
 
     def tracks(self, bottom, extend):
         """Give every bank net a met2 track, then draw the tracks, the stubs and their vias.
@@ -321,8 +357,8 @@ class Layout:
         def take(net, index):
             low, high = spans[net]
             used.setdefault(index, []).append((low, high))
-            if net in GUARDED:
-                for other in (index - 1, index + 1):
+            for step in range(1, GUARDED.get(net, 0) + 1):
+                for other in (index - step, index + step):
                     used.setdefault(other, []).append((low, high))
             track[net] = index
 
@@ -334,7 +370,7 @@ class Layout:
         top = len(ORDER) - 1
         for net in sorted(set(spans) - set(track), key=lambda net: (spans[net][0], net)):
             low, high = spans[net]
-            guard = [-1, 1] if net in GUARDED else []
+            guard = [sign * step for step in range(1, GUARDED.get(net, 0) + 1) for sign in (-1, 1)]
             upper = sum(frame.sy for _, name, frame in self.bank if name == net) < 0
             choices = [*range(top, -1, -1), *range(top + 1, top + 99)] if upper else range(top + 99)
             index = next(index for index in choices if free(index, low, high)
@@ -354,59 +390,68 @@ class Layout:
             self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         self.check_stubs()
 
-    def capacitor(self, switch_end, right, pmos_y0):
-        """The 2 x 2 MIM plates above the PMOS band, RAMP up to their top plates, VSS down to their bottom plates."""
-        side, gap, margin = generate.MIM_SIDE, 2.0, 0.2
-        block = 2 * side + gap
-        base = pmos_y0 + RAIL[1] + 1.5
-        left = right - margin - block
-        rows = (base + margin, base + margin + side + gap)
-        columns = (left, left + side + gap)
+    def capacitor(self, pmos_y0):
+        """The MIM plates in one row above the PMOS band, RAMP up to their top plates, VSS to their bottom plates."""
+        count, side = self.schematic.plate_count, self.schematic.plate_side
+        right = self.width - X0 - MIM_MARGIN
+        left = right - count * side - (count - 1) * MIM_GAP
+        if left - MIM_MARGIN < X0:
+            raise SystemExit(f"{count} plates of {side:g} um need {right - left:.1f} um, more than the rows give")
+        columns = [left + index * (side + MIM_GAP) for index in range(count)]
+        rail_top = pmos_y0 + self.rail[1]
+        base = rail_top + MIM_CLEAR
+        bottom = base + MIM_MARGIN
+        top = bottom + side + MIM_MARGIN
         for x in columns:
-            for y in rows:
-                self.rect("capm", x, y, x + side, y + side)
-                self.rect("met3", x - margin, y - margin, x + side + margin, y + side + margin)
+            self.rect("capm", x, bottom, x + side, bottom + side)
+            self.rect("met3", x - MIM_MARGIN, base, x + side + MIM_MARGIN, top)
 
-        # Bottom plates joined along the outer edges only, so that the gaps under RAMP's metal stay clear
-        self.rect("met3", columns[0] + side, rows[1] + side - 2.0, columns[1], rows[1] + side + margin)
-        self.rect("met3", columns[0] - margin, rows[0] + side, columns[0] + 2.0, rows[1])
-        self.rect("met3", columns[1] + side - 2.0, rows[0] + side, columns[1] + side + margin, rows[1])
+        # Bottom plates joined along the top edge only, so that the gaps under RAMP's metal stay clear
+        vss_left, vss_right = self.rows_x0 + 0.5, self.rows_x0 + 2.1
+        self.rect("met3", vss_left, top - 2.0, right + MIM_MARGIN, top)
 
-        # Top plates contacted at their inner corners only. Magic counts met4 over the bottom plate as wiring
-        # capacitance even where capm lies between them, about 37 fF for a plate covered in met4.
-        middle_x, middle_y = columns[0] + side + gap / 2, rows[0] + side + gap / 2
-        reach = gap / 2 + 1.6
-        self.rect("met4", middle_x - reach, middle_y - reach, middle_x + reach, middle_y + reach)
-        for corner_x in (columns[0] + side, columns[1]):
-            for corner_y in (rows[0] + side, rows[1]):
-                sx = -1 if corner_x < middle_x else 1
-                sy = -1 if corner_y < middle_y else 1
-                for i in range(2):
-                    for j in range(2):
-                        vx = corner_x + sx * (0.5 + 0.6 * i)
-                        vy = corner_y + sy * (0.5 + 0.6 * j)
-                        self.rect("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
-
-        # RAMP from the end of its track: up past the switches, across under the plates, up the bottom gap
-        x, y = self.spans["RAMP"][1] - 0.3, self.track_y["RAMP"]
-        self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.rect("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-        self.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        jog = base - 0.8
-        self.rect("met4", x - 0.5, y - 0.3, x + 0.5, jog + 0.5)
-        self.rect("met4", min(x, middle_x) - 0.5, jog - 0.5, max(x, middle_x) + 0.5, jog + 0.5)
-        self.rect("met4", middle_x - 0.5, jog - 0.5, middle_x + 0.5, middle_y)
-        self.label("met4", "RAMP", middle_x, jog)
-
-        # VSS up the right edge into the lower right plate
-        rail_y = (NMOS_Y0 - RAIL[1], NMOS_Y0 - RAIL[0])
-        strip = (right - 1.6, right)
-        self.rect("met3", strip[0], rail_y[0], strip[1], rows[0] + 1.0)
-        self.rect("met2", strip[0], rail_y[0], strip[1], rail_y[1])
-        for vx in (strip[0] + 0.2, strip[0] + 0.7, strip[0] + 1.2):
+        # VSS down over the rows' first dummy to the NMOS rail
+        rail_y = (self.nmos_y0 - self.rail[1], self.nmos_y0 - self.rail[0])
+        self.rect("met3", vss_left, rail_y[0], vss_right, top)
+        self.rect("met2", vss_left, rail_y[0], vss_right, rail_y[1])
+        for vx in (vss_left + 0.2, vss_left + 0.7, vss_left + 1.2):
             for vy in (rail_y[0] + 0.2, rail_y[0] + 0.6):
                 self.rect("via2", vx, vy, vx + 0.2, vy + 0.2)
                 self.rect("via1", vx + 0.025, vy + 0.025, vx + 0.175, vy + 0.175)
+
+        # Each top plate is contacted at one bottom corner, two plates to a met4 bar across their gap. Magic
+        # counts met4 over a bottom plate as RAMP-to-VSS capacitance even where capm lies between them.
+        fingers = []
+        for index in range(0, count, 2):
+            if index + 1 < count:
+                corners = [(columns[index] + side, -1), (columns[index + 1], 1)]
+                middle = columns[index] + side + MIM_GAP / 2
+            else:
+                corners = [(columns[index], 1)]
+                middle = columns[index] - MIM_GAP / 2
+            xs = [corner + sense * MIM_REACH for corner, sense in corners] + [middle - 0.3, middle + 0.3]
+            self.rect("met4", min(xs), bottom, max(xs), bottom + MIM_REACH)
+            for corner, sense in corners:
+                for i in range(2):
+                    for j in range(2):
+                        vx = corner + sense * (0.5 + 0.6 * i)
+                        vy = bottom + 0.5 + 0.6 * j
+                        self.rect("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
+            fingers.append(middle)
+
+        # RAMP from its track up past the PMOS band to a bus over the VDD rail, and up each gap to a bar
+        x = self.riser()
+        y = self.track_y["RAMP"]
+        self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.rect("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        self.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        bus = pmos_y0 + (self.rail[0] + self.rail[1]) / 2
+        self.rect("met4", x - 0.3, y - 0.3, x + 0.3, bus + 0.25)
+        self.rect("met4", min(x, *fingers) - 0.3, bus - 0.25, self.width, bus + 0.25)
+        self.label("met4", "RAMP", self.width - 0.3, bus)
+        for middle in fingers:
+            self.rect("met4", middle - 0.3, bus - 0.25, middle + 0.3, bottom + MIM_REACH / 2)
+        self.height = top
 
     def check_stubs(self):
         """Stubs that share x must not share y; the placement keeps them apart, this confirms it."""
@@ -427,49 +472,48 @@ def place(layout, pmos_y0):
     """Every device, rail and stub; the PMOS band's edge pmos_y0 follows from the bank's track count."""
     ws, ls = generate.SOURCE
     lc = generate.CASCODE[1]
-    nframe = Frame(layout.cell, NMOS_Y0, 1)
+    nframe = Frame(layout.cell, layout.nmos_y0, 1)
     pframe = Frame(layout.cell, pmos_y0, -1)
+    layout.rails = {"VSS": (nframe, -layout.rail[0]), "VDD": (pframe, -layout.rail[0])}
     order = [None, *centroid_order([generate.IMIN_UNITS, *generate.BRANCH_UNITS]), None]
     pitch = unit_pitch()
     suffix = ["m", "0", "1", "2"]
+
+    # cascode gate switches at the rows' far end
+    rows_x0 = layout.switches(nframe, pframe, GATE_SWITCHES, X0) - 0.6 + ROW_GAP
+    layout.rows_x0 = rows_x0
 
     # one row per polarity, a shorted dummy at each end
     shift = pmos_shift(pitch, ls, lc)
     for frame, offset, letter, rail, output in ((nframe, 0, "n", "VSS", "nout"), (pframe, shift, "p", "VDD", "pout")):
         for index, branch in enumerate(order):
-            x = X0 + offset + index * pitch
+            x = rows_x0 + offset + index * pitch
             if branch is None:
                 layout.unit(frame, x, rail, rail, rail, True)
             else:
                 layout.unit(frame, x, f"a{letter}{suffix[branch]}", f"g{letter}{suffix[branch]}", output, False)
-    rows_end = X0 + shift + len(order) * pitch
+    rows_end = rows_x0 + shift + len(order) * pitch
 
-    # bias tracks under the array gates
-    first, last = X0 + pitch + SIDE + ls / 2, X0 + (len(order) - 2) * pitch + SIDE + ls / 2
+    # steering pairs, hold switch and dump holders at the output end, so that nout and pout stop there
+    switch_end = layout.switches(nframe, pframe, OUTPUT_SWITCHES, rows_end + ROW_GAP)
+    width = snap(switch_end - 0.6 + X0)
+    layout.width = width
+
+    # bias tracks under the array gates, out to the left edge
+    last = rows_x0 + (len(order) - 2) * pitch + SIDE + ls / 2
+    track = -layout.vbias_track
     for frame, offset, net in ((nframe, 0, "VBN"), (pframe, shift, "VBP")):
-        frame.rect("met2", first + offset - 0.3, -VBIAS_TRACK - 0.15, last + offset + 0.3, -VBIAS_TRACK + 0.15)
-        layout.label("met2", net, (first + last) / 2 + offset, frame.y(-VBIAS_TRACK))
+        frame.rect("met2", 0, track - 0.15, last + offset + 0.3, track + 0.15)
+        layout.label("met2", net, 0.3, frame.y(track))
 
-    # switches beside the arrays, each in an x slot of its own
-    layout.rails = {"VSS": (nframe, -RAIL[0]), "VDD": (pframe, -RAIL[0])}
-    x = rows_end + 1.0
-    for name in SMALL:
-        drain, gate, source, nmos, width, length, low_vt = SIZES[name]
-        frame = nframe if nmos else pframe
-        count = fingers(width)
-        x = layout.switch(frame, x, width / count, length, (drain, gate, source), nmos, count, low_vt) + 0.6
-    switch_end = x
-
-    # implants over each band's devices, taps and rails across the whole width
-    right = switch_end + 3.0
-    nframe.rect("nsdm", X0 - 0.125, -DEPTH - 0.125, switch_end - 0.6 + 0.125, 0.125)
-    pframe.rect("psdm", X0 - 0.125, -DEPTH - 0.125, switch_end - 0.6 + 0.125, 0.125)
-    pframe.rect("nwell", X0 - 0.6, -RAIL[1] - 0.1, switch_end, 0.6)
-    layout.tap_strip(nframe, X0, right, True)
-    layout.tap_strip(pframe, X0, switch_end - 0.6, False)
-    layout.label("met1", "VSS", X0 + 1.0, nframe.y(-(RAIL[0] + RAIL[1]) / 2))
-    layout.label("met1", "VDD", X0 + 1.0, pframe.y(-(RAIL[0] + RAIL[1]) / 2))
-    return switch_end, right
+    # implants over each band's devices, taps under the rails, rails across the whole width
+    nframe.rect("nsdm", X0 - 0.125, -layout.depth - 0.125, switch_end - 0.6 + 0.125, 0.125)
+    pframe.rect("psdm", X0 - 0.125, -layout.depth - 0.125, switch_end - 0.6 + 0.125, 0.125)
+    pframe.rect("nwell", X0 - 0.6, -layout.rail[1] - 0.1, switch_end, 0.6)
+    for frame, nmos, net in ((nframe, True, "VSS"), (pframe, False, "VDD")):
+        layout.tap_strip(frame, X0, switch_end - 0.6, nmos)
+        frame.rect("met1", 0, -layout.rail[1], width, -layout.rail[0])
+        layout.label("met1", net, 0.5, frame.y(-sum(layout.rail) / 2))
 
 
 def unit_pitch():
@@ -477,24 +521,25 @@ def unit_pitch():
     return snap(2 * SIDE + ls + max(0.45, 0.575 - lc / 2) + lc + 0.45)
 
 
-def build(path):
-    # The bank's height follows from the track count, so the first pass only counts tracks.
-    trial = Layout()
-    switch_end, right = place(trial, 100.0)
-    trial.tracks(NMOS_Y0, {"RAMP": switch_end + 0.4})
-    pmos_y0 = snap(NMOS_Y0 + 2 * FIRST_TRACK + TRACK_PITCH * (trial.track_count - 1))
+def build(cell, path):
+    schematic = Schematic(cell)
 
-    layout = Layout()
-    switch_end, right = place(layout, pmos_y0)
-    layout.tracks(NMOS_Y0, {"RAMP": switch_end + 0.4})
-    for net in ports():
-        if net not in layout.spans:
-            continue
-        low, high = layout.spans[net]
-        layout.label("met2", net, (low + high) / 2, layout.track_y[net])
-    layout.capacitor(switch_end, right, pmos_y0)
+    # The bank's height follows from the track count, so the first pass only counts tracks.
+    trial = Layout(schematic)
+    place(trial, 100.0)
+    trial.tracks(trial.nmos_y0, {**trial.edge_pins(), "RAMP": trial.riser() + 0.14})
+    pmos_y0 = snap(trial.nmos_y0 + 2 * FIRST_TRACK + TRACK_PITCH * (trial.track_count - 1))
+
+    layout = Layout(schematic)
+    place(layout, pmos_y0)
+    pins = layout.edge_pins()
+    layout.tracks(layout.nmos_y0, {**pins, "RAMP": layout.riser() + 0.14})
+    for net, x in pins.items():
+        layout.label("met2", net, 0.3 if x < layout.rows_x0 else layout.width - 0.3, layout.track_y[net])
+    layout.capacitor(pmos_y0)
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.library.write_gds(path)
+    return layout
 
 
 def pmos_shift(pitch, ls, lc):
@@ -511,5 +556,16 @@ def pmos_shift(pitch, ls, lc):
     raise SystemExit("no shift keeps the two rows' stubs apart")
 
 
+def main(arguments):
+    """redramp_core.py [CELL] GDS: the cell defaults to the GDS file's name."""
+    if len(arguments) not in (1, 2):
+        raise SystemExit("usage: redramp_core.py [CELL] GDS")
+    path = pathlib.Path(arguments[-1])
+    cell = arguments[0] if len(arguments) == 2 else path.stem
+    layout = build(cell, path)
+    print(f"{cell}: {layout.width:.2f} x {layout.height:.2f} um, {layout.width * layout.height:.0f} um2, "
+          f"{layout.track_count} tracks")
+
+
 if __name__ == "__main__":
-    build(sys.argv[1])
+    main(sys.argv[1:])
