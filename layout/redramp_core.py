@@ -87,9 +87,10 @@ def fingers(width):
     return count
 
 
-# bank tracks from the NMOS row up; None leaves a guard track
-ORDER = ["nout", None, "gnm", "gn0", "gn1", "gn2", "anm", "an0", "an1", "an2",
-         "ap2", "ap1", "ap0", "apm", "gp2", "gp1", "gp0", "gpm", None, "pout"]
+# The cascode gate lines and middle nodes run over each row's source units, from the cascodes outwards, so
+# that only the outputs nout and pout run along the bank, one at each side.
+LINES = {"n": ["gnm", "gn2", "gn1", "gn0", "anm", "an2", "an1", "an0"],
+         "p": ["gpm", "gp2", "gp1", "gp0", "apm", "ap2", "ap1", "ap0"]}
 # empty tracks kept each side of the output nodes along their length
 GUARDED = {"nout": 1, "pout": 1, "RAMP": 1}
 
@@ -153,6 +154,8 @@ class Layout:
         self.cell = self.library.new_cell(schematic.cell)
         self.bank = []     # (x, net, frame) of every stub into the track bank
         self.rails = {}    # net: (frame, local y of the rail's bank-side edge)
+        self.lines = {}    # net: (frame, local y) of every line over the source units
+        self.line_stubs = []   # (x, net) of every via onto those lines
 
         # depths from each band's bank edge: the deepest diffusion, the VBN or VBP track, the supply rail over its tap
         widths = [sizes[4] / fingers(sizes[4]) for sizes in schematic.switches.values()]
@@ -191,6 +194,25 @@ class Layout:
         frame.rect("met1", x - PAD / 2, track - 0.16, x + PAD / 2, y + CUT / 2 + 0.06)
         frame.rect("via1", x - 0.075, track - 0.075, x + 0.075, track + 0.075)
 
+    def to_line(self, frame, x, y, net):
+        """met1 from a pin at local y to its line over the source units, in this band or across the bank."""
+        band, local = self.lines[net]
+        pin, track = frame.y(y), band.y(local)
+        sense = 1 if track > pin else -1
+        ya, yb = sorted((pin - sense * (CUT / 2 + 0.06), track + sense * 0.16))
+        if abs(track - pin) < GRID:
+            # a pin on its line: a pad long enough for met1's area and the via's enclosure
+            ya, yb = pin - 0.25, pin + 0.25
+        self.rect("met1", x - PAD / 2, ya, x + PAD / 2, yb)
+        self.rect("via1", x - 0.075, track - 0.075, x + 0.075, track + 0.075)
+        self.line_stubs.append((x, net))
+
+    def draw_lines(self):
+        for net, (band, local) in self.lines.items():
+            xs = [x for x, name in self.line_stubs if name == net]
+            if xs:
+                band.rect("met2", min(xs) - 0.16, local - 0.15, max(xs) + 0.16, local + 0.15)
+
     # devices
 
     def gate_contact(self, frame, centre, length, top):
@@ -214,7 +236,7 @@ class Layout:
     def switch(self, frame, x, width, length, nets, nmos, fingers=1, low_vt=False):
         """One transistor in fingers, source and drain strips alternating from the left; returns its right edge.
 
-        A strip on the other band's rail runs straight across the bank to it.
+        A strip on the other band's rail or cascode gate line runs straight across the bank to it.
         """
         drain, gate, source = nets
         rail, far_rail = ("VSS", "VDD") if nmos else ("VDD", "VSS")
@@ -232,11 +254,14 @@ class Layout:
                 cut = x + span - 0.06 - CUT
             else:
                 cut = x + strip * pitch + (SIDE - CUT) / 2
-            towards = -1 if net == rail else 1
+            own_line = net in self.lines and self.lines[net][0] is frame
+            towards = -1 if net == rail or own_line else 1
             y = self.diff_contact(frame, cut, -width, 0, towards)
             frame.pin(cut + CUT / 2, y)
             if net == far_rail:
                 self.to_far_rail(frame, cut + CUT / 2, y, net)
+            elif net in self.lines:
+                self.to_line(frame, cut + CUT / 2, y, net)
             elif towards > 0:
                 self.to_bank(frame, cut + CUT / 2, net)
             else:
@@ -250,7 +275,11 @@ class Layout:
         return x + span
 
     def unit(self, frame, x, middle, cascode_gate, output, dummy):
-        """A source unit under its cascode in one diffusion; a dummy has every terminal on the rail."""
+        """A source unit under its cascode in one diffusion; a dummy has every terminal on the rail.
+
+        Both gates are contacted away from the bank, the cascode's beside the source unit down to its line,
+        and the middle node lands on its line over the source unit, so that only the output reaches the bank.
+        """
         (ws, ls), (wc, lc) = generate.SOURCE, generate.CASCODE
         gate_end = x + SIDE + ls
         step = gate_end + 0.3
@@ -259,7 +288,7 @@ class Layout:
         frame.rect("diff", x, -ws, step, 0)
         frame.rect("diff", step - 0.01, -wc, end, 0)
         frame.rect("poly", x + SIDE, -ws - 0.51, gate_end, 0.13)
-        frame.rect("poly", cascode, -wc - 0.13, cascode + lc, 0.16)
+        frame.rect("poly", cascode, -wc - 0.51, cascode + lc, 0.13)
 
         # source on the rail, away from the bank
         source_y = self.diff_contact(frame, x + 0.06, -ws, 0, -1)
@@ -267,32 +296,36 @@ class Layout:
         frame.pin(source_x, source_y)
         self.to_rail(frame, source_x, source_y)
 
-        # bias gate contact, away from the bank
-        centre = x + SIDE + ls / 2
-        frame.rect("licon", centre - 0.085, -ws - 0.42, centre + 0.085, -ws - 0.25)
-        frame.rect("npc", centre - 0.185, -ws - 0.52, centre + 0.185, -ws - 0.15)
-        frame.rect("li", centre - 0.085, -ws - 0.51, centre + 0.085, -ws - 0.16)
-        frame.pin(centre, -ws - 0.335)
-        if dummy:
-            self.to_rail(frame, centre, -ws - 0.335)
-        else:
-            self.to_bias(frame, centre, -ws - 0.335)
+        # bias and cascode gate contacts, away from the bank
+        for centre, depth in ((x + SIDE + ls / 2, ws), (cascode + lc / 2, wc)):
+            frame.rect("licon", centre - 0.085, -depth - 0.42, centre + 0.085, -depth - 0.25)
+            frame.rect("npc", centre - 0.185, -depth - 0.52, centre + 0.185, -depth - 0.15)
+            frame.rect("li", centre - 0.085, -depth - 0.51, centre + 0.085, -depth - 0.16)
+            frame.pin(centre, -depth - 0.335)
+            if dummy:
+                self.to_rail(frame, centre, -depth - 0.335)
+            elif depth == ws:
+                self.to_bias(frame, centre, -depth - 0.335)
+            else:
+                self.to_line(frame, centre, -depth - 0.335, cascode_gate)
 
-        # middle node, cascode gate and output, towards the bank
+        # middle node contacted along the source unit's drain, straight onto its line; output to the bank
         middle_x = gate_end + 0.06
-        self.diff_contact(frame, middle_x, -wc, 0, 1)
-        pin_y = self.gate_contact(frame, cascode + lc / 2, lc, 0)
+        low, high = frame.cuts("licon", middle_x, -ws, 0)
+        frame.rect("li", middle_x, low - 0.08, middle_x + CUT, high + 0.08)
         drain_x = end - 0.06 - CUT
         self.diff_contact(frame, drain_x, -wc, 0, 1)
-        pins = ((middle_x + CUT / 2, middle), (cascode + lc / 2, cascode_gate), (drain_x + CUT / 2, output))
         if dummy:
-            # li bar over the unit ties every terminal to the source strip
+            # li bar over the unit ties the middle node and the output to the source strip
+            frame.rect("li", middle_x, high, middle_x + CUT, 0.78)
             frame.rect("li", x + 0.06, 0.51, drain_x + CUT, 0.78)
             frame.rect("li", x + 0.06, -ws, x + 0.06 + CUT, 0.78)
         else:
-            for pin_x, net in pins:
-                frame.pin(pin_x, pin_y)
-                self.to_bank(frame, pin_x, net)
+            local = self.lines[middle][1]
+            frame.pin(middle_x + CUT / 2, local)
+            self.to_line(frame, middle_x + CUT / 2, local, middle)
+            frame.pin(drain_x + CUT / 2, 0.335)
+            self.to_bank(frame, drain_x + CUT / 2, output)
         return end
 
     def switches(self, nframe, pframe, names, x):
@@ -338,9 +371,10 @@ class Layout:
     def tracks(self, bottom, extend):
         """Give every bank net a met2 track, then draw the tracks, the stubs and their vias.
 
-        The array nets take tracks in a fixed order, nout nearest the NMOS row and pout nearest the PMOS row.
-        The switch nets then fill the free stretches from the side of their row. nout, pout and RAMP keep
-        the neighbouring tracks empty along their length, to keep coupling off the output nodes.
+        nout takes the track nearest the NMOS row and pout the one nearest the PMOS row. The switch nets
+        then fill the free stretches from the side of their row, and the bank grows until they fit between
+        the two. nout, pout and RAMP keep the neighbouring tracks empty along their length, to keep coupling
+        off the output nodes.
         """
         spans = {}
         for x, net, _ in self.bank:
@@ -349,33 +383,38 @@ class Layout:
         for net, x in extend.items():
             spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
         spans = {net: (low - 0.16, high + 0.16) for net, (low, high) in spans.items()}
-        used = {}
 
-        def free(index, low, high):
-            return all(high + 0.3 <= a or b + 0.3 <= low for a, b in used.get(index, []))
+        def assign(top):
+            used = {}
 
-        def take(net, index):
-            low, high = spans[net]
-            used.setdefault(index, []).append((low, high))
-            for step in range(1, GUARDED.get(net, 0) + 1):
-                for other in (index - step, index + step):
-                    used.setdefault(other, []).append((low, high))
-            track[net] = index
+            def free(index, low, high):
+                return all(high + 0.3 <= a or b + 0.3 <= low for a, b in used.get(index, []))
 
-        track = {}
-        for index, net in enumerate(ORDER):
-            if net and net in spans:
+            def take(net, index):
+                low, high = spans[net]
+                used.setdefault(index, []).append((low, high))
+                for step in range(1, GUARDED.get(net, 0) + 1):
+                    for other in (index - step, index + step):
+                        used.setdefault(other, []).append((low, high))
+                track[net] = index
+
+            track = {}
+            take("nout", 0)
+            take("pout", top)
+            # a net with most of its pins in the PMOS row takes the highest free track, to keep its stubs short
+            for net in sorted(set(spans) - set(track), key=lambda net: (spans[net][0], net)):
+                low, high = spans[net]
+                guard = [sign * step for step in range(1, GUARDED.get(net, 0) + 1) for sign in (-1, 1)]
+                upper = sum(frame.sy for _, name, frame in self.bank if name == net) < 0
+                choices = [*range(top, -1, -1), *range(top + 1, top + 99)] if upper else range(top + 99)
+                index = next(index for index in choices if free(index, low, high)
+                             and all(index + step < 0 or free(index + step, low, high) for step in guard))
                 take(net, index)
-        # a net with most of its pins in the PMOS row takes the highest free track, to keep its stubs short
-        top = len(ORDER) - 1
-        for net in sorted(set(spans) - set(track), key=lambda net: (spans[net][0], net)):
-            low, high = spans[net]
-            guard = [sign * step for step in range(1, GUARDED.get(net, 0) + 1) for sign in (-1, 1)]
-            upper = sum(frame.sy for _, name, frame in self.bank if name == net) < 0
-            choices = [*range(top, -1, -1), *range(top + 1, top + 99)] if upper else range(top + 99)
-            index = next(index for index in choices if free(index, low, high)
-                         and all(index + step < 0 or free(index + step, low, high) for step in guard))
-            take(net, index)
+            return track
+
+        top = GUARDED["nout"] + GUARDED["pout"]
+        while max((track := assign(top)).values()) > top:
+            top += 1
 
         self.track_count = max(track.values()) + 1
         self.track_y = {net: bottom + FIRST_TRACK + TRACK_PITCH * index for net, index in track.items()}
@@ -421,7 +460,7 @@ class Layout:
 
         # Each top plate is contacted at one bottom corner, two plates to a met4 bar across their gap. Magic
         # counts met4 over a bottom plate as RAMP-to-VSS capacitance even where capm lies between them.
-        fingers = []
+        gaps = []
         for index in range(0, count, 2):
             if index + 1 < count:
                 corners = [(columns[index] + side, -1), (columns[index + 1], 1)]
@@ -437,7 +476,7 @@ class Layout:
                         vx = corner + sense * (0.5 + 0.6 * i)
                         vy = bottom + 0.5 + 0.6 * j
                         self.rect("via3", vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
-            fingers.append(middle)
+            gaps.append(middle)
 
         # RAMP from its track up past the PMOS band to a bus over the VDD rail, and up each gap to a bar
         x = self.riser()
@@ -447,9 +486,9 @@ class Layout:
         self.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         bus = pmos_y0 + (self.rail[0] + self.rail[1]) / 2
         self.rect("met4", x - 0.3, y - 0.3, x + 0.3, bus + 0.25)
-        self.rect("met4", min(x, *fingers) - 0.3, bus - 0.25, self.width, bus + 0.25)
+        self.rect("met4", min(x, *gaps) - 0.3, bus - 0.25, self.width, bus + 0.25)
         self.label("met4", "RAMP", self.width - 0.3, bus)
-        for middle in fingers:
+        for middle in gaps:
             self.rect("met4", middle - 0.3, bus - 0.25, middle + 0.3, bottom + MIM_REACH / 2)
         self.height = top
 
@@ -470,11 +509,13 @@ class Layout:
 
 def place(layout, pmos_y0):
     """Every device, rail and stub; the PMOS band's edge pmos_y0 follows from the bank's track count."""
-    ws, ls = generate.SOURCE
-    lc = generate.CASCODE[1]
+    ls = generate.SOURCE[1]
     nframe = Frame(layout.cell, layout.nmos_y0, 1)
     pframe = Frame(layout.cell, pmos_y0, -1)
     layout.rails = {"VSS": (nframe, -layout.rail[0]), "VDD": (pframe, -layout.rail[0])}
+    for frame, nets in ((nframe, LINES["n"]), (pframe, LINES["p"])):
+        for index, net in enumerate(nets):
+            layout.lines[net] = (frame, -(generate.CASCODE[0] + 1.0 + TRACK_PITCH * index))
     order = [None, *centroid_order([generate.IMIN_UNITS, *generate.BRANCH_UNITS]), None]
     pitch = unit_pitch()
     suffix = ["m", "0", "1", "2"]
@@ -484,26 +525,27 @@ def place(layout, pmos_y0):
     layout.rows_x0 = rows_x0
 
     # one row per polarity, a shorted dummy at each end
-    shift = pmos_shift(pitch, ls, lc)
-    for frame, offset, letter, rail, output in ((nframe, 0, "n", "VSS", "nout"), (pframe, shift, "p", "VDD", "pout")):
+    for frame, letter, rail, output in ((nframe, "n", "VSS", "nout"), (pframe, "p", "VDD", "pout")):
         for index, branch in enumerate(order):
-            x = rows_x0 + offset + index * pitch
+            x = rows_x0 + index * pitch
             if branch is None:
                 layout.unit(frame, x, rail, rail, rail, True)
             else:
                 layout.unit(frame, x, f"a{letter}{suffix[branch]}", f"g{letter}{suffix[branch]}", output, False)
-    rows_end = rows_x0 + shift + len(order) * pitch
+    rows_end = rows_x0 + len(order) * pitch
 
     # steering pairs, hold switch and dump holders at the output end, so that nout and pout stop there
     switch_end = layout.switches(nframe, pframe, OUTPUT_SWITCHES, rows_end + ROW_GAP)
     width = snap(switch_end - 0.6 + X0)
     layout.width = width
 
+    layout.draw_lines()
+
     # bias tracks under the array gates, out to the left edge
     last = rows_x0 + (len(order) - 2) * pitch + SIDE + ls / 2
     track = -layout.vbias_track
-    for frame, offset, net in ((nframe, 0, "VBN"), (pframe, shift, "VBP")):
-        frame.rect("met2", 0, track - 0.15, last + offset + 0.3, track + 0.15)
+    for frame, net in ((nframe, "VBN"), (pframe, "VBP")):
+        frame.rect("met2", 0, track - 0.15, last + 0.3, track + 0.15)
         layout.label("met2", net, 0.3, frame.y(track))
 
     # implants over each band's devices, taps under the rails, rails across the whole width
@@ -540,20 +582,6 @@ def build(cell, path):
     pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.library.write_gds(path)
     return layout
-
-
-def pmos_shift(pitch, ls, lc):
-    """Smallest shift that keeps the PMOS row's bank stubs clear of the NMOS row's."""
-    gate_end = SIDE + ls
-    cascode = gate_end + max(0.45, 0.575 - lc / 2)
-    pins = [gate_end + 0.145, cascode + lc / 2, cascode + lc + SIDE - 0.145]
-    shift = 0.0
-    while shift < pitch:
-        moved = [(pin + shift) % pitch for pin in pins]
-        if all(min(abs(a - b), pitch - abs(a - b)) >= PAD + 0.2 for a in moved for b in pins):
-            return snap(shift)
-        shift += 0.05
-    raise SystemExit("no shift keeps the two rows' stubs apart")
 
 
 def main(arguments):
