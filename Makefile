@@ -65,9 +65,11 @@ yield:
 supply-sweep:
 	$(PYTHON) -m redramp.crossings --supply
 
-# the drawn core
+# the drawn cores of the 2, 1 and 4 MHz parts
 gds:
-	python3 layout/redramp_core.py build/gds/redramp_core.gds
+	python3 layout/redramp_core.py redramp_core build/gds/redramp_core.gds
+	python3 layout/redramp_core.py redramp_core_1m build/gds/redramp_core_1m.gds
+	python3 layout/redramp_core.py redramp_core_4m build/gds/redramp_core_4m.gds
 
 clean:
 	rm -rf build
