@@ -27,6 +27,8 @@ CUT = 0.17            # licon and mcon
 CUT_PITCH = 0.34
 PAD = 0.26            # met1 stub width, wide enough for a via1
 SIDE = 0.5            # source or drain strip beside a switch gate
+STRIP = generate.DIFFUSION   # source or drain strip of an array unit, the width its ad and as assume
+UNIT_GAP = 0.3        # diffusion gap between array units
 TRACK_PITCH = 0.6     # met2 tracks, 0.3 wide
 FIRST_TRACK = 0.9     # from the devices' bank edge
 X0 = 1.0              # devices from the left edge, and the right margin
@@ -281,13 +283,13 @@ class Layout:
         and the middle node lands on its line over the source unit, so that only the output reaches the bank.
         """
         (ws, ls), (wc, lc) = generate.SOURCE, generate.CASCODE
-        gate_end = x + SIDE + ls
+        gate_end = x + STRIP + ls
         step = gate_end + 0.3
         cascode = gate_end + max(0.45, 0.575 - lc / 2)
-        end = cascode + lc + SIDE
+        end = cascode + lc + STRIP
         frame.rect("diff", x, -ws, step, 0)
         frame.rect("diff", step - 0.01, -wc, end, 0)
-        frame.rect("poly", x + SIDE, -ws - 0.51, gate_end, 0.13)
+        frame.rect("poly", x + STRIP, -ws - 0.51, gate_end, 0.13)
         frame.rect("poly", cascode, -wc - 0.51, cascode + lc, 0.13)
 
         # source on the rail, away from the bank
@@ -297,7 +299,7 @@ class Layout:
         self.to_rail(frame, source_x, source_y)
 
         # bias and cascode gate contacts, away from the bank
-        for centre, depth in ((x + SIDE + ls / 2, ws), (cascode + lc / 2, wc)):
+        for centre, depth in ((x + STRIP + ls / 2, ws), (cascode + lc / 2, wc)):
             frame.rect("licon", centre - 0.085, -depth - 0.42, centre + 0.085, -depth - 0.25)
             frame.rect("npc", centre - 0.185, -depth - 0.52, centre + 0.185, -depth - 0.15)
             frame.rect("li", centre - 0.085, -depth - 0.51, centre + 0.085, -depth - 0.16)
@@ -542,7 +544,7 @@ def place(layout, pmos_y0):
     layout.draw_lines()
 
     # bias tracks under the array gates, out to the left edge
-    last = rows_x0 + (len(order) - 2) * pitch + SIDE + ls / 2
+    last = rows_x0 + (len(order) - 2) * pitch + STRIP + ls / 2
     track = -layout.vbias_track
     for frame, net in ((nframe, "VBN"), (pframe, "VBP")):
         frame.rect("met2", 0, track - 0.15, last + 0.3, track + 0.15)
@@ -560,7 +562,7 @@ def place(layout, pmos_y0):
 
 def unit_pitch():
     ls, lc = generate.SOURCE[1], generate.CASCODE[1]
-    return snap(2 * SIDE + ls + max(0.45, 0.575 - lc / 2) + lc + 0.45)
+    return snap(2 * STRIP + ls + max(0.45, 0.575 - lc / 2) + lc + UNIT_GAP)
 
 
 def build(cell, path):
