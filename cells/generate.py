@@ -97,14 +97,14 @@ XDN VDD VREF dumpn VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd
 XDP dumpp dumpp VSS VSS {NFET} W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/0.5 at 11 uA
 
 * hold to the VL tap while parked and until the bias is back after power-down
-XHLD RAMP HOLD VL VSS {NFET} W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: 4.1 pF in under 30 ns
+XHLD RAMP HOLD VL VSS {NFET} W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: settles 4.1 pF in under 30 ns, the 1 MHz part's 8.4 pF in under 60 ns
 
 """
 
 # timing capacitor of each part: plate count and plate side in um, all plates equal
 TIMING = {
     "redramp_core": (4, 21.05),
-    "redramp_core_1m": (8, 22.1),
+    "redramp_core_1m": (8, 22.05),
     "redramp_core_4m": (4, 14),
 }
 # largest plate side that the kit's MIM generator draws
