@@ -1,6 +1,5 @@
 # redramp: benches, tests and tables
 CONFIG := signoff/redramp.toml
-CORE := signoff/redramp_core.toml
 PYTHON ?= python3
 
 .PHONY: osc test pytest signoff blocks tables sizes plots gds clean mismatch crossings supply-sweep logic flow model yield
@@ -14,12 +13,23 @@ test: pytest gds signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# the drawn core's DRC, LVS and row, then every bench at every corner, then the rows still open
+# Every configuration runs whole, side by side, each on the cores given after its name; each log is printed
+# once its run has ended, then the rows still open. A run that leaves no exit status fails.
+RUNS := redramp_core:1 redramp_core_1m:1 redramp_core_4m:1 redramp:4 redramp_1m:2 redramp_4m:2
+
 signoff: gds
-	signoff run $(CORE)
-	signoff run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@mkdir -p build/logs
+	@for run in $(RUNS); do \
+	  name=$${run%%:*}; cores=$${run##*:}; rm -f build/logs/$$name.status; \
+	  { signoff run signoff/$$name.toml -j $$cores > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.status; } & \
+	done; wait
+	@status=0; \
+	for run in $(RUNS); do \
+	  name=$${run%%:*}; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # block runs that no row reads: the reversal step on RAMP and the comparators' delays
 blocks:

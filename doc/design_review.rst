@@ -154,3 +154,46 @@ mismatch samples of the osc bench. Cases L1 to L8 came from that reading.
      - minor
      - the figure now comes from each period's high and low plateau levels
      - main_corners; the measurement tests for a glitching CLK that never reaches the rails
+
+Review of the second landing
+----------------------------
+
+The drawn core, the model, the trim engine and the datasheet were read after they landed, and the core bench
+was run on the extraction and on edited copies of it. Cases D1 to D4 came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - the nout and pout tracks ran 243 um (41 fF each) and 71 um past the last unit to the steering pairs, and
+       doubled the top reversal step on the extraction (-5.1 / -3.6 / -6.4 mV at typ, slow_cold, fast_hot)
+     - serious
+     - steering pairs, hold switch and dump holders at the rows' output end; cascode gate lines and middle
+       nodes over the source units; unit strips drawn at the schematic's 0.29 um. The tracks are 163 um and
+       25 to 26 fF, and the top step is -3.8 / -2.2 / -4.7 mV (Design failures, "Reversal step after the
+       core was redrawn")
+     - core bench at the three corners on the extraction; model_match
+   * - D2
+     - nearly half the drawn core (about 10,000 um²) was empty beside the 2 x 2 block of plates
+     - serious (area)
+     - the plates in one row above the PMOS band; the 2 MHz core is 238.95 x 51.45 um (12,294 um², from
+       21,275), and the 1 MHz core's eight plates fit the same width
+     - the cell's area printed by each core's configuration
+   * - D3
+     - the loop delay and the reversal step stay over their budgets, which the 2 MHz rows absorb but the 4 MHz
+       part cannot
+     - serious for 4 MHz
+     - the variants' overshoot budget; the 4 MHz part has its own comparators and latch (see V2)
+     - swing_min, swing_max and the project's swing_mismatch rows of each part
+   * - D4
+     - RAMP was labelled on met4 and the supplies on met1 inside the cell, and six control ports were short
+       met2 stubs in the track bank
+     - minor
+     - every port is a label on metal that reaches the cell's edge, the same for the three cores
+     - LVS of each core; tests/test_layout.py
