@@ -62,9 +62,12 @@ plots: gds
 mismatch:
 	$(PYTHON) -m redramp.mismatch --samples 30 --cores 4
 
-# block benches at six corner crossings into doc/crossings.md: six trim runs set the time, about half an hour
+# each part's block benches at six corner crossings into doc/crossings.md; the trim runs set the time,
+# about half an hour for the 2 MHz part
 crossings:
-	$(PYTHON) -m redramp.crossings --cores 3
+	$(PYTHON) -m redramp.crossings --part 2m --cores 3
+	$(PYTHON) -m redramp.crossings --part 1m --cores 3
+	$(PYTHON) -m redramp.crossings --part 4m --cores 3
 
 # yield after trim from model draws into doc/yield.md and doc/yield.png, and the trim engine bench's
 # oscillator table tests/cases/oscillator_codes.txt: 33 block runs of about a minute, six at a time

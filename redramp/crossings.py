@@ -8,7 +8,13 @@ import sys
 
 from .mismatch import ROOT, RecordError, read_run, run_description, run_signoff
 
-SIGNOFF_CONFIG = "signoff/redramp.toml"
+# each part's configuration and target frequency; the 1 MHz part has no comparators of its own to time
+Part = collections.namedtuple("Part", "config core fclk label benches")
+PARTS = {
+    "2m": Part("signoff/redramp.toml", "redramp_core", 2.0e6, "", ("trim", "cmp_delay", "core", "headroom", "pd")),
+    "1m": Part("signoff/redramp_1m.toml", "redramp_core_1m", 1.0e6, ", 1 MHz part", ("trim", "core", "headroom", "pd")),
+    "4m": Part("signoff/redramp_4m.toml", "redramp_core_4m", 4.0e6, ", 4 MHz part", ("trim", "cmp_delay", "core", "headroom", "pd")),
+}
 DOC = ROOT / "doc" / "crossings.md"
 OUT = pathlib.Path("build/crossings")
 
@@ -67,18 +73,18 @@ and the other blocks as schematics.
               for one in CROSSINGS)
 
 
-def write_config(folder, crossings=CROSSINGS):
-    """A configuration that holds the sign-off one and adds the crossings and the supply sweep bench.
+def write_config(folder, part=PARTS["2m"], crossings=CROSSINGS):
+    """A configuration that holds the part's sign-off one and adds the crossings and the supply sweep bench.
 
     It stays under build/ because CI runs every configuration in signoff/.
     """
-    lines = [f'include = "{SIGNOFF_CONFIG}"', ""]
+    lines = [f'include = "{part.config}"', ""]
     for one in crossings:
         lines += ["[[corner]]", f'name = "{one.name}"', f'process = "{one.process}"', f"vdd = {one.vdd}",
                   f"temp = {one.temp}"]
         if one.rc:
             lines += [f'res = "{one.rc}"', f'cap = "{one.rc}"']
-        lines += ["params = {vref = 1.2, ibias = 10e-6, fclk = 2.0e6}", ""]
+        lines += [f"params = {{vref = 1.2, ibias = 10e-6, fclk = {part.fclk:.1e}}}", ""]
     lines += ["[[bench]]", f'name = "{SUPPLY_BENCH}"', f'deck = "benches/{SUPPLY_BENCH}.sp"', ""]
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "crossings.toml"
@@ -90,8 +96,8 @@ def _absolute(path):
     return path if path.is_absolute() else ROOT / path
 
 
-def run_crossings(out, benches, crossings, cores):
-    config = write_config(_absolute(out))
+def run_crossings(out, part, benches, crossings, cores):
+    config = write_config(_absolute(out), part)
     runs = out / "runs"
     command = ["signoff", "sim", str(config.relative_to(ROOT)) if config.is_relative_to(ROOT) else str(config),
                *benches, "--corner", ",".join(one.name for one in crossings), "--samples", "0",
@@ -105,21 +111,25 @@ def run_crossings(out, benches, crossings, cores):
     return command, output, figures
 
 
-def crossings_section(figures, command, module_command, description):
+def crossings_section(figures, command, module_command, description, part=PARTS["2m"]):
     names = [one.name for one in CROSSINGS]
-    lines = [CROSSINGS_HEADING, "",
+    slope = 1.25e-9 * part.fclk
+    lines = [CROSSINGS_HEADING + part.label, "",
              "A blank cell was not run in the record below. The trim bench runs the whole circuit at all eight "
-             "codes; cmp_delay times the comparators on a 2.5 mV/ns ramp; core takes the step that a reversal "
+             f"codes; cmp_delay times the comparators on a {slope:.1f} mV/ns ramp; core takes the step that a reversal "
              "leaves on RAMP; headroom gives the knees of the arrays; pd gives the supply current in "
              "power-down.", "",
              "| bench | figure | " + " | ".join(names) + " |",
              "|---|---|" + "---|" * len(names)]
     for bench, columns in FIGURES.items():
+        if bench not in part.benches:
+            continue
         for figure, label, form in columns:
             cells = [form.format(figures[(bench, name)][figure]) if (bench, name) in figures else ""
                      for name in names]
             lines.append(f"| {bench} | {label} | " + " | ".join(cells) + " |")
-    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}, and redramp_core is simulated from the C-only extraction of its layout.", ""]
+    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}, and {part.core} is "
+              "simulated from the C-only extraction of its layout.", ""]
     return "\n".join(lines)
 
 
@@ -159,35 +169,33 @@ def supply_section(found, command, module_command, description):
     return "\n".join(lines)
 
 
+def headings():
+    """Every section heading of the document, in its order."""
+    return [CROSSINGS_HEADING + part.label for part in PARTS.values()] + [SUPPLY_HEADING]
+
+
 def sections(text):
-    """The crossings and supply sections of an existing document, empty where absent."""
-    crossings = supply = ""
-    if CROSSINGS_HEADING in text:
-        crossings = text[text.index(CROSSINGS_HEADING):]
-        if SUPPLY_HEADING in crossings:
-            crossings = crossings[:crossings.index(SUPPLY_HEADING)]
-    if SUPPLY_HEADING in text:
-        supply = text[text.index(SUPPLY_HEADING):]
-        if CROSSINGS_HEADING in supply:
-            supply = supply[:supply.index(CROSSINGS_HEADING)]
-    return crossings.rstrip("\n"), supply.rstrip("\n")
+    """Each section of an existing document by its heading; a section that is absent is empty."""
+    found = {}
+    starts = sorted((text.index(heading + "\n"), heading) for heading in headings() if heading + "\n" in text)
+    for (start, heading), following in zip(starts, starts[1:] + [(len(text), None)]):
+        found[heading] = text[start:following[0]].rstrip("\n")
+    return {heading: found.get(heading, "") for heading in headings()}
 
 
-def write_doc(path, crossings=None, supply=None):
-    """Writes the document with the section given and keeps the other one as it stands."""
-    old_crossings, old_supply = sections(path.read_text() if path.is_file() else "")
-    parts = [INTRO.rstrip("\n")]
-    for new, old in ((crossings, old_crossings), (supply, old_supply)):
-        text = (new if new is not None else old).rstrip("\n")
-        if text:
-            parts.append(text)
+def write_doc(path, heading, section):
+    """Writes the document with the section under heading and keeps the other ones as they stand."""
+    kept = sections(path.read_text() if path.is_file() else "")
+    kept[heading] = section
+    parts = [INTRO.rstrip("\n")] + [text.rstrip("\n") for text in kept.values() if text]
     path.write_text("\n\n".join(parts) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--supply", action="store_true", help=f"run the supply sweep at {SUPPLY_CORNER} instead")
-    parser.add_argument("--benches", default=",".join(FIGURES), help="benches, with commas between them")
+    parser.add_argument("--part", choices=PARTS, default="2m", help="the part whose benches run at the crossings")
+    parser.add_argument("--benches", help="benches, with commas between them (default: all of the part's)")
     parser.add_argument("--crossings", default=",".join(one.name for one in CROSSINGS),
                         help="crossings, with commas between them")
     parser.add_argument("--out", type=pathlib.Path, default=OUT, help="folder for the configuration and the runs")
@@ -196,9 +204,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     module_command = shlex.join(["python3", "-m", "redramp.crossings", *(sys.argv[1:] if argv is None else argv)])
 
-    benches = arguments.benches.split(",")
+    part = PARTS[arguments.part]
+    benches = arguments.benches.split(",") if arguments.benches else list(part.benches)
     known = {one.name: one for one in CROSSINGS}
-    unknown = [name for name in benches if name not in FIGURES]
+    unknown = [name for name in benches if name not in part.benches]
     unknown += [name for name in arguments.crossings.split(",") if name not in known]
     if unknown:
         parser.error(f"unknown bench or crossing: {', '.join(unknown)}")
@@ -207,12 +216,13 @@ def main(argv=None):
     try:
         if arguments.supply:
             command, output, found = run_supply(arguments.out, arguments.cores)
-            write_doc(arguments.doc, supply=supply_section(found, command, module_command,
-                                                           run_description(output)))
+            write_doc(arguments.doc, SUPPLY_HEADING,
+                      supply_section(found, command, module_command, run_description(output)))
         else:
-            command, output, figures = run_crossings(arguments.out, benches, crossings, arguments.cores)
-            write_doc(arguments.doc, crossings=crossings_section(figures, command, module_command,
-                                                                 run_description(output)))
+            out = arguments.out / arguments.part
+            command, output, figures = run_crossings(out, part, benches, crossings, arguments.cores)
+            write_doc(arguments.doc, CROSSINGS_HEADING + part.label,
+                      crossings_section(figures, command, module_command, run_description(output), part))
     except RecordError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
