@@ -113,12 +113,15 @@ def run_crossings(out, part, benches, crossings, cores):
 
 def crossings_section(figures, command, module_command, description, part=PARTS["2m"]):
     names = [one.name for one in CROSSINGS]
-    slope = 1.25e-9 * part.fclk
+    slope = 1.25e-6 * part.fclk
+    roles = {"trim": "the trim bench runs the whole circuit at all eight codes",
+             "cmp_delay": f"cmp_delay times the comparators on a {slope:.1f} mV/ns ramp",
+             "core": "core takes the step that a reversal leaves on RAMP",
+             "headroom": "headroom gives the knees of the arrays",
+             "pd": "pd gives the supply current in power-down"}
+    said = "; ".join(roles[bench] for bench in part.benches)
     lines = [CROSSINGS_HEADING + part.label, "",
-             "A blank cell was not run in the record below. The trim bench runs the whole circuit at all eight "
-             f"codes; cmp_delay times the comparators on a {slope:.1f} mV/ns ramp; core takes the step that a reversal "
-             "leaves on RAMP; headroom gives the knees of the arrays; pd gives the supply current in "
-             "power-down.", "",
+             f"A blank cell was not run in the record below. In it, {said}.", "",
              "| bench | figure | " + " | ".join(names) + " |",
              "|---|---|" + "---|" * len(names)]
     for bench, columns in FIGURES.items():

@@ -38,6 +38,26 @@ A blank cell was not run in the record below. The trim bench runs the whole circ
 
 Made by `python3 -m redramp.crossings --cores 3`, which runs `signoff sim build/crossings/crossings.toml trim cmp_delay core headroom pd --corner ss_1v62_m40_rc_low,ff_1v62_105_rc_low,ff_1v98_m40_rc_high,ss_1v62_105_rc_high,tt_1v8_m40,tt_1v8_105 --samples 0 --out build/crossings/runs -j 3`. Schematic of redramp_control, redramp_bias, redramp_ladder, redramp_cmp_h, redramp_cmp_l and 1 more, and redramp_core is simulated from the C-only extraction of its layout.
 
+## Figures at the crossings, 1 MHz part
+
+A blank cell was not run in the record below. In it, the trim bench runs the whole circuit at all eight codes; core takes the step that a reversal leaves on RAMP; headroom gives the knees of the arrays; pd gives the supply current in power-down.
+
+| bench | figure | ss_1v62_m40_rc_low | ff_1v62_105_rc_low | ff_1v98_m40_rc_high | ss_1v62_105_rc_high | tt_1v8_m40 | tt_1v8_105 |
+|---|---|---|---|---|---|---|---|
+| trim | error at the best code, % | 1.29 | 0.53 | 1.23 | 0.76 | 1.12 | 1.41 |
+| trim | best code | 0 | 0 | 7 | 7 | 3 | 3 |
+| trim | smallest code step, % | 2.91 | 2.77 | 3.03 | 3.05 | 2.95 | 2.89 |
+| trim | largest code step, % | 3.74 | 3.79 | 3.78 | 3.75 | 3.74 | 3.69 |
+| trim | smallest RAMP swing, V | 0.6172 | 0.6133 | 0.6090 | 0.6160 | 0.6117 | 0.6142 |
+| trim | largest RAMP swing, V | 0.6239 | 0.6185 | 0.6123 | 0.6212 | 0.6164 | 0.6194 |
+| core | reversal step at the top, mV | -1.5 | -0.8 | -1.7 | -0.4 | -2.2 | -1.8 |
+| core | reversal step at the bottom, mV | -0.8 | -0.7 | -0.7 | -0.8 | -0.8 | -0.7 |
+| headroom | headroom, low knee, V | 0.132 | 0.173 | 0.145 | 0.175 | 0.133 | 0.171 |
+| headroom | headroom, high knee, V | 1.447 | 1.417 | 1.810 | 1.410 | 1.631 | 1.596 |
+| pd | power-down supply current, uA | 0.35 | 0.36 | 0.35 | 0.35 | 0.35 | 0.35 |
+
+Made by `python3 -m redramp.crossings --part 1m --cores 2`, which runs `signoff sim build/crossings/1m/crossings.toml trim core headroom pd --corner ss_1v62_m40_rc_low,ff_1v62_105_rc_low,ff_1v98_m40_rc_high,ss_1v62_105_rc_high,tt_1v8_m40,tt_1v8_105 --samples 0 --out build/crossings/1m/runs -j 2`. Schematic of redramp_control, redramp_bias, redramp_ladder, redramp_cmp_h, redramp_cmp_l and 1 more, and redramp_core_1m is simulated from the C-only extraction of its layout.
+
 ## Array currents against the supply
 
 The arrays at code 4 with RAMP held at 0.7 V, at slow_cold (ss, -40 C, high R and C), for VDD from 1.55 V, below the specified range, to 1.98 V. Each change is taken against 1.62 V.
