@@ -18,25 +18,25 @@ and the other blocks as schematics.
 
 ## Figures at the crossings
 
-A blank cell was not run in the record below. The trim bench runs the whole circuit at all eight codes; cmp_delay times the comparators on a 2.5 mV/ns ramp; core takes the step that a reversal leaves on RAMP; headroom gives the knees of the arrays; pd gives the supply current in power-down.
+A blank cell was not run in the record below. In it, the trim bench runs the whole circuit at all eight codes; cmp_delay times the comparators on a 2.5 mV/ns ramp; core takes the step that a reversal leaves on RAMP; headroom gives the knees of the arrays; pd gives the supply current in power-down.
 
 | bench | figure | ss_1v62_m40_rc_low | ff_1v62_105_rc_low | ff_1v98_m40_rc_high | ss_1v62_105_rc_high | tt_1v8_m40 | tt_1v8_105 |
 |---|---|---|---|---|---|---|---|
-| trim | error at the best code, % | 1.74 | 1.40 | 0.25 | 0.66 | 0.63 | 1.60 |
-| trim | best code | 1 | 0 | 6 | 7 | 3 | 3 |
-| trim | smallest code step, % | 2.87 | 2.95 | 3.00 | 2.98 | 2.95 | 2.93 |
-| trim | largest code step, % | 3.59 | 3.67 | 3.79 | 3.60 | 3.67 | 3.63 |
-| trim | smallest RAMP swing, V | 0.6362 | 0.6323 | 0.6214 | 0.6336 | 0.6283 | 0.6311 |
-| trim | largest RAMP swing, V | 0.6460 | 0.6404 | 0.6273 | 0.6417 | 0.6358 | 0.6398 |
+| trim | error at the best code, % | 1.65 | 0.98 | 0.05 | 0.47 | 0.46 | 1.29 |
+| trim | best code | 0 | 0 | 6 | 7 | 3 | 3 |
+| trim | smallest code step, % | 2.97 | 2.97 | 3.04 | 2.91 | 2.98 | 2.90 |
+| trim | largest code step, % | 3.52 | 3.67 | 3.66 | 3.66 | 3.61 | 3.67 |
+| trim | smallest RAMP swing, V | 0.6363 | 0.6319 | 0.6206 | 0.6336 | 0.6276 | 0.6318 |
+| trim | largest RAMP swing, V | 0.6466 | 0.6407 | 0.6269 | 0.6420 | 0.6358 | 0.6402 |
 | cmp_delay | cmp_h delay, ns | 6.29 | 4.97 | 4.69 | 6.43 | 5.69 | 5.82 |
 | cmp_delay | cmp_l delay, ns | 5.96 | 5.72 | 4.78 | 6.88 | 5.36 | 6.30 |
-| core | reversal step at the top, mV | -4.8 | -3.5 | -3.8 | -2.0 | -6.0 | -4.5 |
-| core | reversal step at the bottom, mV | -2.4 | +0.1 | -0.5 | -0.6 | -0.9 | -0.8 |
+| core | reversal step at the top, mV | -2.8 | -2.1 | -2.9 | -1.1 | -4.5 | -3.2 |
+| core | reversal step at the bottom, mV | -1.3 | -0.5 | -1.4 | -1.5 | -1.3 | -0.9 |
 | headroom | headroom, low knee, V | 0.132 | 0.173 | 0.145 | 0.175 | 0.133 | 0.171 |
-| headroom | headroom, high knee, V | 1.447 | 1.417 | 1.810 | 1.409 | 1.631 | 1.596 |
+| headroom | headroom, high knee, V | 1.447 | 1.417 | 1.810 | 1.410 | 1.631 | 1.596 |
 | pd | power-down supply current, uA | 0.35 | 0.36 | 0.35 | 0.35 | 0.35 | 0.35 |
 
-Made by `python3 -m redramp.crossings --cores 3`, which runs `signoff sim build/crossings/crossings.toml trim cmp_delay core headroom pd --corner ss_1v62_m40_rc_low,ff_1v62_105_rc_low,ff_1v98_m40_rc_high,ss_1v62_105_rc_high,tt_1v8_m40,tt_1v8_105 --samples 0 --out build/crossings/runs -j 3`. Schematic of redramp_control, redramp_bias, redramp_ladder, redramp_cmp_h, redramp_cmp_l and 1 more, and redramp_core is simulated from the C-only extraction of its layout.
+Made by `python3 -m redramp.crossings --part 2m --cores 3`, which runs `signoff sim build/crossings/2m/crossings.toml trim cmp_delay core headroom pd --corner ss_1v62_m40_rc_low,ff_1v62_105_rc_low,ff_1v98_m40_rc_high,ss_1v62_105_rc_high,tt_1v8_m40,tt_1v8_105 --samples 0 --out build/crossings/2m/runs -j 3`. Schematic of redramp_control, redramp_bias, redramp_ladder, redramp_cmp_h, redramp_cmp_l and 1 more, and redramp_core is simulated from the C-only extraction of its layout.
 
 ## Figures at the crossings, 1 MHz part
 

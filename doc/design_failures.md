@@ -198,3 +198,33 @@ The first `make yield` asked signoff for the model bench's block runs over 30 sa
 nominal typ run from the same call. A bench with no row of its own gets only its samples from `--samples`,
 so it would have found no nominal run to read. The run was stopped once its folders showed this, and started again. The nominal runs of all three corners now come
 from the second call, `--samples 0` at typ, slow_cold and fast_hot.
+
+## Reversal step after the core was redrawn
+
+The second landing's review found that the drawn core's nout and pout tracks (243 um, 41 fF each) doubled the
+top reversal step on the extraction. The steering pairs, hold switch and dump holders were moved to the rows'
+output end, which shortened nout to 163 um, but the top step at typ only went from -5.1 to -4.7 mV (core
+bench, extracted core). The units' source and drain strips had been drawn 0.5 um wide where the schematic
+gives them 0.29 um (ad = 0.58), and 33 cascode drains on each output node made up the difference in junction
+capacitance. The strips are now drawn at the schematic's width, which also made the cell 20 um narrower.
+
+Moving the cascode gate lines out of the track bank then put the middle-node track beside nout, whose
+coupling to it rose from 3.6 to 12.0 fF, while nout as a whole only fell from 33.2 to 30.5 fF. Guard tracks
+bought little (41.0 to 38.7 fF in a trial with one to three of them), because nout couples to whatever runs
+beside it for 160 um. The middle nodes now run over the source units as the gate lines do, and nout carries
+24.8 fF and pout 26.1 fF.
+
+The top step is now -3.8 mV at typ, -2.2 mV at slow_cold and -4.7 mV at fast_hot, and the bottom step -1.0 to
+-1.3 mV (core bench, extracted 2 MHz core). With nout's wiring deleted from the extraction the typ step is
+-2.3 mV, so the rest comes from nout swinging about 0.25 V between the dump level and VH at each reversal,
+which only a circuit change to the dump holder can remove. The model carries the step, and the 1 MHz part,
+whose capacitor is twice as large, sees half of it.
+
+## Drawing slips in the redrawn core
+
+Three slips were caught by the checks while the core was redrawn. RAMP's met2 track stopped short of its new
+met4 riser, so the via2 had no met2 under it (KLayout via2.4_a, Magic via2.4a) and LVS split RAMP from the
+switch drains; the track now runs to the riser. The middle nodes' met1 landing pads were 0.26 by 0.305 um,
+which broke the met1 minimum area and the via1 enclosure 66 times; they are 0.5 um long now. Two guard tracks
+around RAMP moved it up the bank, so the drain stubs of XSNR and XHLD ran longer beside their own gate stubs
+(CHGB from 0.3 to 0.7 fF onto RAMP, HOLD from 0.2 to 0.6 fF), and RAMP went back to one guard track.
