@@ -31,9 +31,11 @@ signoff: gds
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# block runs that no row reads: the reversal step on RAMP and the comparators' delays
+# block runs that no row reads: each part's reversal step on RAMP, and the comparators' delays
 blocks:
 	signoff sim $(CONFIG) core cmp_delay --corner typ,slow_cold,fast_hot --out build/signoff/blocks
+	signoff sim signoff/redramp_1m.toml core --corner typ,slow_cold,fast_hot --out build/signoff/blocks_1m
+	signoff sim signoff/redramp_4m.toml core cmp_delay --corner typ,slow_cold,fast_hot --out build/signoff/blocks_4m
 
 # the period model against the whole circuit at the three corners
 model: gds

@@ -81,15 +81,15 @@ Each row gives the failing case, its severity, the fix and the run that covers i
      - the 4 MHz variant shares comparators that take 4 to 7 ns, so its swing reaches 0.673 V at slow_cold, and
        doubling their current breaks the power limit
      - serious
-     - not built yet; the variant's entry sets the rule (3.5 ns within 250 uW)
-     - listed (variant_4m)
+     - the 4 MHz part has its own comparators and latch (see V2)
+     - swing_max, swing_mismatch_max and power of the 4 MHz configuration
    * - S3
      - the 1 MHz variant's first period runs long while the bias settles, so its second period ends after the
        2 us wake limit
      - serious
-     - the variant is not built yet. HOLD now keeps RAMP at VL and CLK low until READY shows the arrays' bias
-       is back, and the first 2 MHz period is within 1.6% of the final one at every corner (see L4)
-     - listed (variant_1m)
+     - HOLD keeps RAMP at VL and CLK low until READY shows the arrays' bias is back (see L4), so the first
+       1 MHz period is a full one and ends within 1.5 us of PD falling at every corner
+     - wake and first_period of the 1 MHz configuration
 
 Review of the first landing
 ---------------------------
@@ -197,3 +197,51 @@ was run on the extraction and on edited copies of it. Cases D1 to D4 came from t
      - minor
      - every port is a label on metal that reaches the cell's edge, the same for the three cores
      - LVS of each core; tests/test_layout.py
+
+Review of the variants plan
+---------------------------
+
+The plan for the 1 MHz and 4 MHz parts was read against the specification, the locked limits and the 2 MHz
+part, and cases worked by hand. Cases V1 to V5 came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - every bench's windows were set for 2 MHz, so at 1 MHz the osc, trim and wake windows held too few
+       periods and the 0.5 us PD pulse ended before the forced discharge parked
+     - fatal for 1 MHz
+     - the benches take their windows from the corners' fclk in target periods (redramp.windows, and the same
+       expressions in the decks); the wake bench's PD pulse is one target period
+     - every row of the 1 MHz configuration; wake_restart at 1 MHz; tests/test_windows.py
+   * - V2
+     - the 4 MHz loop could not be made twice as fast with today's comparators within 250 uW
+     - serious
+     - the 4 MHz part has its own comparators (keepers that hold the mirrors at their trip current, later
+       stages loaded by small local mirrors) and its own latch (set and reset as complex gates, L = 0.15 on the
+       path); the loop is 3.6 to 4.4 ns at slow_cold and 2.5 to 2.9 ns at fast_hot, and the comparators draw
+       90 uA at typ
+     - swing_max and power of the 4 MHz configuration; its cmp_delay bench at 5 mV/ns
+   * - V3
+     - one delay window for all parts passes designs that fail, because the slope moves 1.6 times over codes
+       and corners
+     - serious
+     - one overshoot budget of 8 to 24 mV a side for every part, from which each part's loop delay follows
+     - swing_min and swing_max at every corner and the project's swing_mismatch rows of each part
+   * - V4
+     - six configurations in series would run past CI's aim
+     - serious
+     - the trim bench is one transient a corner, stepping TRIM after each code's window; the six
+       configurations run side by side in `make signoff`, and the time step follows the target period
+     - CI's measured time, in the README
+   * - V5
+     - the 2 MHz limits gained fclk, so the project's copy differed from the lock
+     - minor
+     - every locked file copied again before other work
+     - signoff lock (the lock check of every configuration)

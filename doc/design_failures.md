@@ -228,3 +228,36 @@ switch drains; the track now runs to the riser. The middle nodes' met1 landing p
 which broke the met1 minimum area and the via1 enclosure 66 times; they are 0.5 um long now. Two guard tracks
 around RAMP moved it up the bank, so the drain stubs of XSNR and XHLD ran longer beside their own gate stubs
 (CHGB from 0.3 to 0.7 fF onto RAMP, HOLD from 0.2 to 0.6 fF), and RAMP went back to one guard track.
+
+## Comparators too slow for the 4 MHz part
+
+With the 2 MHz comparators and latch the 4 MHz part swung RAMP 0.666 V at typ (osc bench, schematic), over
+0.66 V, because the loop takes 5.7 to 8.3 ns and the ramp is twice as steep. In the first sizing runs for the 4 MHz
+part the delay hardly fell with the slope (5.5 to 5.1 ns from 4.0 to 6.4 mV/ns). The cause
+was that the comparators' resting nodes sat far from their trip points: cmp_l's first-stage output rested
+near VSS and had to slew 0.6 V at each crossing, and the mirrors that the 2 mV offset budget makes large
+swung from off to their trip current. The 4 MHz comparators keep each mirror at half the tail current at
+rest, with a follower (keeper) whose drain is on the mirror node in cmp_h and on the tail in cmp_l. A keeper
+fed from VDD in cmp_l first doubled its resting current, which is why its drain moved to the tail. The later
+stages are loaded by 1/0.5 copies of a local diode instead of 8/1.5 bias units, about 1 fF of gate a node
+in place of 6 fF, and the latch's set and reset paths became two complex gates with CHGB one gate after chg,
+at L = 0.15 on the path devices only. The loop from a threshold crossing to CHGB is now 3.0 to 3.7 ns at typ,
+3.6 to 4.4 ns at slow_cold and 2.5 to 2.9 ns at fast_hot at slopes of 4.0 to 6.4 mV/ns (the loop deck with the
+bias, core, ladder, comparators and latch, schematic), and the comparators draw 90 uA together at typ.
+
+## Offset of the 4 MHz comparators
+
+Three slips came up on the way to 2 mV sigma. cmp_l's low-Vt pair was first sized from 30 samples at 7 uA,
+which gave 1.44 mV for 45 um² a side, and 80 samples at 14 uA gave 2.27 mV; the pair is now 72 um² a side. A short stage-2 device against the long mirror gave +1.6 to +2.4 mV
+of systematic offset and early trips at fast_hot, so stage 2 uses 1/1 devices whose VGS tracks the mirror.
+A regenerative path from the third stage back to the second made the trip hysteretic by 7 to 50 mV and was
+removed. With the keepers in place, the sizing decks' DC trip sweeps stepped gmin at every point, so the
+offset was read there on a 0.02 mV/ns transient ramp, which adds about 0.2 mV. The cmp_delay bench still
+takes the trip from its DC sweep, which takes about 4 minutes a corner with these cells.
+
+## Comparator offset over its budget (closed for the 4 MHz part)
+
+The 4 MHz comparators give 1.58 mV (cmp_h) and 1.90 mV (cmp_l) sigma over 20 samples at typ, within the 2 mV
+budget (the offset deck of their sizing runs, schematic, which is not part of the project; 60 samples gave 1.54
+and 1.73 mV). The 2 MHz and 1 MHz parts keep the comparators of "Comparator offset over its budget (open)", whose
+swing rows hold over mismatch.
