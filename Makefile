@@ -1,8 +1,11 @@
 # redramp: benches, tests and tables
 CONFIG := signoff/redramp.toml
 PYTHON ?= python3
+# the part of the block runs: 2m, 1m or 4m
+PART ?= 2m
+PART_CONFIG = $(if $(filter 2m,$(PART)),signoff/redramp.toml,signoff/redramp_$(PART).toml)
 
-.PHONY: osc test pytest signoff blocks tables sizes plots gds clean mismatch crossings supply-sweep logic flow model yield
+.PHONY: osc test pytest signoff blocks tables sizes plots gds clean mismatch crossings supply-sweep logic flow model yield offsets
 
 # the main job: the whole circuit at the typical corner, untrimmed
 osc:
@@ -31,11 +34,17 @@ signoff: gds
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# block runs that no row reads: each part's reversal step on RAMP, and the comparators' delays
+# block runs that no row reads: each part's reversal step on RAMP, the comparators' delays, and the
+# variants' loop delays and steps from the period model's block runs
 blocks:
 	signoff sim $(CONFIG) core cmp_delay --corner typ,slow_cold,fast_hot --out build/signoff/blocks
-	signoff sim signoff/redramp_1m.toml core --corner typ,slow_cold,fast_hot --out build/signoff/blocks_1m
-	signoff sim signoff/redramp_4m.toml core cmp_delay --corner typ,slow_cold,fast_hot --out build/signoff/blocks_4m
+	signoff sim signoff/redramp_1m.toml core loop --corner typ,slow_cold,fast_hot --out build/signoff/blocks_1m
+	signoff sim signoff/redramp_4m.toml core cmp_delay loop --corner typ,slow_cold,fast_hot --out build/signoff/blocks_4m
+
+# the comparators' delays and random offsets over 20 mismatch samples at the three corners, PART=2m or 4m
+# (the 1 MHz part uses the 2 MHz comparators)
+offsets:
+	signoff sim $(PART_CONFIG) cmp_delay --corner typ,slow_cold,fast_hot --samples 20 -j 3 --out build/signoff/offsets_$(PART)
 
 # the period model against the whole circuit at the three corners
 model: gds
@@ -55,14 +64,17 @@ tables:
 sizes:
 	$(PYTHON) -m redramp.size
 
-# RAMP and CLK, frequency against code, and the drawn core; PLOTS_FROM may name a finished signoff run
+# RAMP and CLK, frequency against code for each part, and the drawn core; PLOTS_FROM may name a folder of
+# finished signoff runs (build/signoff, say), which then serve every plot without simulating again
 plots: gds
-	$(PYTHON) doc/make_plots.py $(PLOTS_FROM)
+	$(PYTHON) doc/make_plots.py $(if $(PLOTS_FROM),$(PLOTS_FROM)/redramp)
+	$(PYTHON) doc/make_plots.py --part 1m $(if $(PLOTS_FROM),$(PLOTS_FROM)/redramp_1m)
+	$(PYTHON) doc/make_plots.py --part 4m $(if $(PLOTS_FROM),$(PLOTS_FROM)/redramp_4m)
 	$$PYTHON_EXE layout/plot_core.py build/gds/redramp_core.gds doc/core_layout.png
 
 # trim figures of 30 mismatch samples at typ into doc/mismatch.md: 31 trim runs of about 8 min, four at a time
 mismatch:
-	$(PYTHON) -m redramp.mismatch --samples 30 --cores 4
+	$(PYTHON) -m redramp.mismatch --part $(PART) --samples 30 --cores 3
 
 # each part's block benches at six corner crossings into doc/crossings.md; the trim runs set the time,
 # about half an hour for the 2 MHz part

@@ -139,17 +139,18 @@ let cin_l_ff = abs(imag(i(vin_l)))/(2*pi*1e6)*1e15
 echo "cin_h_ff = $&cin_h_ff"
 echo "cin_l_ff = $&cin_l_ff"
 
-* quasi-static trip points, swept 50 mV either side to hold a mismatch sample's offset
-let sweep_lo = $vh0 - 0.05
-let sweep_hi = $vh0 + 0.05
-dc Vin_h $&sweep_lo $&sweep_hi 25u
+* quasi-static trip points, swept 20 mV either side (ten sigma of the 2 mV offset budget) in 50 uV steps;
+* the 4 MHz comparators' keepers make every DC point step gmin, so the sweep is kept short
+let sweep_lo = $vh0 - 0.02
+let sweep_hi = $vh0 + 0.02
+dc Vin_h $&sweep_lo $&sweep_hi 50u
 meas dc trip_h when v(hib2)=$half cross=1
 set trip_h = $&trip_h
 let offset_h_mv = (trip_h - $vh0)*1e3
 echo "offset_h_mv = $&offset_h_mv"
-let sweep_lo = $vl0 - 0.05
-let sweep_hi = $vl0 + 0.05
-dc Vin_l $&sweep_lo $&sweep_hi 25u
+let sweep_lo = $vl0 - 0.02
+let sweep_hi = $vl0 + 0.02
+dc Vin_l $&sweep_lo $&sweep_hi 50u
 meas dc trip_l when v(lob2)=$half cross=1
 set trip_l = $&trip_l
 let offset_l_mv = (trip_l - $vl0)*1e3

@@ -16,6 +16,15 @@ CODES = model.CODES
 TEMPERATURES = (-40, 27, 105)
 TRIM_TEMPERATURE = 27
 TOP_LEVEL = pathlib.Path("cells/redramp.spice")
+TOP_NAME = "redramp"
+
+# each part's own leaves in place of the 2 MHz part's; the whole-circuit runs are the 2 MHz part's alone
+PART_CELLS = {
+    "2m": {},
+    "1m": {"redramp_core": "redramp_core_1m"},
+    "4m": {"redramp_core": "redramp_core_4m", "redramp_cmp_h": "redramp_cmp_h_4m",
+           "redramp_cmp_l": "redramp_cmp_l_4m", "redramp_latch": "redramp_latch_4m"},
+}
 
 # whole circuit: the period is steady from about 1.2 us, and 1.5 to 4.2 us holds three periods at 1.5 MHz
 WHOLE_START = 1.5e-6
@@ -57,7 +66,7 @@ def wire_loads(nets):
         if not words:
             continue
         if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "redramp"
+            inside = words[1].lower() == TOP_NAME
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0][0] in "cC" and len(words) >= 4:
@@ -526,11 +535,32 @@ def blocks_only():
     print_all(parameters)
 
 
+def use_part(part):
+    """Puts the part's own leaves and top level into the block decks."""
+    global TOP_LEVEL, TOP_NAME, INPUTS, COMPARATORS, DELAYS, STEPS
+    names = PART_CELLS[part]
+    TOP_NAME = "redramp" if part == "2m" else f"redramp_{part}"
+    TOP_LEVEL = pathlib.Path(f"cells/{TOP_NAME}.spice")
+
+    def rename(text):
+        return re.sub(r"\bredramp_(core|cmp_h|cmp_l|latch)\b", lambda found: names.get(found.group(0), found.group(0)),
+                      text)
+
+    INPUTS, COMPARATORS, DELAYS, STEPS = (rename(text) for text in (INPUTS, COMPARATORS, DELAYS, STEPS))
+
+
 def main():
-    if sys.argv[1:] == ["--blocks"]:
+    arguments = sys.argv[1:]
+    part = "2m"
+    if arguments[:1] == ["--part"] and len(arguments) >= 2 and arguments[1] in PART_CELLS:
+        part, arguments = arguments[1], arguments[2:]
+    if part != "2m" and arguments != ["--blocks"]:
+        raise SystemExit(f"model: the {part} part has block runs only (--part {part} --blocks)")
+    use_part(part)
+    if arguments == ["--blocks"]:
         return blocks_only()
-    if sys.argv[1:]:
-        raise SystemExit(f"model: unknown arguments {' '.join(sys.argv[1:])}; only --blocks is known")
+    if arguments:
+        raise SystemExit(f"model: unknown arguments {' '.join(arguments)}; only --part PART and --blocks are known")
     folder = spice.environment()[2]
     corner_temperature = whole_number(spice.corner_value("temp"))
     temperatures = sorted(set(TEMPERATURES) | {corner_temperature})

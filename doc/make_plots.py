@@ -1,5 +1,6 @@
 """Plots for the README and the datasheet: RAMP and CLK, frequency against code and temperature, the wake-up."""
 
+import argparse
 import pathlib
 import subprocess
 import sys
@@ -11,15 +12,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from redramp import raw  # noqa: E402
+from redramp.parts import PARTS  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "plots"
 CORNERS = ("typ", "slow_cold", "fast_hot")
 
 
-def simulate(bench, corners):
-    folder = OUT / bench
-    subprocess.run(["signoff", "sim", "signoff/redramp.toml", bench, "--corner", ",".join(corners),
+def simulate(bench, corners, part="2m"):
+    folder = OUT / part / bench
+    subprocess.run(["signoff", "sim", PARTS[part].config, bench, "--corner", ",".join(corners),
                     "--samples", "0", "--out", str(folder)], cwd=ROOT, check=True)
     return folder
 
@@ -60,12 +62,13 @@ def waveform(folder):
     figure.savefig(ROOT / "doc" / "osc_typ.png", dpi=80)
 
 
-def frequency_plot(curves, label, title, name):
-    """One frequency curve for each corner against the 2.00 MHz window."""
+def frequency_plot(curves, label, title, name, fclk=2.0e6):
+    """One frequency curve for each corner against the window of 3% about the part's frequency."""
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner, (x, y) in curves.items():
         axis.plot(x, y, "o-", label=corner)
-    axis.axhspan(1.94, 2.06, color="0.85", label="2.00 MHz +-3%")
+    target = fclk / 1e6
+    axis.axhspan(0.97 * target, 1.03 * target, color="0.85", label=f"{target:.2f} MHz +-3%")
     axis.set_xlabel(label)
     axis.set_ylabel("frequency (MHz)")
     axis.grid(True)
@@ -75,7 +78,7 @@ def frequency_plot(curves, label, title, name):
     figure.savefig(ROOT / "doc" / name, dpi=80)
 
 
-def trim_curves(folder):
+def trim_curves(folder, part="2m"):
     curves = {}
     for corner in CORNERS:
         found = {int(name[len("freq_code"):-len("_mhz")]): float(value)
@@ -83,7 +86,9 @@ def trim_curves(folder):
         if sorted(found) != list(range(8)):
             raise SystemExit(f"trim at {corner}: codes {sorted(found)} printed, 0 to 7 needed")
         curves[corner] = (range(8), [found[code] for code in range(8)])
-    frequency_plot(curves, "TRIM code", "trim bench (extracted core)", "trim_codes.png")
+    name = "trim_codes.png" if part == "2m" else f"trim_codes_{part}.png"
+    title = "trim bench (extracted core)" + PARTS[part].label
+    frequency_plot(curves, "TRIM code", title, name, PARTS[part].fclk)
 
 
 def wake(folder):
@@ -125,9 +130,17 @@ def tempco(folder):
 
 
 if __name__ == "__main__":
-    # a finished signoff run (build/signoff/redramp, say) serves every plot without simulating again
-    if len(sys.argv) > 1:
-        finished = pathlib.Path(sys.argv[1])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--part", choices=PARTS, default="2m",
+                        help="the part; the 1 and 4 MHz parts get their frequency against code only")
+    parser.add_argument("finished", nargs="?", type=pathlib.Path,
+                        help="a finished signoff run (build/signoff/redramp, say), which serves every plot "
+                             "without simulating again")
+    arguments = parser.parse_args()
+    finished = arguments.finished
+    if arguments.part != "2m":
+        trim_curves(finished or simulate("trim", CORNERS, arguments.part), arguments.part)
+    elif finished:
         waveform(finished)
         trim_curves(finished)
         wake(finished)

@@ -7,14 +7,8 @@ import shlex
 import sys
 
 from .mismatch import ROOT, RecordError, read_run, run_description, run_signoff
+from .parts import PARTS
 
-# each part's configuration and target frequency; the 1 MHz part has no comparators of its own to time
-Part = collections.namedtuple("Part", "config core fclk label benches")
-PARTS = {
-    "2m": Part("signoff/redramp.toml", "redramp_core", 2.0e6, "", ("trim", "cmp_delay", "core", "headroom", "pd")),
-    "1m": Part("signoff/redramp_1m.toml", "redramp_core_1m", 1.0e6, ", 1 MHz part", ("trim", "core", "headroom", "pd")),
-    "4m": Part("signoff/redramp_4m.toml", "redramp_core_4m", 4.0e6, ", 4 MHz part", ("trim", "cmp_delay", "core", "headroom", "pd")),
-}
 DOC = ROOT / "doc" / "crossings.md"
 OUT = pathlib.Path("build/crossings")
 
@@ -168,7 +162,7 @@ def supply_section(found, command, module_command, description):
         lines.append(f"| {value:.2f} V | {charge:.4f} | {100 * (charge / reference['i_charge_ua'] - 1):+.2f}% | "
                      f"{discharge:.4f} | {100 * (discharge / reference['i_discharge_ua'] - 1):+.2f}% | "
                      f"{fixture:+.2f}% |")
-    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}, and redramp_core is simulated from the C-only extraction of its layout.", ""]
+    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}, and {part.core} is simulated from the C-only extraction of its layout.", ""]
     return "\n".join(lines)
 
 

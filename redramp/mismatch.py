@@ -9,8 +9,9 @@ import statistics
 import subprocess
 import sys
 
+from .parts import PARTS
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CONFIG = "signoff/redramp.toml"
 CORNER = "typ"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -100,8 +101,8 @@ def collect(out, samples, corner=CORNER):
     return nominal, found
 
 
-def signoff_command(samples, out, cores):
-    return ["signoff", "sim", CONFIG, "trim", "--corner", CORNER, "--samples", str(samples), "--out", str(out),
+def signoff_command(samples, out, cores, part=PARTS["2m"]):
+    return ["signoff", "sim", part.config, "trim", "--corner", CORNER, "--samples", str(samples), "--out", str(out),
             "-j", str(cores)]
 
 
@@ -152,11 +153,11 @@ def _outside(name, value):
     return (low is not None and value < low) or (high is not None and value > high)
 
 
-def format_doc(nominal, samples, module_command, command, description):
+def format_doc(nominal, samples, module_command, command, description, part=PARTS["2m"]):
     lines = [
-        SECTION,
+        SECTION + part.label,
         "",
-        "The trim bench runs the whole circuit at the eight trim codes and picks the code nearest 2.00 MHz. "
+        f"The trim bench runs the whole circuit at the eight trim codes and picks the code nearest {part.fclk / 1e6:.2f} MHz. "
         "Here it is run once without mismatch and then for each mismatch sample at typ, with signoff's fixed "
         "seeds, so the spread of the best code's error, the code steps and the RAMP swing can be read per "
         "sample. A step is f(k+1)/f(k) - 1 between adjacent codes, and the swing is RAMP's peak-to-peak per "
@@ -164,7 +165,7 @@ def format_doc(nominal, samples, module_command, command, description):
         "",
         f"The record was made by `{module_command}`, which runs `{shlex.join(command)}` and reads each run's "
         f"printed figures from `spec/trim/{CORNER}_sample_N/command.log` under the output folder, and its seed "
-        f"from the model header beside it. {description}, and redramp_core is simulated from the C-only extraction of its layout.",
+        f"from the model header beside it. {description}, and {part.core} is simulated from the C-only extraction of its layout.",
         "",
         "| run | seed | " + " | ".join(heading for _, heading, _ in COLUMNS) + " |",
         "|---" * (len(COLUMNS) + 2) + "|",
@@ -204,18 +205,28 @@ def format_doc(nominal, samples, module_command, command, description):
     return "\n".join(lines)
 
 
-def write_section(path, section):
-    """Replaces the trim section of the document, or adds it, and keeps what comes before it."""
+def headings():
+    """The trim sections of the document, one a part, in the parts' order."""
+    return [SECTION + part.label for part in PARTS.values()]
+
+
+def write_section(path, heading, section):
+    """Writes the part's trim section and keeps what comes before the first one and the other parts' sections."""
     old = path.read_text() if path.is_file() else "# Mismatch\n"
-    kept = old[:old.index(SECTION)] if SECTION in old else old
-    path.write_text(kept.rstrip("\n") + "\n\n" + section.rstrip("\n") + "\n")
+    starts = sorted((old.index(one + "\n"), one) for one in headings() if one + "\n" in old)
+    intro = old[:starts[0][0]] if starts else old
+    kept = {one: "" for one in headings()}
+    for (start, one), following in zip(starts, starts[1:] + [(len(old), None)]):
+        kept[one] = old[start:following[0]].rstrip("\n")
+    kept[heading] = section.rstrip("\n")
+    path.write_text("\n\n".join([intro.rstrip("\n")] + [text for text in kept.values() if text]) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--part", choices=PARTS, default="2m", help="the part whose trim bench runs")
     parser.add_argument("--samples", type=int, default=30, help="mismatch samples (2 or more)")
-    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build/mismatch"),
-                        help="signoff's output folder")
+    parser.add_argument("--out", type=pathlib.Path, help="signoff's output folder (default build/mismatch/PART)")
     parser.add_argument("--cores", type=int, default=2, help="runs at a time")
     parser.add_argument("--doc", type=pathlib.Path, default=ROOT / "doc" / "mismatch.md")
     parser.add_argument("--read-only", action="store_true",
@@ -224,18 +235,20 @@ def main(argv=None):
     if arguments.samples < 2:
         parser.error("--samples takes 2 or more")
 
-    command = signoff_command(arguments.samples, arguments.out, arguments.cores)
+    part = PARTS[arguments.part]
+    arguments.out = arguments.out or pathlib.Path("build/mismatch") / arguments.part
+    command = signoff_command(arguments.samples, arguments.out, arguments.cores, part)
     module_command = shlex.join(["python3", "-m", "redramp.mismatch", *(sys.argv[1:] if argv is None else argv)])
     out = arguments.out if arguments.out.is_absolute() else ROOT / arguments.out
     try:
         module_command, output = recorded(out / "signoff.log", module_command, arguments.read_only,
                                           lambda: run_signoff(command))
         nominal, samples = collect(out, arguments.samples)
-        text = format_doc(nominal, samples, module_command, command, run_description(output))
+        text = format_doc(nominal, samples, module_command, command, run_description(output), part)
     except RecordError as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
-    write_section(arguments.doc, text)
+    write_section(arguments.doc, SECTION + part.label, text)
     print(f"mismatch: {len(samples)} samples written to {arguments.doc}")
     return 0
 

@@ -261,3 +261,13 @@ The 4 MHz comparators give 1.58 mV (cmp_h) and 1.90 mV (cmp_l) sigma over 20 sam
 budget (the offset deck of their sizing runs, schematic, which is not part of the project; 60 samples gave 1.54
 and 1.73 mV). The 2 MHz and 1 MHz parts keep the comparators of "Comparator offset over its budget (open)", whose
 swing rows hold over mismatch.
+
+## The 4 MHz offsets took seven minutes a sample
+
+The first `make offsets PART=4m` (cmp_delay over 20 mismatch samples at the three corners) ran about seven
+minutes a sample, so the 63 runs would have taken three hours on three cores. The cause was the DC sweep that
+gives each comparator's trip point: 4000 points of 25 uV over 100 mV, each of which the 4 MHz comparators'
+keepers make ngspice solve by gmin stepping. The sweep now spans 20 mV either side of the threshold (ten
+sigma of the 2 mV budget) in 50 uV steps, 800 points, and a run takes about a minute. On the first two
+samples at typ both sweeps gave the same offsets within 15 uV (1.541 against 1.533 mV and 3.113 against
+3.125 mV for sample 1).
