@@ -25,6 +25,10 @@ PART_CELLS = {
     "4m": {"redramp_core": "redramp_core_4m", "redramp_cmp_h": "redramp_cmp_h_4m",
            "redramp_cmp_l": "redramp_cmp_l_4m", "redramp_latch": "redramp_latch_4m"},
 }
+# the most capacitance on RAMP that a part's ramp-time runs allow for: each run stops after that capacitance
+# would have ramped 80 mV past the swing (the 1 MHz part has about 8.3 pF)
+PART_MOST_CAPACITANCE = {"2m": 5e-12, "1m": 10e-12, "4m": 5e-12}
+MOST_CAPACITANCE = PART_MOST_CAPACITANCE["2m"]
 
 # whole circuit: the period is steady from about 1.2 us, and 1.5 to 4.2 us holds three periods at 1.5 MHz
 WHOLE_START = 1.5e-6
@@ -220,9 +224,10 @@ write {name}_{code}_{direction}.raw v(ramp)
 """
 
 
-def ramp_times(folder, temperature, high, low, currents, codes, most=5e-12):
+def ramp_times(folder, temperature, high, low, currents, codes, most=None):
     """Time from VL to VH at each code's charge current, and from VH to VL at its discharge current."""
     name = f"capacitance_{tag(temperature)}"
+    most = MOST_CAPACITANCE if most is None else most
     runs = ""
     for code in codes:
         for direction, kind in enumerate(("charge", "discharge")):
@@ -537,8 +542,9 @@ def blocks_only():
 
 def use_part(part):
     """Puts the part's own leaves and top level into the block decks."""
-    global TOP_LEVEL, TOP_NAME, INPUTS, COMPARATORS, DELAYS, STEPS
+    global TOP_LEVEL, TOP_NAME, INPUTS, COMPARATORS, DELAYS, STEPS, MOST_CAPACITANCE
     names = PART_CELLS[part]
+    MOST_CAPACITANCE = PART_MOST_CAPACITANCE[part]
     TOP_NAME = "redramp" if part == "2m" else f"redramp_{part}"
     TOP_LEVEL = pathlib.Path(f"cells/{TOP_NAME}.spice")
 

@@ -58,6 +58,28 @@ A blank cell was not run in the record below. In it, the trim bench runs the who
 
 Made by `python3 -m redramp.crossings --part 1m --cores 2`, which runs `signoff sim build/crossings/1m/crossings.toml trim core headroom pd --corner ss_1v62_m40_rc_low,ff_1v62_105_rc_low,ff_1v98_m40_rc_high,ss_1v62_105_rc_high,tt_1v8_m40,tt_1v8_105 --samples 0 --out build/crossings/1m/runs -j 2`. Schematic of redramp_control, redramp_bias, redramp_ladder, redramp_cmp_h, redramp_cmp_l and 1 more, and redramp_core_1m is simulated from the C-only extraction of its layout.
 
+## Figures at the crossings, 4 MHz part
+
+A blank cell was not run in the record below. In it, the trim bench runs the whole circuit at all eight codes; cmp_delay times the comparators on a 5.0 mV/ns ramp; core takes the step that a reversal leaves on RAMP; headroom gives the knees of the arrays; pd gives the supply current in power-down.
+
+| bench | figure | ss_1v62_m40_rc_low | ff_1v62_105_rc_low | ff_1v98_m40_rc_high | ss_1v62_105_rc_high | tt_1v8_m40 | tt_1v8_105 |
+|---|---|---|---|---|---|---|---|
+| trim | error at the best code, % | 0.04 | 0.87 | 1.15 | 0.55 | 0.32 | 1.39 |
+| trim | best code | 1 | 1 | 6 | 7 | 3 | 3 |
+| trim | smallest code step, % | 2.92 | 3.01 | 3.05 | 2.94 | 2.85 | 2.98 |
+| trim | largest code step, % | 3.62 | 3.63 | 3.76 | 3.69 | 3.68 | 3.73 |
+| trim | smallest RAMP swing, V | 0.6364 | 0.6257 | 0.6230 | 0.6296 | 0.6276 | 0.6275 |
+| trim | largest RAMP swing, V | 0.6446 | 0.6331 | 0.6279 | 0.6366 | 0.6349 | 0.6344 |
+| cmp_delay | cmp_h delay, ns | 3.49 | 2.31 | 2.10 | 2.82 | 2.67 | 2.49 |
+| cmp_delay | cmp_l delay, ns | 3.35 | 2.41 | 2.49 | 2.99 | 2.75 | 2.71 |
+| core | reversal step at the top, mV | -10.6 | -8.4 | -4.0 | -2.5 | -7.8 | -6.3 |
+| core | reversal step at the bottom, mV | -0.9 | +4.1 | +1.6 | +2.6 | +2.1 | +2.6 |
+| headroom | headroom, low knee, V | 0.132 | 0.173 | 0.145 | 0.175 | 0.133 | 0.171 |
+| headroom | headroom, high knee, V | 1.447 | 1.417 | 1.810 | 1.410 | 1.631 | 1.596 |
+| pd | power-down supply current, uA | 0.35 | 0.50 | 0.35 | 0.35 | 0.35 | 0.38 |
+
+Made by `python3 -m redramp.crossings --part 4m --cores 3`, which runs `signoff sim build/crossings/4m/crossings.toml trim cmp_delay core headroom pd --corner ss_1v62_m40_rc_low,ff_1v62_105_rc_low,ff_1v98_m40_rc_high,ss_1v62_105_rc_high,tt_1v8_m40,tt_1v8_105 --samples 0 --out build/crossings/4m/runs -j 3`. Schematic of redramp_control, redramp_bias, redramp_ladder, redramp_cmp_h_4m, redramp_cmp_l_4m and 1 more, and redramp_core_4m is simulated from the C-only extraction of its layout.
+
 ## Array currents against the supply
 
 The arrays at code 4 with RAMP held at 0.7 V, at slow_cold (ss, -40 C, high R and C), for VDD from 1.55 V, below the specified range, to 1.98 V. Each change is taken against 1.62 V.

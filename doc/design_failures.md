@@ -259,7 +259,9 @@ takes the trip from its DC sweep, which takes about 4 minutes a corner with thes
 
 The 4 MHz comparators give 1.58 mV (cmp_h) and 1.90 mV (cmp_l) sigma over 20 samples at typ, within the 2 mV
 budget (the offset deck of their sizing runs, schematic, which is not part of the project; 60 samples gave 1.54
-and 1.73 mV). The 2 MHz and 1 MHz parts keep the comparators of "Comparator offset over its budget (open)", whose
+and 1.73 mV). The project's own run, `make offsets PART=4m` (the cmp_delay bench over 20 mismatch samples at
+each corner, schematic, commit 5d981b9), gives 1.74 / 1.80 mV at typ, 1.72 / 1.81 mV at slow_cold and
+1.77 / 1.79 mV at fast_hot (cmp_h / cmp_l). The 2 MHz and 1 MHz parts keep the comparators of "Comparator offset over its budget (open)", whose
 swing rows hold over mismatch.
 
 ## The 4 MHz offsets took seven minutes a sample
