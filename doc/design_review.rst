@@ -227,7 +227,10 @@ part, and cases worked by hand. Cases V1 to V5 came from that reading.
        stages loaded by small local mirrors) and its own latch (set and reset as complex gates, L = 0.15 on the
        path); the loop is 3.6 to 4.4 ns at slow_cold and 2.5 to 2.9 ns at fast_hot, and the comparators draw
        90 uA at typ
-     - swing_max and power of the 4 MHz configuration; its cmp_delay bench at 5 mV/ns
+     - swing_max, swing_mismatch_max and power of the 4 MHz configuration; its cmp_delay bench at 5 mV/ns at
+       the three corners and over 20 mismatch samples at each (`make offsets PART=4m`: 1.72 to 1.81 mV sigma);
+       its loop bench (`make blocks`: 2.3 to 2.6 ns at fast_hot, 3.8 to 3.9 ns at slow_cold); the planted
+       fault that wires the 2 MHz comparators into the 4 MHz part, which swing_mismatch_max catches
    * - V3
      - one delay window for all parts passes designs that fail, because the slope moves 1.6 times over codes
        and corners
