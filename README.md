@@ -4,7 +4,22 @@ redramp is the PWM ramp generator of a buck controller, built as an analog hard 
 devices. A MIM capacitor is charged and discharged by matched current arrays between two thresholds from a
 resistor ladder (VL = 0.4 V, VH = 1.0 V), and two comparators and a NAND latch reverse the current at each
 threshold. A three-bit current trim moves the frequency by about 3% a code, so that one code brings every corner
-to 2.00 MHz within 3%. PD parks the circuit at VL with CLK low, and the first cycle after PD falls starts from VL.
+within 3% of the part's frequency. PD parks the circuit at VL with CLK low, and the first cycle after PD falls
+starts from VL.
+
+It comes as three parts from one source: `redramp` at 2.00 MHz, `redramp_1m` at 1.00 MHz and `redramp_4m` at
+4.00 MHz. They share the bias, the trim decode, the ladder and the current arrays; each has its own drawn core,
+whose only difference is the timing capacitor, and the 4 MHz part has its own comparators and latch for a loop
+twice as fast.
+
+| Part | Top level | Drawn core | Timing capacitor | Comparators and latch |
+|---|---|---|---|---|
+| 2.00 MHz | `redramp` | `redramp_core`, four 21.05 um MIM plates | 4.03 pF on RAMP at typ | `redramp_cmp_h`, `redramp_cmp_l`, `redramp_latch` |
+| 1.00 MHz | `redramp_1m` | `redramp_core_1m`, eight 22.05 um plates | 8.34 pF | those of the 2 MHz part |
+| 4.00 MHz | `redramp_4m` | `redramp_core_4m`, four 13.7 um plates | 2.02 pF | `redramp_cmp_h_4m`, `redramp_cmp_l_4m`, `redramp_latch_4m` |
+
+The capacitance on RAMP counts the plates, the comparators' inputs, the 200 fF load and the wires; it is the
+trim bench's figure at typ on each part's extracted core (run C).
 
 ```
  VREF ──┬─[ladder]──┬── VH ─────────────────────────▶ [cmp_h] ── HIB ──┐
@@ -20,104 +35,147 @@ to 2.00 MHz within 3%. PD parks the circuit at VL with CLK low, and the first cy
 
 ## Results
 
-Every figure below comes from the whole circuit with the drawn core's C-only extraction and the other blocks as
-schematics with estimated wire loads between them, unless its row says otherwise. The model's rows come from
-the period model on block runs at each corner, and the trim engine's from Icarus and the OpenROAD flow.
+Every whole-circuit figure below comes from the circuit with the part's drawn core as its C-only extraction
+and the other blocks as schematics, with estimated wire loads between them. The runs:
 
-- Run A is the clean-clone CI run of commit 3591fdb (`signoff run signoff/redramp.toml`, as CI makes it).
-- Run E is the core bench (`signoff sim signoff/redramp.toml core`) on the extracted core of commit 88c16fb,
-  whose MIM plates were still 21.5 um.
-- Run F is the cmp_delay bench alone (`signoff sim signoff/redramp.toml cmp_delay`, at the three corners and
-  over 20 samples at typ) with the comparators of commit 7248a30.
-- Run D is `signoff run signoff/redramp_core.toml` in the same CI run, the drawn core alone.
-- Run G is the clean-clone CI run of commit d66f843, which adds the model, the trim engine and its flow. It
-  gave the same worst figure as run A for every row that run A holds.
-- Run M is `make mismatch` (the trim bench over 30 samples at typ, doc/mismatch.md), run C is `make
-  crossings` (block benches at six corner crossings, doc/crossings.md) and run Y is `make yield` (the trim
-  procedure on model draws, doc/yield.md).
+- Run C is the clean-clone CI run of commit fdc2c4d (`.ci/run` with an empty HOME, which runs `make test`:
+  `signoff run` whole on all six configurations). All six ended SIGNOFF PASS, every planted fault caught.
+- Run B is the block runs that no row reads (`make blocks`) on commit 5d981b9, with the 1 MHz loop bench on
+  commit c066d3d; the circuits are those of run C.
+- Run O is `make offsets PART=4m` on the cells and bench of commit 5d981b9: cmp_delay over 20 mismatch
+  samples at each corner.
+- Run M is `make mismatch PART=...` (the trim bench over 30 mismatch samples at typ, doc/mismatch.md, on the
+  circuits of run C), run X
+  is `make crossings` (block benches at six corner crossings, doc/crossings.md), and run Y is `make yield`
+  (the trim procedure on model draws of the 2 MHz part, doc/yield.md).
 
-| Row | Limit | typ | slow_cold | fast_hot | Run |
+### The whole circuit, each part at the three corners (run C)
+
+| Row | 2 MHz (typ / slow_cold / fast_hot) | 1 MHz (typ / slow_cold / fast_hot) | 4 MHz (typ / slow_cold / fast_hot) |
+|---|---|---|---|
+| untrimmed frequency, code 4, MHz | 2.047 | 1.021 | 4.095 |
+| frequency error at the best code, % | 0.86 / 0.20 / 0.31 | 1.25 / 0.54 / 0.32 | 0.84 / 0.77 / 1.28 |
+| smallest code step, % | 2.94 / 2.94 / 2.98 | 3.10 / 3.11 / 3.04 | 2.94 / 2.91 / 2.95 |
+| largest code step, % | 3.67 / 3.71 / 3.62 | 3.82 / 3.65 / 3.85 | 3.65 / 3.72 / 3.71 |
+| codes monotonic | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+| smallest RAMP peak-to-peak, eight codes, V | 0.630 / 0.630 / 0.628 | 0.612 / 0.614 / 0.612 | 0.627 / 0.632 / 0.625 |
+| largest RAMP peak-to-peak, eight codes, V | 0.639 / 0.639 / 0.637 | 0.618 / 0.620 / 0.616 | 0.635 / 0.639 / 0.631 |
+| rising fraction, code 4, % | 49.8 / 49.8 / 49.7 | 49.9 / 49.9 / 49.7 | 49.5 / 49.5 / 49.5 |
+| rising fraction, 20 samples at typ, % | 49.5 to 50.0 | 49.6 to 50.1 | 49.3 to 49.8 |
+| RAMP peak-to-peak, 20 samples, mean less 3 sigma, V | 0.625 | 0.604 | 0.620 |
+| RAMP peak-to-peak, 20 samples, mean plus 3 sigma, V | 0.646 | 0.623 | 0.644 |
+| headroom, low knee, V | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 |
+| headroom, high knee, V | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 |
+| wake-up, us | 0.86 / 0.93 / 0.80 | 1.35 / 1.49 / 1.23 | 0.62 / 0.66 / 0.59 |
+| first period against the final one, % | -1.29 / -1.17 / -1.61 | -0.39 / -0.49 / -0.79 | -1.07 / -1.27 / -1.28 |
+| restart after a one-period PD pulse, mV | -3.2 / -4.1 / -2.6 | -1.9 / -2.8 / -1.6 | -3.3 / -4.0 / -2.7 |
+| power-down current, uA | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.65 |
+| active power, code 4, uW | 204 | 203 | 230 |
+| CLK swing, % of VDD | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 |
+
+Limits, the same for the three parts unless the row says: frequency error at the best code 3% at most; code
+steps 2 to 4%; codes monotonic; RAMP peak-to-peak 0.60 to 0.66 V (also at three sigma over 20 mismatch samples,
+the project's rows swing_mismatch_min and swing_mismatch_max); rising fraction 47 to 53%; the arrays' low knee at
+most 0.37 V and high knee at least 1.03 V; wake-up 2 us at most; first period within 3% of the final one
+(project row); restart within 5 mV of VL after a one-period PD pulse (project row); power-down current 2 uA at
+most; active power 250 uW at most at typ; CLK swing 90% of VDD at least; untrimmed frequency at typ 1.90 to
+2.10, 0.95 to 1.05 and 3.80 to 4.20 MHz.
+
+### Rows judged once, on the 2 MHz part (run C)
+
+| Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| untrimmed frequency, code 4 (main_typical) | 1.90 to 2.10 MHz, typ only | 2.043 MHz | | | A |
-| frequency error at the best code (freq_trimmed) | 3%, on the extracted core | 1.07% (code 3) | 0.13% (code 7) | 0.10% (code 0) | A |
-| smallest code step | 2% at least | 2.92% | 2.97% | 3.01% | A |
-| largest code step | 4% at most | 3.70% | 3.63% | 3.65% | A |
-| codes monotonic | 1 | 1 | 1 | 1 | A |
-| smallest RAMP peak-to-peak, eight codes | 0.60 V at least | 0.630 V | 0.630 V | 0.628 V | A |
-| largest RAMP peak-to-peak, eight codes | 0.66 V at most | 0.639 V | 0.639 V | 0.637 V | A |
-| duty, code 4 | 47 to 53% | 49.69% | 49.73% | 49.59% | A |
-| duty, 20 mismatch samples | 47 to 53% | 49.46 to 49.90% | | | A |
-| RAMP peak-to-peak, 20 samples, mean less 3 sigma (project row) | 0.60 V at least | 0.625 V | | | A |
-| RAMP peak-to-peak, 20 samples, mean plus 3 sigma (project row) | 0.66 V at most | 0.646 V | | | A |
-| headroom, low knee | 0.37 V at most | 0.149 V | 0.140 V | 0.171 V | A, and D alone |
-| headroom, high knee | 1.03 V at least | 1.615 V | 1.442 V | 1.780 V | A |
-| wake-up, PD falling to the first period within 3% | 2 us at most | 0.87 us | 0.94 us | 0.81 us | A |
-| first period after PD against the final one (project row) | within 3% | -1.42% | -1.19% | -1.55% | A |
-| restart after a 0.5 us PD pulse (project row) | within 5 mV of VL | -3.3 mV | -4.2 mV | -2.7 mV | A |
-| supply current in power-down | 2 uA at most | 0.35 uA | 0.35 uA | 0.36 uA | A |
-| active power, code 4 | 250 uW at most, typ only | 204 uW | | | A |
-| CLK swing from its plateau levels, every period | 90% of VDD at least | 100.0% | 100.0% | 100.0% | A |
-| cycle jitter, an estimate from .noise (stretch) | 300 ps at most | 96 ps | 111 ps | 160 ps | A, schematic comparators and ladder |
-| drawn core: DRC (KLayout and Magic), LVS, area | clean, match | 0 errors, 167 devices and 22 ports match, 21,275 um² | | | D |
-| reversal step on RAMP, top / bottom (core bench, extracted core with 21.5 um plates) | 2 mV (plan budget) | -4.4 / -0.9 mV | -3.5 / -2.0 mV | -5.4 / -0.3 mV | E |
-| comparator delay, cmp_h / cmp_l, 2.5 mV/ns | 3.5 to 6 ns (plan budget) | 5.81 / 5.94 ns | 5.86 / 6.08 ns | 4.82 / 5.84 ns | F, schematic; cmp_l 0.08 ns over at slow_cold |
-| comparator offset, cmp_h / cmp_l, sigma over 19 mismatch samples | 2 mV (plan budget) | 2.5 / 2.4 mV | | | F, schematic (one of the 20 samples gave no offset); budget missed |
-| trim over 30 mismatch samples: best-code error, steps, swing | 3%, 2 to 4%, 0.60 to 0.66 V | 0.16 to 1.61%, 2.80 to 3.80%, 0.623 to 0.646 V | | | M |
-| trim at six corner crossings: best-code error, steps | 3%, 2 to 4% | 0.25 to 1.74%, 2.87 to 3.79% | | | C |
-| model against the whole circuit, eight codes (model_match) | 1% at most | 0.051% | 0.071% | 0.140% | G, model |
-| drift from -40 to 105 C after one trim at 27 C (tempco, stretch) | 5% at most | 0.53% | 0.53% | 0.80% | G, model |
-| trim engine bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | | G, Icarus |
-| trim engine setup and hold slack, router violations | 0 ns, 0 ns, 0 | 6.82 ns, 0.11 ns, 0 | | | G, ORFS sky130hd, slow and fast libraries, 5% derate |
-| loop delay, threshold crossing to CHGB, codes 0 and 7, tdH / tdL | 4 to 7 ns (plan budget) | 7.0 to 7.4 / 7.1 to 7.3 ns | 7.9 to 8.3 / 7.9 ns | 5.7 to 5.9 / 6.6 to 6.7 ns | G, model bench's delay runs; budget missed |
-| reversal step as the next ramp's starting level, codes 0 and 7, top / bottom | 2 mV (plan budget) | -8.1 to -9.0 / +0.5 to +0.6 mV | -2.7 to -2.9 / +1.1 mV | -8.4 to -10.0 / +1.6 to +1.9 mV | G, model bench's step runs; budget missed |
+| model against the whole circuit, eight codes | 1% at most | 0.060% | 0.256% | 0.268% | model |
+| drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.44% | 0.47% | 0.58% | model |
+| cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 96 ps | 111 ps | 160 ps | transistors, schematic comparators and ladder |
+| trim engine bench failures | 0 | 0 |  |  | Icarus |
+| trim engine unknown outputs after reset | 0 | 0 |  |  | Icarus |
+| trim engine setup slack | 0 ns at least | 6.816 ns |  |  | ORFS sky130hd, slow and fast libraries, 5% derate |
+| trim engine hold slack | 0 ns at least | 0.111 ns |  |  | ORFS sky130hd |
+| router violations | 0 | 0 |  |  | ORFS sky130hd |
 
-Run G ends SIGNOFF PASS for both configurations, the whole circuit and the drawn core, with both planted faults
-of each caught. The items still open are listed in `signoff/pending`: the 1 MHz and 4 MHz variants, which no
-row reads yet. The datasheet (`doc/datasheet.md`) gives every row with its
-worst figure at each corner, the trim procedure and the wake-up timing, with the plots that `make plots` makes.
-The reversal step and the loop delay are over the plan's budgets. The step was kept after three recorded
-attempts (Design failures, "Reversal step larger than its budget"), the core bench's short fit reads it low
-(Design failures, "Reversal step read low by a short fit"), and the model carries both in its period
-equation, so the trim and model rows hold with them.
+### Block runs and records
+
+| Figure | Part | typ | slow_cold | fast_hot | Run, source |
+|---|---|---|---|---|---|
+| reversal step on RAMP, top / bottom, mV (plan budget 2 mV) | 2 MHz, before the repair | -5.1 (top) | -3.6 (top) | -6.4 (top) | the second landing's review, extracted core |
+| | 2 MHz | -3.8 / -1.1 | -2.2 / -1.3 | -4.7 / -1.0 | B, extracted core |
+| | 1 MHz | -2.1 / -0.7 | -1.0 / -0.6 | -2.8 / -0.8 | B, extracted core |
+| | 4 MHz | -6.3 / +2.0 | -7.5 / -0.7 | -10.5 / +3.4 | B, extracted core |
+| loop delay, threshold crossing to CHGB, codes 0 and 7, tdH / tdL, ns | 1 MHz | 8.1 to 8.6 / 7.5 to 7.9 | 9.5 to 10.1 / 8.2 to 8.3 | 6.1 to 6.4 / 7.2 to 7.4 | B (loop bench), schematic blocks, extracted core |
+| | 4 MHz | 3.1 to 3.4 / 2.9 | 3.8 to 3.9 / 3.9 | 2.3 to 2.4 / 2.4 to 2.6 | B (loop bench), schematic blocks, extracted core |
+| | 2 MHz | 7.0 to 7.3 / 7.0 to 7.3 | 7.9 to 8.4 / 7.7 to 7.8 | 5.5 to 5.8 / 6.2 to 6.6 | C (model bench), schematic blocks, extracted core |
+| comparator delay, cmp_h / cmp_l, at the part's code-4 slope, ns | 2 MHz, 2.5 mV/ns | 5.83 / 5.85 | 5.84 / 5.93 | 4.84 / 5.79 | B, schematic |
+| | 4 MHz, 5 mV/ns | 2.61 / 2.82 | 3.10 / 3.29 | 2.06 / 2.47 | B, schematic |
+| comparator random offset, cmp_h / cmp_l, sigma of 20 samples, mV (plan budget 2 mV) | 4 MHz | 1.74 / 1.80 | 1.72 / 1.81 | 1.77 / 1.79 | O, schematic |
+| trim over 30 mismatch samples at typ: best-code error, steps, swing | 2 MHz | 0.15 to 1.63%, 2.78 to 3.82%, 0.623 to 0.646 V | | | M (doc/mismatch.md), extracted core |
+| | 1 MHz | 0.05 to 1.59%, 2.87 to 3.88%, 0.608 to 0.623 V | | | M, extracted core |
+| | 4 MHz | 0.03 to 1.61%, 2.85 to 3.84%, 0.622 to 0.642 V | | | M, extracted core |
+| trim at six corner crossings: best-code error, steps | 2 MHz | 0.05 to 1.65%, 2.90 to 3.67% | | | X, extracted core |
+| | 1 MHz | 0.53 to 1.41%, 2.77 to 3.79% | | | X, extracted core |
+| | 4 MHz | 0.04 to 1.39%, 2.85 to 3.76% | | | X, extracted core |
+
+The 1 MHz part keeps the 2 MHz comparators: its slope is half as steep, so their 6 to 10 ns loop leaves about
+9.5 to 12 mV of overshoot a side (each code's slope times its delay, run B), inside the plan's 8 to 24 mV.
+The 4 MHz part's loop meets the plan's 2 to 3.75 ns at fast_hot and 4.6 ns at most at slow_cold at code 7. The reversal steps and the 2 MHz loop stay over the plan's
+budgets (Design failures, "Reversal step larger than its budget" and "Loop delay over the plan's budget"); the
+trim and swing rows hold with them, and the model carries both.
+
+### The drawn cores (run C)
+
+| Core | Size | Area | DRC (KLayout and Magic), LVS | headroom_low, typ / slow_cold / fast_hot |
+|---|---|---|---|---|
+| redramp_core | 238.95 x 51.45 um | 12,294 um² | clean, match | 0.149 / 0.140 / 0.171 V |
+| redramp_core_1m | 238.95 x 52.45 um | 12,533 um² | clean, match | 0.149 / 0.140 / 0.171 V |
+| redramp_core_4m | 238.95 x 44.10 um | 10,538 um² | clean, match | 0.149 / 0.140 / 0.171 V |
+
+Each core's configuration (`signoff/redramp_core*.toml`) holds it to DRC, LVS and headroom_low on its own
+extraction; the sizes are read from the GDS that `make gds` writes. Before the repair the 2 MHz core was
+262.65 x 81.0 um (21,275 um²).
+
+![the drawn 2 MHz core](doc/core_layout.png)
 
 ## Commands
 
-    make          # the oscillator at typ, code 4: frequency, duty, RAMP and CLK swing, power
-    make test     # the measurement and sizing tests, then `signoff run` on every corner, then signoff/pending
+    make          # the 2 MHz part at typ, code 4: frequency, duty, RAMP and CLK swing, power
+    make test     # the pytest tests, every core's GDS from source, then `signoff run` on all six
+                  # configurations side by side, then signoff/pending
 
-`make blocks` runs the core and comparator block benches at the three corners, `make gds` draws the core,
-`make model` runs the period model against the whole circuit at the three corners, `make logic` runs the trim
-engine's Icarus benches and `make flow` takes the engine through the OpenROAD flow. `make mismatch`, `make
-crossings`, `make supply-sweep` and `make yield` make the records in `doc/` (`make yield` also writes the trim
-engine bench's oscillator table, `tests/cases/oscillator_codes.txt`), `make tables` regenerates the sizing
-tables in `sizing/`, `make sizes` prints the sizes that `redramp/size.py` derives from them against the cells,
-and `make plots` remakes the PNG plots in `doc/`.
+`make gds` draws the three cores, `make blocks` runs the block benches that no row reads (the reversal step, the
+comparators' delays and the variants' loop delays) at the three corners, `make offsets PART=4m` runs cmp_delay
+over 20 mismatch samples at each corner, `make model` runs the period model against the whole 2 MHz circuit at
+the three corners, `make logic` runs the trim engine's Icarus benches and `make flow` takes the engine through
+the OpenROAD flow. `make mismatch PART=2m|1m|4m`, `make crossings`, `make supply-sweep` and `make yield` make the
+records in `doc/` (`make yield` also writes the trim engine bench's oscillator table,
+`tests/cases/oscillator_codes.txt`), `make tables` regenerates the sizing tables in `sizing/`, `make sizes` prints
+the sizes that `redramp/size.py` derives from them against the cells, and `make plots` remakes the PNG plots in
+`doc/` (`PLOTS_FROM=build/signoff` reads a finished `make test` instead of simulating again).
 
 ## What the project needs
 
 - `signoff`, the sign-off command installed on the machine. It is the project's sign-off: it runs the benches at
-  every corner and holds each figure to the specification's limits in `signoff/redramp.limits.toml`, an exact
-  copy of the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+  every corner and holds each figure to the specification's limits in `signoff/redramp*.limits.toml`, exact
+  copies of the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
-- Magic, netgen and KLayout, which `signoff` runs for the drawn core's DRC, LVS and extraction.
+- Magic, netgen and KLayout, which `signoff` runs for the drawn cores' DRC, LVS and extraction.
 - Icarus Verilog for the trim engine's benches, and Yosys with its built-in slang reader, OpenROAD and
   OpenROAD-flow-scripts (in `$FLOW_HOME`, with the sky130hd platform) for its flow.
 - Python 3.11 with numpy, pytest and gdstk (the layout script); matplotlib for `make plots` and `make yield`
   only, and `$PYTHON_EXE`'s klayout module for the layout plot.
 
 CI (`.ci/run`) installs what is missing, checks that the tools above are there, runs `make test` and fails when
-signoff says FAIL. In a fresh clone with an empty HOME on 8 cores, `make test` took 1220 s (run G, alone on the
-machine): 801 s for the rows of `signoff/redramp.toml` and 395 s for its two planted faults. Run H, the
-clean-clone CI run of commit f331f5b, ended SIGNOFF PASS for both configurations with every figure of run G
-unchanged, in 1399 s. The trim and model
-benches set the time, at about 8 and 6 to 7 minutes a corner on the extracted core.
+any configuration does not end SIGNOFF PASS. In a fresh clone with an empty HOME on 8 cores, run C took 2285 s
+from start to end, 2282 s of it in `make test`, within CI's 40 minutes. The six configurations run side by side;
+the longest are the 2 MHz part (its rows 1327 s, its two planted faults 952 s), the 1 MHz part (1546 s and 62 s)
+and the 4 MHz part (1664 s and 544 s), on 4, 2 and 2 cores. The trim and model benches set the time.
 
 ## Architecture
 
-Every leaf is one SPICE subcircuit in `cells/`. The core and the bias are typed out by `cells/generate.py`,
+Every leaf is one SPICE subcircuit in `cells/`. The cores and the bias are typed out by `cells/generate.py`,
 because their mirrors are repeated unit devices (an 8/3 source under a 2/0.5 cascode) exactly as they are drawn;
-the other leaves are hand-written. The top level `cells/redramp.spice` holds the seven instances and one
-estimated wire load per net between blocks, and is included by the benches.
+the three cores differ only in their MIM plates (the TIMING table of `cells/generate.py`). The other leaves are
+hand-written. Each part's top level (`cells/redramp.spice`, `cells/redramp_1m.spice`, `cells/redramp_4m.spice`)
+holds the seven instances and one estimated wire load per net between blocks, and is included by the benches.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -126,35 +184,64 @@ estimated wire load per net between blocks, and is included by the benches.
 | TRIM0, TRIM1, TRIM2 | input | trim code, 0 (lowest current) to 7, static |
 | IBIAS | input | 10 uA bias current, sunk by the IP |
 | VREF | input | 1.2 V reference, loaded by the ladder (5 uA) and one gate in the core |
-| RAMP | output | triangle from about 0.385 to 1.015 V, 200 fF load |
+| RAMP | output | triangle from about 0.39 to 1.02 V, 200 fF load |
 | CLK | output | high while RAMP rises, CMOS levels into 50 fF |
 
 | Cell | Contents |
 |---|---|
 | redramp_bias | NMOS input stack of 29 units fed by IBIAS alone (VCN at the IBIAS pin, VBN 20 kOhm below it), an NMOS copy into the PMOS stack (VBP, VCP), the comparators' tail lines VBNC and VBPC, power-down cuts, and READY from a replica charge unit |
 | redramp_control | the core's gate logic: PD and HOLD polarities, the steering gate and the trim decode |
-| redramp_core | the drawn core: charge (PMOS) and discharge (NMOS) arrays of 0.345 uA units with cascodes, Imin = 26 units and branches of 1, 2 and 4, trim by cascode gate, a steering pair per array to RAMP or a dump node, the dump holders, the hold switch to VL, four 21.05 um MIM plates |
+| redramp_core, redramp_core_1m, redramp_core_4m | the drawn cores: charge (PMOS) and discharge (NMOS) arrays of 0.345 uA units with cascodes, Imin = 26 units and branches of 1, 2 and 4, trim by cascode gate, a steering pair per array to RAMP or a dump node, the dump holders, the hold switch to VL, and the part's MIM plates |
 | redramp_ladder | six 40 kOhm res_high_po segments, VH at 5/6 and VL at 2/6 of VREF, 1.94 pF of MIM on each tap |
 | redramp_cmp_h | NMOS pair with mirror load, diode-clamped common-source stage, high-gain common-source stage, inverter; HIB low while RAMP is above VH |
 | redramp_cmp_l | the same with a PMOS pair; LOB low while RAMP is below VL |
 | redramp_latch | NAND SR latch, the park latch, HOLD, the switch driver and the CLK driver |
+| redramp_cmp_h_4m, redramp_cmp_l_4m | the 4 MHz part's comparators: six-unit tails (29 uA), keepers that hold each mirror at its trip current at rest, later stages loaded by 1/0.5 copies of a local diode |
+| redramp_latch_4m | the 4 MHz part's latch: set and reset paths as two complex gates with CHGB one gate after chg, L = 0.15 on the path devices only |
 
 The core's gate logic sits in its own leaf so that the drawn cell holds only the arrays, their switches and
-the capacitor. The drawn core's ports are VDD, VSS, PD, PDB, HOLD, EN0 to EN2, ENB0 to ENB2, CHGB, CHG, SPR,
-SPRB, VBN, VCN, VBP, VCP, VL, VREF and RAMP.
+the capacitor. A variant has its own core, and the 4 MHz part its own comparators and latch, but never its own
+arrays, bias or ladder, so the matching, the headroom and the power-down current carry over.
 
-### The drawn core
+### Benches for three parts
 
-`layout/redramp_core.py` draws the core with gdstk (`make gds` writes `build/gds/redramp_core.gds`, which is
-never committed). Each polarity is one row of 33 units between two shorted dummies, in the common-centroid
-order `MMM2MMM1MMM2MMMM0MMMM2MMM1MMM2MMM` (M is Imin, 0 to 2 the trim branches), the NMOS row over the
-substrate tap and the PMOS row mirrored above it in one n-well. A bank of metal-2 tracks runs between the rows,
-the switches sit to their right and the four MIM plates above them. The cell is 262.65 by 81.9 um. Every port
-is a label on its metal-2 track inside the cell; there is no LEF yet. `signoff/redramp_core.toml` holds it to
-zero DRC errors in KLayout and Magic, an LVS match in netgen and the headroom row on its extraction, and in
-`signoff/redramp.toml` every whole-circuit bench simulates that C-only extraction.
+One set of benches serves the three parts. The bodies (`benches/osc.spice`, `wake.spice`, `pd.spice`,
+`headroom.spice`, `core.spice`, `cmp_delay.spice`) take every time window from the target frequency `fclk`,
+which each configuration's corners carry: the stop time, the start of measurement, the wake bench's final window
+and its one-period PD pulse, and the time step. Each part's folder (`benches/2m`, `benches/1m`, `benches/4m`)
+holds a short deck per bench that includes the part's top level (`dut.spice`) or core (`dut_core.spice`) and
+the body. `benches/parts.toml` names the shared benches by `$part` and holds the project's own rows
+(swing_mismatch_min, swing_mismatch_max, first_period, wake_restart), and each part's configuration includes
+it beside the part's locked limits. The command benches read the part and `SIGNOFF_FCLK`, and fail without it
+(`redramp/windows.py`).
 
-![drawn core](doc/core_layout.png)
+The trim bench (`benches/trim.py PART`) runs the eight codes as one transient a corner, stepping TRIM after each
+code's two settling and measured periods. On the 2 MHz part it agrees with separate osc-bench runs at codes 0,
+4 and 7 within 0.1% at the three corners:
+
+| Code | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| 0 | +0.003% | -0.028% | -0.013% |
+| 4 | +0.008% | +0.004% | -0.100% |
+| 7 | +0.003% | -0.017% | +0.028% |
+
+(the osc bench's frequency, `signoff sim signoff/redramp.toml osc --at t2=0` for code 0 and `--at t0=1 --at
+t1=1` for code 7 on commit 5d981b9, against the trim bench's of `signoff run signoff/redramp.toml` on the same
+circuit; the osc bench prints five digits).
+
+### The drawn cores
+
+`layout/redramp_core.py` draws any of the three cores from the cells' own description (`make gds` writes
+`build/gds/redramp_core.gds`, `redramp_core_1m.gds` and `redramp_core_4m.gds`, which are never committed). Each
+polarity is one row of 33 units between two shorted dummies at a 4.83 um pitch, in the common-centroid order
+`MMM2MMM1MMM2MMMM0MMMM2MMM1MMM2MMM` (M is Imin, 0 to 2 the trim branches), the NMOS row over the substrate tap and
+the PMOS row mirrored above it in one n-well. The cascode gate lines and the middle nodes run over the source
+units, the steering pairs, the hold switch and the dump holders sit at the rows' output end, so nout and pout
+are short, and the plates stand in one row above the PMOS band (four for 2 and 4 MHz, eight for 1 MHz). Every
+port is a label on metal that reaches the cell's edge: VDD and VSS on met1 and twelve ports on met2 (VBN, VCN,
+VBP, VCP, PD, PDB, EN0 to EN2, ENB0 to ENB2) at the west edge, seven on met2 (VREF, VL, HOLD, CHG, CHGB, SPR,
+SPRB) and RAMP on met4 at the east edge. There is no LEF yet. In each part's configuration every whole-circuit
+bench simulates the part's core as its C-only extraction.
 
 ### Power-down and wake-up
 
@@ -165,17 +252,13 @@ waits in its charge state. HOLD rises with PARK and ties RAMP to the VL tap.
 
 When PD falls, PARK falls at once and the bias, the arrays and the comparators wake, but HOLD stays high until
 the bias raises READY. READY comes from a replica charge unit that fills an 8 um MIM plate, so it rises only
-once VBP and VCP carry the arrays' current, 0.38 to 0.40 us after PD falls at the three corners. Until then RAMP stays at VL, CLK stays
+once VBP and VCP carry the arrays' current, about 0.4 us after PD falls. Until then RAMP stays at VL, CLK stays
 low and the charge array runs into its dump. When HOLD falls, CLK rises and the first charge starts from VL at
-full current, so the first period is within 1.6% of the final one. A PD pulse shorter than the discharge simply
-ends the forced discharge, and the next cycle starts from VL as usual.
+full current, so the first period is within 1.7% of the final one in every part. A PD pulse shorter than the
+discharge simply ends the forced discharge, and the next cycle starts from VL as usual.
 
 One unit of the NMOS copy (0.35 uA) stays on in power-down, so VBP rests close to its working level. This unit
-is most of the power-down current.
-
-The charge array is steered to its dump while HOLD is high, because switching its cascode gates otherwise
-pushes charge into RAMP and the VL tap. The discharge array's dump is held by a low-Vt follower from VREF, about
-0.1 V under VH at every corner, so the step that a reversal leaves on RAMP stays small and of one sign.
+is most of the power-down current; the 4 MHz latch's short path devices add leakage at fast_hot.
 
 ### The period model and the trim
 
@@ -184,22 +267,26 @@ tdL (1 + Idis/Ich), plus the time that the reversal steps at the top and the bot
 model bench (`benches/model.py`) takes every parameter from block runs at its corner: the arrays' currents over
 VL to VH at each code, the capacitance on RAMP from the ramp times with the comparators and the load, the
 ladder's taps, each code's delays with RAMP at that code's own slopes, and the steps from a run of the core
-with the latch. It then runs the whole circuit at the eight codes and prints the largest difference, and it
-repeats the block runs at -40, 27 and 105 C for the drift after one trim at 27 C.
+with the latch. For the 2 MHz part it then runs the whole circuit at the eight codes and prints the largest
+difference, and it repeats the block runs at -40, 27 and 105 C for the drift after one trim at 27 C. For the
+variants the same block runs are the loop bench (`benches/model.py --part 1m|4m --blocks`), which gives each
+part's loop delays and steps; the model is judged against the whole circuit on the 2 MHz part only.
 
 The production trim measures code 4, predicts the best code from the model's typical step table, measures
-that code and its neighbour toward 2.00 MHz and keeps the nearest (`redramp/trim.py`). `make yield` applies it
-to model draws whose spread comes from the model bench's block runs over 30 mismatch samples (doc/yield.md).
+that code and its neighbour toward the target and keeps the nearest (`redramp/trim.py`). `make yield` applies
+it to model draws of the 2 MHz part whose spread comes from the model bench's block runs over 30 mismatch
+samples (doc/yield.md).
 
 ### The trim engine
 
 `rtl/redramp_trim.sv` runs the same procedure on chip. A start edge sets TRIM to 4. After a settling window of
 2^10 cycles of the 50 MHz clock, the engine counts synchronised CLK rising edges over 2^14 cycles (655 at
-2.00 MHz). It multiplies code 4's count by each entry of the step table and compares the products with the
-target times code 4's entry, so the prediction needs no division. It then measures the predicted code and its
-neighbour toward the target (only the neighbour when the prediction is code 4), keeps the measured code whose
-count is nearest the target, ties to the lower code, and raises done if |count - target| × 100 ≤ 3 × target,
-else fail.
+2.00 MHz, 328 at 1.00 MHz, 1311 at 4.00 MHz). It multiplies code 4's count by each entry of the step table and
+compares the products with the target times code 4's entry, so the prediction needs no division. It then
+measures the predicted code and its neighbour toward the target (only the neighbour when the prediction is code
+4), keeps the measured code whose count is nearest the target, ties to the lower code, and raises done if
+|count - target| × 100 ≤ 3 × target, else fail. Its benches and flow run with the 2 MHz part's target and
+oscillator table only.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -221,18 +308,27 @@ on the outputs. The flow bench runs `flow/run.sh`, the stock OpenROAD-flow-scrip
 slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries and a 5% derate, and reads the worst slack and
 the router's violations from its reports.
 
+### Planted faults
+
+Each configuration carries faults that the sign-off plants in a copy and must catch: the trim engine keeping
+the farther code (logic_bench) and RAMP coupled to CLK in the 2 MHz top level (model_match); two units of the
+drawn discharge row wired to the wrong branch (LVS) and the bias's cascode-drop resistor three times too long
+(headroom_low) in the 2 MHz core; the 1 MHz top level wired to the 2 MHz core (main_typical, 2.06 MHz at typ
+against 0.95 to 1.05); and the 4 MHz top level wired to the 2 MHz comparators (swing_mismatch_max, 0.672 V at
+three sigma against 0.66). The patches are in `tests/faults/`.
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | the seven leaf subcircuits, their generator and the top level |
-| benches/ | the decks, their post scripts, the trim, model, logic and flow commands and the shared bench fixture |
-| redramp/ | raw-file reader, waveform measurements, ngspice runs for command benches, sizing, the period model, the trim procedure and its yield |
+| cells/ | the leaf subcircuits, the generator of the cores and the bias, and the three top levels |
+| benches/ | the shared bench bodies, each part's decks in benches/2m, 1m and 4m, `parts.toml`, the post scripts, and the trim, model, logic and flow commands |
+| redramp/ | raw-file reader, waveform measurements, bench windows, the parts, ngspice runs for command benches, sizing, the period model, the trim procedure and its yield, and the records' makers |
 | rtl/ | the trim engine and its synchroniser |
 | tb/ | the trim engine's self-checking bench, its reset test and the behavioural oscillator |
 | flow/ | the trim engine's ORFS configuration, constraints and run script |
 | sizing/ | sweep decks, their generators and the generated tables |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| signoff/ | the six configurations, the copies of the locked limits and the pending list |
 | tests/ | pytest tests, with the inputs that the project writes in tests/cases/ and the planted faults in tests/faults/ |
-| layout/ | the drawn core's gdstk script and its plot |
+| layout/ | the cores' gdstk script and its plot |
 | doc/ | datasheet, design review, design failures, crossings, mismatch and yield records, plots and their script |

@@ -1,8 +1,9 @@
 # redramp datasheet
 
 redramp is a PWM ramp generator for a buck controller, delivered as an analog hard macro on SKY130 with
-1.8 V devices. It produces a triangle on RAMP between about 0.39 and 1.02 V and a square wave on CLK at
-2.00 MHz within ±3% at every corner after a three-bit current trim. A MIM capacitor is charged and
+1.8 V devices, in three parts: `redramp` at 2.00 MHz, `redramp_1m` at 1.00 MHz and `redramp_4m` at 4.00 MHz.
+Each produces a triangle on RAMP between about 0.39 and 1.02 V and a square wave on CLK within ±3% of its
+frequency at every corner after a three-bit current trim. A MIM capacitor is charged and
 discharged by matched current arrays between two thresholds from a resistor ladder on the 1.2 V reference,
 and two comparators and a NAND latch reverse the current at each threshold. PD parks the circuit with RAMP
 at the VL tap and CLK low, and the first period after PD falls is a full one.
@@ -49,64 +50,92 @@ it counts CLK against a 50 MHz system clock, picks the code nearest the target a
 ## Characteristics
 
 Every figure is the worst at its corner: typ is tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C with high
-R and C; fast_hot is ff, 1.98 V, 105 C with low R and C. The source column says whether a figure comes from
-transistors (the whole circuit with the drawn core's C-only extraction and the other blocks as schematics
-with estimated wire loads), from the model, or from the logic and its flow.
+R and C; fast_hot is ff, 1.98 V, 105 C with low R and C. Whole-circuit figures come from transistors: the
+whole circuit with the part's drawn core as its C-only extraction and the other blocks as schematics with
+estimated wire loads.
 
-- Run A is the clean-clone CI run of commit 3591fdb (`signoff run signoff/redramp.toml`); the circuit has
-  not changed since.
-- Run G is the clean-clone CI run of commit d66f843, which adds the model, the trim engine and its flow. It
-  gave the same worst figure as run A for every row that run A holds.
-- Run M is `make mismatch`, the trim bench over 30 mismatch samples at typ (doc/mismatch.md).
-- Run Y is `make yield`, the model's mismatch draws (doc/yield.md).
-- Run W is the wake bench alone at the three corners (`signoff sim signoff/redramp.toml wake --corner
-  typ,slow_cold,fast_hot --samples 0`), whose raw files give the wake-up timing below.
+- Run C is the clean-clone CI run of commit fdc2c4d (`make test`: `signoff run` on all six configurations).
+- Run B is the block runs that no row reads (`make blocks`) on commit 5d981b9, with the 1 MHz loop bench on
+  commit c066d3d; the circuits are those of run C.
+- Run M is `make mismatch PART=...`, the trim bench over 30 mismatch samples at typ (doc/mismatch.md).
+- Run Y is `make yield`, the model's mismatch draws of the 2 MHz part (doc/yield.md), made on commit d66f843
+  with the core as first drawn.
 
-| Row | Limit | typ | slow_cold | fast_hot | Source, run |
+### Each part at the three corners (run C, transistors)
+
+| Row | 2 MHz (typ / slow_cold / fast_hot) | 1 MHz (typ / slow_cold / fast_hot) | 4 MHz (typ / slow_cold / fast_hot) |
+|---|---|---|---|
+| untrimmed frequency, code 4, MHz | 2.047 | 1.021 | 4.095 |
+| frequency error at the best code, % | 0.86 / 0.20 / 0.31 | 1.25 / 0.54 / 0.32 | 0.84 / 0.77 / 1.28 |
+| smallest code step, % | 2.94 / 2.94 / 2.98 | 3.10 / 3.11 / 3.04 | 2.94 / 2.91 / 2.95 |
+| largest code step, % | 3.67 / 3.71 / 3.62 | 3.82 / 3.65 / 3.85 | 3.65 / 3.72 / 3.71 |
+| codes monotonic | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+| smallest RAMP peak-to-peak, eight codes, V | 0.630 / 0.630 / 0.628 | 0.612 / 0.614 / 0.612 | 0.627 / 0.632 / 0.625 |
+| largest RAMP peak-to-peak, eight codes, V | 0.639 / 0.639 / 0.637 | 0.618 / 0.620 / 0.616 | 0.635 / 0.639 / 0.631 |
+| rising fraction, code 4, % | 49.8 / 49.8 / 49.7 | 49.9 / 49.9 / 49.7 | 49.5 / 49.5 / 49.5 |
+| rising fraction, 20 samples at typ, % | 49.5 to 50.0 | 49.6 to 50.1 | 49.3 to 49.8 |
+| RAMP peak-to-peak, 20 samples, mean less 3 sigma, V | 0.625 | 0.604 | 0.620 |
+| RAMP peak-to-peak, 20 samples, mean plus 3 sigma, V | 0.646 | 0.623 | 0.644 |
+| headroom, low knee, V | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 |
+| headroom, high knee, V | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 |
+| wake-up, us | 0.86 / 0.93 / 0.80 | 1.35 / 1.49 / 1.23 | 0.62 / 0.66 / 0.59 |
+| first period against the final one, % | -1.29 / -1.17 / -1.61 | -0.39 / -0.49 / -0.79 | -1.07 / -1.27 / -1.28 |
+| restart after a one-period PD pulse, mV | -3.2 / -4.1 / -2.6 | -1.9 / -2.8 / -1.6 | -3.3 / -4.0 / -2.7 |
+| power-down current, uA | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.65 |
+| active power, code 4, uW | 204 | 203 | 230 |
+| CLK swing, % of VDD | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 |
+
+The limits are the same for the three parts: frequency error at the best code 3% at most; steps 2 to 4%;
+codes monotonic; RAMP peak-to-peak 0.60 to 0.66 V, also at three sigma over 20 mismatch samples; rising
+fraction 47 to 53%; low knee at most 0.37 V and high knee at least 1.03 V; wake-up 2 us at most; first period
+within 3%; restart within 5 mV of VL; power-down current 2 uA at most; active power 250 uW at most at typ; CLK
+swing 90% of VDD at least. The untrimmed frequency at typ is held to 1.90 to 2.10, 0.95 to 1.05 and 3.80 to
+4.20 MHz.
+
+Over the 30 mismatch samples of run M every part meets the trim rows at typ: the 2 MHz part (best code 3 or 4,
+error 0.15 to 1.63%, steps 2.78 to 3.82%, swing 0.623 to 0.646 V), the 1 MHz part (best code 3 or 4, error 0.05
+to 1.59%, steps 2.87 to 3.88%, swing 0.608 to 0.623 V) and the 4 MHz part (best code 3 or 4, error 0.03 to
+1.61%, steps 2.85 to 3.84%, swing 0.622 to 0.642 V).
+
+### Judged on the 2 MHz part only (run C)
+
+| Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| frequency error at the best code after trim | 3% at most | 1.07% (code 3) | 0.13% (code 7) | 0.10% (code 0) | transistors, A |
-| code step | 2 to 4% | 2.92 to 3.70% | 2.97 to 3.63% | 3.01 to 3.65% | transistors, A |
-| codes monotonic | yes | yes | yes | yes | transistors, A |
-| untrimmed frequency, code 4 | 1.90 to 2.10 MHz, typ | 2.043 MHz | | | transistors, A |
-| rising fraction of the period, code 4 | 47 to 53% | 49.69% | 49.73% | 49.59% | transistors, A |
-| rising fraction, 20 mismatch samples | 47 to 53% | 49.46 to 49.90% | | | transistors, A |
-| RAMP peak-to-peak, eight codes | 0.60 to 0.66 V | 0.630 to 0.639 V | 0.630 to 0.639 V | 0.628 to 0.637 V | transistors, A |
-| RAMP peak-to-peak, 20 samples, mean less and plus 3 sigma | 0.60 to 0.66 V | 0.625 to 0.646 V | | | transistors, A |
-| branch saturation, RAMP low and high knees | below 0.37 V, above 1.03 V | 0.149, 1.615 V | 0.140, 1.442 V | 0.171, 1.780 V | transistors, A |
-| wake-up, PD falling to the first period within 3% | 2 us at most | 0.87 us | 0.94 us | 0.81 us | transistors, A |
-| first period after PD against the final one | within 3% | -1.42% | -1.19% | -1.55% | transistors, A |
-| supply current in power-down | 2 uA at most | 0.35 uA | 0.35 uA | 0.36 uA | transistors, A |
-| active power, code 4 | 250 uW at most, typ | 204 uW | | | transistors, A |
-| CLK swing from its plateau levels | 90% of VDD at least | 100% | 100% | 100% | transistors, A |
-| cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 96 ps | 111 ps | 160 ps | transistors, A |
-| model against transistors, eight codes | 1% at most | 0.051% | 0.071% | 0.140% | model, G |
-| drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.53% | 0.53% | 0.80% | model, G |
-| trim engine bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, G |
-| trim engine setup and hold slack, router violations | 0 ns, 0 ns, 0 | 6.82 ns, 0.11 ns, 0 | | | ORFS sky130hd, G |
-
-Over the 30 mismatch samples of run M every part meets the trim rows at typ: the best code is 3 or 4, its
-error 0.16 to 1.61%, the steps 2.80 to 3.80% and the swing 0.623 to 0.646 V.
+| model against the whole circuit, eight codes | 1% at most | 0.060% | 0.256% | 0.268% | model |
+| drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.44% | 0.47% | 0.58% | model |
+| cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 96 ps | 111 ps | 160 ps | transistors, schematic comparators and ladder |
+| trim engine bench failures | 0 | 0 |  |  | Icarus |
+| trim engine unknown outputs after reset | 0 | 0 |  |  | Icarus |
+| trim engine setup slack | 0 ns at least | 6.816 ns |  |  | ORFS sky130hd, slow and fast libraries, 5% derate |
+| trim engine hold slack | 0 ns at least | 0.111 ns |  |  | ORFS sky130hd |
+| router violations | 0 | 0 |  |  | ORFS sky130hd |
 
 ## Trim
 
 Each code step adds current to both arrays: Imin is 26 unit currents of about 0.345 uA and the three branches
 are 1, 2 and 4 units, so the frequency rises by 3.7% from code 0 to 1 down to 2.9% from code 6 to 7 at typ,
-and the trim spans 1.25 in frequency. The corners land at the two ends of the range: slow_cold needs code 7 and fast_hot code 0.
+and the trim spans 1.25 in frequency. The corners land at the two ends of the range: slow_cold needs code 7 and
+fast_hot code 0. The three parts share the arrays, so their steps are the same to within a few 1/1024.
 
 The production procedure needs three measurements at most. We measure the frequency at code 4, predict the
-best code from the typical step table below, measure that code and its neighbour toward 2.00 MHz, and keep the
-measured code nearest 2.00 MHz. Run Y applies it to model draws at the three corners (doc/yield.md).
+best code from the typical step table below, measure that code and its neighbour toward the part's frequency,
+and keep the measured code nearest it. Run Y applies it to model draws of the 2 MHz part at the three corners
+(doc/yield.md).
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| f(code)/f(4), typ, in 1/1024 | 893 | 926 | 959 | 991 | 1024 | 1056 | 1089 | 1121 |
+| f(code)/f(4), typ, in 1/1024, model of the 2 MHz part (run Y; the engine's table) | 893 | 926 | 959 | 991 | 1024 | 1056 | 1089 | 1121 |
+| f(code)/f(4), typ, in 1/1024, trim bench of the 1 MHz part (run C) | 891 | 925 | 957 | 990 | 1024 | 1057 | 1090 | 1124 |
+| f(code)/f(4), typ, in 1/1024, trim bench of the 2 MHz part (run C) | 894 | 927 | 960 | 992 | 1024 | 1057 | 1089 | 1121 |
+| f(code)/f(4), typ, in 1/1024, trim bench of the 4 MHz part (run C) | 893 | 925 | 958 | 991 | 1024 | 1056 | 1089 | 1121 |
 
 ### Trim engine
 
 `rtl/redramp_trim.sv` runs the same procedure on chip. It counts synchronised CLK rising edges over 2^14 cycles
-of the 50 MHz system clock (327.68 us), so 2.00 MHz gives 655 counts, after a settling window of 2^10 cycles
-at each code. It keeps the measured code whose count is nearest the target, ties to the lower code, and raises
+of the 50 MHz system clock (327.68 us), so 2.00 MHz gives 655 counts (1.00 MHz 328, 4.00 MHz 1311), after a
+settling window of 2^10 cycles at each code. It keeps the measured code whose count is nearest the target, ties to the lower code, and raises
 done when |count - target| × 100 ≤ 3 × target, else fail. A trim takes three windows at most, about 1.05 ms.
+Its benches and flow run with the 2 MHz part's target and oscillator table only.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -124,47 +153,93 @@ done when |count - target| × 100 ≤ 3 × target, else fail. A trim takes three
 
 When PD rises, the latch forces a discharge and CLK goes low. Once RAMP is below VL the latch raises PARK,
 which turns off the arrays, the comparators and the bias copies, and HOLD, which ties RAMP to the VL tap. The
-ladder stays on, drawing from VREF only, and the supply current falls to about 0.35 uA.
+ladder stays on, drawing from VREF only, and the supply current falls to about 0.35 uA (0.65 uA for the
+4 MHz part at fast_hot, run C).
 
 When PD falls, the bias and the arrays wake at once, but HOLD keeps RAMP at VL and CLK low until the bias
-raises READY, 0.38 to 0.40 us later (run W). CLK then rises and the first charge starts from VL at full
-current, so the first period is within 1.6% of the final one at every corner and the frequency is within 3% of
-its final value 0.81 to 0.94 us after PD falls. After a PD pulse of 0.5 us the first ramp starts within 5 mV of VL.
+raises READY, 0.37 to 0.39 us later in every part. CLK then rises and the first charge starts from VL at full
+current, so the first period is within 1.7% of the final one at every corner, and the frequency is within 3%
+of its final value 0.59 to 1.49 us after PD falls. After a PD pulse of one period the first ramp starts within
+5 mV of VL.
 
-| Event | typ | slow_cold | fast_hot | Run |
+| Event | Part | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| PD falls to READY | 0.385 us | 0.400 us | 0.377 us | W |
-| PD falls to the first CLK rising edge | 0.387 us | 0.402 us | 0.378 us | W |
-| first period against the final one | -1.42% | -1.19% | -1.55% | W |
-| PD falls to the frequency within 3% of its final value | 0.87 us | 0.94 us | 0.81 us | W |
-| first ramp's start after a 0.5 us PD pulse, less the VL tap | -3.3 mV | -4.2 mV | -2.7 mV | W |
+| PD falls to READY | 2 MHz | 0.374 us | 0.388 us | 0.367 us |
+| PD falls to READY | 1 MHz | 0.374 us | 0.388 us | 0.367 us |
+| PD falls to READY | 4 MHz | 0.374 us | 0.388 us | 0.367 us |
+| PD falls to the first CLK rising edge | 2 MHz | 0.376 us | 0.390 us | 0.368 us |
+| PD falls to the first CLK rising edge | 1 MHz | 0.376 us | 0.390 us | 0.368 us |
+| PD falls to the first CLK rising edge | 4 MHz | 0.376 us | 0.390 us | 0.368 us |
+| first period against the final one | 2 MHz | -1.29% | -1.17% | -1.61% |
+| first period against the final one | 1 MHz | -0.39% | -0.49% | -0.79% |
+| first period against the final one | 4 MHz | -1.07% | -1.27% | -1.28% |
+| PD falls to the frequency within 3% of its final value | 2 MHz | 0.86 us | 0.93 us | 0.80 us |
+| PD falls to the frequency within 3% of its final value | 1 MHz | 1.35 us | 1.49 us | 1.23 us |
+| PD falls to the frequency within 3% of its final value | 4 MHz | 0.62 us | 0.66 us | 0.59 us |
+| first ramp's start after a one-period PD pulse, less the VL tap | 2 MHz | -3.2 mV | -4.1 mV | -2.6 mV |
+| first ramp's start after a one-period PD pulse, less the VL tap | 1 MHz | -1.9 mV | -2.8 mV | -1.6 mV |
+| first ramp's start after a one-period PD pulse, less the VL tap | 4 MHz | -3.3 mV | -4.0 mV | -2.7 mV |
+
+The times from PD falling (at its 1 ns edge's midpoint, 0.2005 us) to READY and to the first CLK rising edge
+are read from run C's wake runs (wake1.raw, at half the supply); the other rows are the wake bench's own
+figures in run C.
 
 When PD rises, the latch forces a discharge, so CLK goes low, and PARK follows once RAMP has reached VL, at
-most one falling ramp later (about half a period, 0.25 us at typ and code 4).
+most one falling ramp later (about half a period: 0.25 us for the 2 MHz part at typ and code 4).
 
 ## Curves
 
-![frequency against code at the three corners](trim_codes.png)
+![frequency against code at the three corners, 2 MHz](trim_codes.png)
 
-Frequency against code at the three corners, from the trim bench on the extracted core (run G, `make plots`).
+Frequency against code at the three corners, 2 MHz part, from the trim bench on the extracted core (run C,
+`make plots PLOTS_FROM=build/signoff`).
+
+![frequency against code at the three corners, 1 MHz](trim_codes_1m.png)
+
+The same for the 1 MHz part (run C).
+
+![frequency against code at the three corners, 4 MHz](trim_codes_4m.png)
+
+The same for the 4 MHz part (run C).
 
 ![RAMP and CLK](osc_typ.png)
 
-RAMP and CLK at typ, code 4, over two periods (osc bench, extracted core, run G).
+RAMP and CLK at typ, code 4, 2 MHz part, over two periods (osc bench, extracted core, run C).
 
 ![wake-up](wake_typ.png)
 
-The wake-up at typ: PD falls at 0.2 us, READY releases HOLD and CLK starts (wake bench, extracted core, run G).
+The wake-up at typ, 2 MHz part: PD falls at 0.2 us, READY releases HOLD and CLK starts (wake bench, extracted
+core, run C).
 
 ![frequency against temperature](tempco.png)
 
 Frequency against temperature after one trim at 27 C, from the model at each corner's process and supply
-(model bench, run G).
+(model bench, 2 MHz part, run C).
 
 ![yield after trim](yield.png)
 
-Frequency error after the trim procedure over the model's mismatch draws at each corner (run Y).
+Frequency error after the trim procedure over the model's mismatch draws at each corner (run Y, 2 MHz part,
+made on commit d66f843 with the core as first drawn).
 
-## Variants
+## Parts
 
-The 1 MHz and 4 MHz variants are not built yet.
+The three parts share the pins, the operating conditions, the bias, the trim decode, the ladder and the current
+arrays, so the headroom, the power-down current of the shared blocks and the trim's step pattern carry over.
+Each has its own drawn core, which differs only in its timing capacitor, and the 4 MHz part has its own
+comparators and latch, for a loop twice as fast against a ramp twice as steep.
+
+| | 1.00 MHz (`redramp_1m`) | 2.00 MHz (`redramp`) | 4.00 MHz (`redramp_4m`) |
+|---|---|---|---|
+| drawn core | `redramp_core_1m`, 238.95 x 52.45 um | `redramp_core`, 238.95 x 51.45 um | `redramp_core_4m`, 238.95 x 44.10 um |
+| MIM plates | eight of 22.05 um | four of 21.05 um | four of 13.7 um |
+| capacitance on RAMP, typ / slow_cold / fast_hot (trim bench, run C) | 8.34 / 9.31 / 7.42 pF | 4.03 / 4.47 / 3.62 pF | 2.02 / 2.21 / 1.85 pF |
+| comparators and latch | the 2 MHz part's | `redramp_cmp_h`, `redramp_cmp_l`, `redramp_latch` | `redramp_cmp_h_4m`, `redramp_cmp_l_4m`, `redramp_latch_4m` |
+| loop delay, threshold crossing to CHGB, codes 0 and 7, both sides: typ / slow_cold / fast_hot | 7.5 to 8.6 / 8.2 to 10.1 / 6.1 to 7.4 ns (run B) | 7.0 to 7.3 / 7.7 to 8.4 / 5.5 to 6.6 ns (run C) | 2.9 to 3.4 / 3.8 to 3.9 / 2.3 to 2.6 ns (run B) |
+| active power at typ, code 4 (run C) | 203 uW | 204 uW | 230 uW |
+| untrimmed frequency at typ (run C) | 1.021 MHz | 2.047 MHz | 4.095 MHz |
+| trim engine target, 2^14 cycles of 50 MHz | 328 | 655 | 1311 |
+
+The loop delays come from the period model's block runs at each corner, with RAMP crossing each threshold at
+the slopes of codes 0 and 7: the loop bench of each variant (run B) and the model bench of the 2 MHz part (run
+C). The trim engine's benches and flow run with the 2 MHz target and oscillator table only; the variants' targets
+follow from the same count window.

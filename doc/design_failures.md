@@ -273,3 +273,12 @@ keepers make ngspice solve by gmin stepping. The sweep now spans 20 mV either si
 sigma of the 2 mV budget) in 50 uV steps, 800 points, and a run takes about a minute. On the first two
 samples at typ both sweeps gave the same offsets within 15 uV (1.541 against 1.533 mV and 3.113 against
 3.125 mV for sample 1).
+
+## Loop bench too short for the 1 MHz capacitor
+
+The variants' loop bench (`benches/model.py --part 1m --blocks`, the period model's block runs) first failed at
+all three corners of the 1 MHz part: "RAMP crosses the thresholds 1 and 0 times at code 0, charge". The ramp-time
+runs stop once the most capacitance that they allow for would have ramped 80 mV past the swing, and that was
+5 pF, set for the 2 MHz part's 4 pF; the 1 MHz part carries 7.4 to 9.3 pF. Each part now has its own allowance
+(10 pF for 1 MHz, 5 pF for the others, so the 2 MHz model figures do not move), and the bench gives the 1 MHz
+loop as 6.1 to 10.1 ns over codes 0 and 7 and the three corners (`make blocks`).

@@ -1,61 +1,88 @@
 # Mismatch
 
-The osc bench runs the whole circuit untrimmed (code 4) at typ over 20 mismatch samples with signoff's fixed
-seeds 1 to 20, with the drawn core's extraction and the other blocks as schematics. These figures come from the
-clean-clone CI run of commit d048d11 (`signoff run signoff/redramp.toml`, the osc bench's rows duty_mismatch,
-swing_mismatch_min and swing_mismatch_max), whose circuit is the current one.
+The osc bench runs each part's whole circuit untrimmed (code 4) at typ over 20 mismatch samples with
+signoff's fixed seeds 1 to 20, with the part's drawn core as its extraction and the other blocks as schematics.
+These figures come from the clean-clone CI run of commit fdc2c4d (`make test`, the osc bench's rows
+duty_mismatch, swing_mismatch_min and swing_mismatch_max of each part), read from each sample's printed figures
+(`spec/osc/typ_sample_N/post.log` under `build/signoff/redramp`, `redramp_1m` and `redramp_4m`).
+
+2 MHz part:
 
 | figure | mean | sigma | least | greatest | mean less 3 sigma | mean plus 3 sigma |
 |---|---|---|---|---|---|---|
-| frequency, MHz | 2.0409 | 0.0122 | 2.0106 | 2.0590 | 2.0044 | 2.0774 |
-| rising fraction, % | 49.69 | 0.12 | 49.46 | 49.90 | 49.33 | 50.04 |
-| smallest RAMP peak-to-peak, V | 0.6348 | 0.0033 | 0.6283 | 0.6412 | 0.6247 | 0.6448 |
-| largest RAMP peak-to-peak, V | 0.6356 | 0.0033 | 0.6293 | 0.6422 | 0.6258 | 0.6455 |
-| active power, uW | 204.1 | 2.6 | 199.5 | 208.4 | 196.5 | 211.8 |
+| frequency, MHz | 2.0454 | 0.0134 | 2.0089 | 2.0686 | 2.0051 | 2.0857 |
+| rising fraction, % | 49.76 | 0.15 | 49.47 | 49.97 | 49.31 | 50.20 |
+| smallest RAMP peak-to-peak, V | 0.6350 | 0.0032 | 0.6288 | 0.6417 | 0.6252 | 0.6447 |
+| largest RAMP peak-to-peak, V | 0.6357 | 0.0033 | 0.6294 | 0.6426 | 0.6257 | 0.6457 |
+| active power, uW | 204.2 | 2.6 | 199.5 | 208.5 | 196.6 | 211.9 |
 
-The first landing's comparators gave a swing sigma of 12.3 mV and a frequency sigma of 2.0% on the same bench.
-With the pairs sized for about 1 to 1.5 mV of offset the swing sigma is 3.3 mV and the frequency sigma 0.6%,
-so a part at three sigma still swings 0.625 to 0.646 V against the specification's 0.60 to 0.66 V.
+1 MHz part:
+
+| figure | mean | sigma | least | greatest | mean less 3 sigma | mean plus 3 sigma |
+|---|---|---|---|---|---|---|
+| frequency, MHz | 1.0239 | 0.0068 | 1.0084 | 1.0346 | 1.0035 | 1.0444 |
+| rising fraction, % | 49.87 | 0.15 | 49.65 | 50.13 | 49.43 | 50.32 |
+| smallest RAMP peak-to-peak, V | 0.6130 | 0.0031 | 0.6083 | 0.6197 | 0.6038 | 0.6222 |
+| largest RAMP peak-to-peak, V | 0.6145 | 0.0030 | 0.6103 | 0.6215 | 0.6055 | 0.6235 |
+| active power, uW | 203.0 | 2.5 | 199.1 | 206.9 | 195.7 | 210.4 |
+
+4 MHz part:
+
+| figure | mean | sigma | least | greatest | mean less 3 sigma | mean plus 3 sigma |
+|---|---|---|---|---|---|---|
+| frequency, MHz | 4.0940 | 0.0346 | 4.0396 | 4.1736 | 3.9903 | 4.1978 |
+| rising fraction, % | 49.52 | 0.14 | 49.30 | 49.78 | 49.11 | 49.94 |
+| smallest RAMP peak-to-peak, V | 0.6314 | 0.0039 | 0.6253 | 0.6383 | 0.6196 | 0.6432 |
+| largest RAMP peak-to-peak, V | 0.6325 | 0.0039 | 0.6261 | 0.6397 | 0.6207 | 0.6443 |
+| active power, uW | 230.1 | 4.5 | 223.8 | 240.1 | 216.7 | 243.6 |
+
+The first landing's comparators gave a swing sigma of 12.3 mV and a frequency sigma of 2.0% on the 2 MHz
+part's bench. With the pairs sized for about 1 to 1.5 mV of offset the swing sigma is about 3.3 mV and the
+frequency sigma 0.7%, so a 2 MHz part at three sigma still swings 0.625 to 0.646 V against the specification's
+0.60 to 0.66 V. The 1 MHz part uses the same comparators against a ramp half as steep, so its overshoot is
+smaller and its swing sits lower: 0.604 V at three sigma, 4 mV inside the limit. The 4 MHz part's own
+comparators (about 1.8 mV sigma, `make offsets PART=4m`) give a swing sigma of 3.9 mV and 0.620 to 0.644 V at
+three sigma.
 
 ## Trim over mismatch
 
 The trim bench runs the whole circuit at the eight trim codes and picks the code nearest 2.00 MHz. Here it is run once without mismatch and then for each mismatch sample at typ, with signoff's fixed seeds, so the spread of the best code's error, the code steps and the RAMP swing can be read per sample. A step is f(k+1)/f(k) - 1 between adjacent codes, and the swing is RAMP's peak-to-peak per period over all eight codes.
 
-The record was made by `python3 -m redramp.mismatch --samples 30 --cores 4`, which runs `signoff sim signoff/redramp.toml trim --corner typ --samples 30 --out build/mismatch -j 2` and reads each run's printed figures from `spec/trim/typ_sample_N/command.log` under the output folder, and its seed from the model header beside it. Schematic of redramp_control, redramp_bias, redramp_ladder, redramp_cmp_h, redramp_cmp_l and 1 more, and redramp_core is simulated from the C-only extraction of its layout.
+The record was made by `python3 -m redramp.mismatch --part 2m --samples 30 --cores 7`, which runs `signoff sim signoff/redramp.toml trim --corner typ --samples 30 --out build/mismatch/2m -j 7` and reads each run's printed figures from `spec/trim/typ_sample_N/command.log` under the output folder, and its seed from the model header beside it. Schematic of redramp_control, redramp_bias, redramp_ladder, redramp_cmp_h, redramp_cmp_l and 1 more, and redramp_core is simulated from the C-only extraction of its layout.
 
 | run | seed | best code | error % | smallest step % | largest step % | smallest swing V | largest swing V |
 |---|---|---|---|---|---|---|---|
-| no mismatch |  | 3 | 1.06 | 2.92 | 3.69 | 0.6303 | 0.6387 |
-| sample 1 | 1 | 3 | 0.57 | 2.94 | 3.72 | 0.6243 | 0.6327 |
-| sample 2 | 2 | 4 | 1.44 | 2.98 | 3.64 | 0.6343 | 0.6428 |
-| sample 3 | 3 | 3 | 0.91 | 2.89 | 3.60 | 0.6308 | 0.6393 |
-| sample 4 | 4 | 3 | 1.58 | 2.86 | 3.60 | 0.6331 | 0.6410 |
-| sample 5 | 5 | 3 | 1.39 | 3.00 | 3.72 | 0.6290 | 0.6369 |
-| sample 6 | 6 | 3 | 0.47 | 2.95 | 3.79 | 0.6246 | 0.6331 |
-| sample 7 | 7 | 3 | 1.35 | 2.97 | 3.65 | 0.6318 | 0.6394 |
-| sample 8 | 8 | 3 | 1.39 | 2.99 | 3.65 | 0.6308 | 0.6394 |
-| sample 9 | 9 | 4 | 1.09 | 2.80 | 3.66 | 0.6343 | 0.6428 |
-| sample 10 | 10 | 3 | 0.32 | 2.93 | 3.63 | 0.6305 | 0.6393 |
-| sample 11 | 11 | 4 | 1.48 | 2.96 | 3.73 | 0.6312 | 0.6385 |
-| sample 12 | 12 | 3 | 0.80 | 2.90 | 3.70 | 0.6292 | 0.6368 |
-| sample 13 | 13 | 3 | 1.23 | 2.87 | 3.65 | 0.6343 | 0.6436 |
-| sample 14 | 14 | 3 | 0.94 | 2.94 | 3.62 | 0.6284 | 0.6365 |
-| sample 15 | 15 | 3 | 1.24 | 2.98 | 3.74 | 0.6303 | 0.6377 |
-| sample 16 | 16 | 3 | 1.55 | 2.88 | 3.61 | 0.6275 | 0.6371 |
-| sample 17 | 17 | 4 | 0.53 | 2.85 | 3.61 | 0.6369 | 0.6457 |
-| sample 18 | 18 | 3 | 0.58 | 2.94 | 3.64 | 0.6304 | 0.6385 |
-| sample 19 | 19 | 3 | 0.60 | 2.92 | 3.70 | 0.6271 | 0.6355 |
-| sample 20 | 20 | 3 | 1.22 | 2.82 | 3.65 | 0.6324 | 0.6404 |
-| sample 21 | 21 | 3 | 1.17 | 2.96 | 3.64 | 0.6343 | 0.6423 |
-| sample 22 | 22 | 3 | 0.16 | 2.96 | 3.64 | 0.6228 | 0.6310 |
-| sample 23 | 23 | 3 | 1.21 | 2.98 | 3.68 | 0.6319 | 0.6394 |
-| sample 24 | 24 | 3 | 0.52 | 2.94 | 3.68 | 0.6299 | 0.6377 |
-| sample 25 | 25 | 4 | 1.52 | 2.96 | 3.73 | 0.6320 | 0.6397 |
-| sample 26 | 26 | 3 | 1.21 | 2.94 | 3.67 | 0.6260 | 0.6346 |
-| sample 27 | 27 | 3 | 0.26 | 2.91 | 3.62 | 0.6250 | 0.6332 |
-| sample 28 | 28 | 4 | 1.61 | 2.87 | 3.80 | 0.6309 | 0.6388 |
-| sample 29 | 29 | 4 | 0.97 | 2.81 | 3.67 | 0.6351 | 0.6439 |
-| sample 30 | 30 | 3 | 0.30 | 2.93 | 3.62 | 0.6268 | 0.6346 |
+| no mismatch |  | 3 | 0.86 | 2.94 | 3.67 | 0.6301 | 0.6387 |
+| sample 1 | 1 | 3 | 0.64 | 3.01 | 3.69 | 0.6244 | 0.6326 |
+| sample 2 | 2 | 3 | 1.58 | 2.99 | 3.65 | 0.6345 | 0.6430 |
+| sample 3 | 3 | 3 | 1.45 | 2.99 | 3.75 | 0.6311 | 0.6390 |
+| sample 4 | 4 | 3 | 1.24 | 3.02 | 3.77 | 0.6329 | 0.6411 |
+| sample 5 | 5 | 3 | 0.79 | 3.00 | 3.64 | 0.6292 | 0.6370 |
+| sample 6 | 6 | 3 | 0.38 | 2.86 | 3.68 | 0.6245 | 0.6325 |
+| sample 7 | 7 | 3 | 1.45 | 3.06 | 3.75 | 0.6320 | 0.6397 |
+| sample 8 | 8 | 3 | 1.25 | 2.94 | 3.72 | 0.6316 | 0.6391 |
+| sample 9 | 9 | 3 | 1.56 | 2.94 | 3.70 | 0.6345 | 0.6430 |
+| sample 10 | 10 | 3 | 0.29 | 2.97 | 3.72 | 0.6313 | 0.6396 |
+| sample 11 | 11 | 3 | 1.30 | 2.87 | 3.65 | 0.6303 | 0.6387 |
+| sample 12 | 12 | 3 | 0.33 | 2.89 | 3.62 | 0.6288 | 0.6373 |
+| sample 13 | 13 | 3 | 1.45 | 2.95 | 3.82 | 0.6345 | 0.6430 |
+| sample 14 | 14 | 3 | 0.72 | 2.78 | 3.69 | 0.6288 | 0.6371 |
+| sample 15 | 15 | 3 | 0.62 | 2.87 | 3.58 | 0.6302 | 0.6383 |
+| sample 16 | 16 | 3 | 0.83 | 2.91 | 3.61 | 0.6282 | 0.6375 |
+| sample 17 | 17 | 4 | 0.47 | 2.93 | 3.64 | 0.6372 | 0.6458 |
+| sample 18 | 18 | 3 | 0.15 | 2.94 | 3.70 | 0.6303 | 0.6387 |
+| sample 19 | 19 | 3 | 0.52 | 2.96 | 3.68 | 0.6271 | 0.6355 |
+| sample 20 | 20 | 3 | 0.73 | 2.88 | 3.63 | 0.6316 | 0.6406 |
+| sample 21 | 21 | 3 | 0.83 | 2.82 | 3.67 | 0.6344 | 0.6430 |
+| sample 22 | 22 | 3 | 0.23 | 3.00 | 3.60 | 0.6232 | 0.6314 |
+| sample 23 | 23 | 3 | 1.36 | 2.91 | 3.68 | 0.6324 | 0.6401 |
+| sample 24 | 24 | 3 | 0.67 | 2.95 | 3.64 | 0.6299 | 0.6387 |
+| sample 25 | 25 | 3 | 1.63 | 2.89 | 3.65 | 0.6323 | 0.6405 |
+| sample 26 | 26 | 3 | 0.89 | 2.83 | 3.64 | 0.6261 | 0.6337 |
+| sample 27 | 27 | 3 | 0.53 | 3.00 | 3.69 | 0.6258 | 0.6328 |
+| sample 28 | 28 | 3 | 1.21 | 2.91 | 3.71 | 0.6308 | 0.6395 |
+| sample 29 | 29 | 4 | 1.04 | 2.89 | 3.65 | 0.6349 | 0.6441 |
+| sample 30 | 30 | 3 | 0.36 | 2.98 | 3.68 | 0.6266 | 0.6354 |
 
 Bold figures are outside the specification's limits (error 3% at most, steps 2 to 4%, swing 0.60 to 0.66 V).
 
@@ -63,12 +90,12 @@ Over the 30 samples:
 
 | figure | mean | sigma | least | greatest |
 |---|---|---|---|---|
-| best code | 3.23 | 0.43 | 3 | 4 |
-| error % | 0.99 | 0.45 | 0.16 | 1.61 |
-| smallest step % | 2.92 | 0.05 | 2.80 | 3.00 |
-| largest step % | 3.67 | 0.05 | 3.60 | 3.80 |
-| smallest swing V | 0.6302 | 0.0035 | 0.6228 | 0.6369 |
-| largest swing V | 0.6384 | 0.0036 | 0.6310 | 0.6457 |
+| best code | 3.07 | 0.25 | 3 | 4 |
+| error % | 0.88 | 0.46 | 0.15 | 1.63 |
+| smallest step % | 2.93 | 0.07 | 2.78 | 3.06 |
+| largest step % | 3.68 | 0.05 | 3.58 | 3.82 |
+| smallest swing V | 0.6303 | 0.0035 | 0.6232 | 0.6372 |
+| largest swing V | 0.6386 | 0.0037 | 0.6314 | 0.6458 |
 
 Best codes taken by the samples: 3, 4. Every one of the 30 samples meets those limits.
 
