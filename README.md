@@ -44,10 +44,10 @@ and the other blocks as schematics, with estimated wire loads between them. The 
   commit c066d3d; the circuits are those of run C.
 - Run O is `make offsets PART=4m` on the cells and bench of commit 5d981b9: cmp_delay over 20 mismatch
   samples at each corner.
-- Run M is `make mismatch PART=...` (the trim bench over 30 mismatch samples at typ, doc/mismatch.md, on the
-  circuits of run C), run X
-  is `make crossings` (block benches at six corner crossings, doc/crossings.md), and run Y is `make yield`
-  (the trim procedure on model draws of the 2 MHz part, doc/yield.md).
+- Run M is `make mismatch PART=...` (the trim bench over 30 mismatch samples at typ, doc/mismatch.md) and run
+  X is `make crossings` (block benches at six corner crossings, doc/crossings.md), both on the circuits of run
+  C. Run Y is `make yield` (the trim procedure on model draws of the 2 MHz part, doc/yield.md), made on commit
+  d66f843 with the core as first drawn.
 
 ### The whole circuit, each part at the three corners (run C)
 
