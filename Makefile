@@ -72,7 +72,8 @@ plots: gds
 	$(PYTHON) doc/make_plots.py --part 4m $(if $(PLOTS_FROM),$(PLOTS_FROM)/redramp_4m)
 	$$PYTHON_EXE layout/plot_core.py build/gds/redramp_core.gds doc/core_layout.png
 
-# trim figures of 30 mismatch samples at typ into doc/mismatch.md: 31 trim runs of about 8 min, four at a time
+# trim figures of 30 mismatch samples at typ into doc/mismatch.md, PART=2m, 1m or 4m: 31 trim runs of 5 to 8 min,
+# three at a time
 mismatch:
 	$(PYTHON) -m redramp.mismatch --part $(PART) --samples 30 --cores 3
 
