@@ -162,7 +162,7 @@ def supply_section(found, command, module_command, description):
         lines.append(f"| {value:.2f} V | {charge:.4f} | {100 * (charge / reference['i_charge_ua'] - 1):+.2f}% | "
                      f"{discharge:.4f} | {100 * (discharge / reference['i_discharge_ua'] - 1):+.2f}% | "
                      f"{fixture:+.2f}% |")
-    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}, and {part.core} is simulated from the C-only extraction of its layout.", ""]
+    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}, and redramp_core is simulated from the C-only extraction of its layout.", ""]
     return "\n".join(lines)
 
 

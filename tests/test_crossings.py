@@ -32,3 +32,12 @@ def test_each_part_names_its_own_configuration_and_core():
         suffix = "" if name == "2m" else f"_{name}"
         assert part.config == f"signoff/redramp{suffix}.toml"
         assert part.core == f"redramp_core{suffix}"
+
+
+def test_supply_section_names_the_2m_core():
+    figures = {"i_charge_ua": 10.0, "i_discharge_ua": 10.0}
+    found = {value: figures for value in crossings.SUPPLY_VOLTAGES}
+    text = crossings.supply_section(found, ["signoff", "sim"], "python3 -m redramp.crossings --supply",
+                                    "Schematic of x")
+    assert text.startswith(crossings.SUPPLY_HEADING + "\n")
+    assert "redramp_core is simulated" in text
