@@ -6,7 +6,7 @@ import pathlib
 import shlex
 import sys
 
-from .mismatch import ROOT, RecordError, read_run, run_description, run_signoff
+from .mismatch import ROOT, RecordError, read_run, run_description, run_signoff, split_sections
 from .parts import PARTS
 
 DOC = ROOT / "doc" / "crossings.md"
@@ -173,11 +173,7 @@ def headings():
 
 def sections(text):
     """Each section of an existing document by its heading; a section that is absent is empty."""
-    found = {}
-    starts = sorted((text.index(heading + "\n"), heading) for heading in headings() if heading + "\n" in text)
-    for (start, heading), following in zip(starts, starts[1:] + [(len(text), None)]):
-        found[heading] = text[start:following[0]].rstrip("\n")
-    return {heading: found.get(heading, "") for heading in headings()}
+    return split_sections(text, headings())[1]
 
 
 def write_doc(path, heading, section):

@@ -210,14 +210,20 @@ def headings():
     return [SECTION + part.label for part in PARTS.values()]
 
 
+def split_sections(text, names):
+    """The text before the first of the headings in names, and each heading's section, in the order of names;
+    a section that is absent is empty."""
+    starts = sorted((text.index(one + "\n"), one) for one in names if one + "\n" in text)
+    found = {one: "" for one in names}
+    for (start, one), following in zip(starts, starts[1:] + [(len(text), None)]):
+        found[one] = text[start:following[0]].rstrip("\n")
+    return (text[:starts[0][0]] if starts else text), found
+
+
 def write_section(path, heading, section):
     """Writes the part's trim section and keeps what comes before the first one and the other parts' sections."""
     old = path.read_text() if path.is_file() else "# Mismatch\n"
-    starts = sorted((old.index(one + "\n"), one) for one in headings() if one + "\n" in old)
-    intro = old[:starts[0][0]] if starts else old
-    kept = {one: "" for one in headings()}
-    for (start, one), following in zip(starts, starts[1:] + [(len(old), None)]):
-        kept[one] = old[start:following[0]].rstrip("\n")
+    intro, kept = split_sections(old, headings())
     kept[heading] = section.rstrip("\n")
     path.write_text("\n\n".join([intro.rstrip("\n")] + [text for text in kept.values() if text]) + "\n")
 
