@@ -23,7 +23,7 @@ X3_2 a a VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.75 ad=0.435 as=0.435 pd=3.58 
 X3_3 a a VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
 X3_4 a a VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
 X3_5 a a VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
-X4_0 x a VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
+X4_0 x a VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches X3, the mirror's output side
 X4_1 x a VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
 X4_2 x a VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58
 X4_3 x a VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.75 ad=0.435 as=0.435 pd=3.58 ps=3.58

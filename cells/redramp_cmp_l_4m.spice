@@ -24,7 +24,7 @@ X3_2 b b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=
 X3_3 b b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 X3_4 b b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 X3_5 b b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-X4_0 x b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+X4_0 x b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matches X3, the mirror's output side
 X4_1 x b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 X4_2 x b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
 X4_3 x b VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
