@@ -5,7 +5,7 @@ PYTHON ?= python3
 PART ?= 2m
 PART_CONFIG = $(if $(filter 2m,$(PART)),signoff/redramp.toml,signoff/redramp_$(PART).toml)
 
-.PHONY: osc test pytest signoff blocks tables sizes plots gds clean mismatch crossings supply-sweep logic flow model yield offsets
+.PHONY: osc test pytest signoff blocks tables sizes plots gds clean mismatch crossings supply-sweep logic flow model yield offsets oscillator-tables
 
 # the main job: the whole circuit at the typical corner, untrimmed
 osc:
@@ -88,6 +88,14 @@ crossings:
 # oscillator table tests/cases/oscillator_codes.txt: 33 block runs of about a minute, six at a time
 yield:
 	$(PYTHON) -m redramp.trim_yield --cores 6
+
+# the trim engine bench's oscillator tables of the 1 and 4 MHz parts from a finished `make test` in
+# TABLES_FROM; RUN names that run in the tables' headers
+TABLES_FROM ?= build/signoff
+oscillator-tables:
+	$(if $(RUN),,$(error give RUN, the run that made $(TABLES_FROM)))
+	$(PYTHON) -m redramp.oscillator_table --part 1m --run "$(RUN)" $(TABLES_FROM)/redramp_1m
+	$(PYTHON) -m redramp.oscillator_table --part 4m --run "$(RUN)" $(TABLES_FROM)/redramp_4m
 
 # code-4 array currents for VDD from 1.55 to 1.98 V at slow_cold, into doc/crossings.md
 supply-sweep:

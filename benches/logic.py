@@ -1,4 +1,4 @@
-"""Logic bench: the trim engine's self-checking bench and its reset test in Icarus Verilog."""
+"""Logic bench: the trim engine's self-checking bench for each part and its reset test in Icarus Verilog."""
 
 import glob
 import os
@@ -7,19 +7,16 @@ import shutil
 import subprocess
 import sys
 
-TABLE = "tests/cases/oscillator_codes.txt"
+sys.path.insert(0, os.getcwd())
+from redramp.parts import PARTS  # noqa: E402
+
 OSCILLATOR = "tb/oscillator.sv"
-
-# bench, its figure, and whether it reads the oscillator table
-BENCHES = [
-    ("tb/redramp_trim_tb.sv", "failures", True),
-    ("tb/redramp_trim_reset_tb.sv", "unknowns", False),
-]
+TRIM_BENCH = "tb/redramp_trim_tb.sv"
+RESET_BENCH = "tb/redramp_trim_reset_tb.sv"
 
 
-def run_bench(source, figure, table, rtl, folder):
+def run_bench(source, figure, plusargs, rtl, folder, name):
     """Compile and run one bench; return its figure, or raise RuntimeError."""
-    name = os.path.splitext(os.path.basename(source))[0]
     binary = os.path.join(folder, name + ".vvp")
     log = os.path.join(folder, name + ".log")
 
@@ -28,8 +25,7 @@ def run_bench(source, figure, table, rtl, folder):
     if compiled.returncode != 0:
         raise RuntimeError(f"{name} does not compile:\n{compiled.stdout}{compiled.stderr}")
 
-    run_command = ["vvp", "-n", binary] + ([f"+table={table}"] if table else [])
-    ran = subprocess.run(run_command, capture_output=True, text=True)
+    ran = subprocess.run(["vvp", "-n", binary] + plusargs, capture_output=True, text=True)
     with open(log, "w") as handle:
         handle.write(ran.stdout + ran.stderr)
 
@@ -54,25 +50,27 @@ def main():
 
     folder = os.environ.get("SIGNOFF_DIR", "build/logic")
     os.makedirs(folder, exist_ok=True)
-
-    # REDRAMP_OSCILLATOR_TABLE may name another table while working on the engine
-    table = os.environ.get("REDRAMP_OSCILLATOR_TABLE", TABLE)
-    if not os.path.isfile(table):
-        sys.exit(f"logic: no oscillator table at {table}")
     rtl = sorted(glob.glob("rtl/*.sv"))
     if "rtl/redramp_trim.sv" not in rtl:
         sys.exit("logic: rtl/redramp_trim.sv is missing")
 
-    print(f"  table {table}")
-    figures = {}
-    for source, figure, takes_table in BENCHES:
-        try:
-            figures[figure] = run_bench(source, figure, table if takes_table else None, rtl, folder)
-        except RuntimeError as error:
-            sys.exit(f"logic: {error}")
+    # one trim bench for each part, on its own target and table; the failures add up
+    failures = 0
+    try:
+        for key, part in PARTS.items():
+            if not os.path.isfile(part.table):
+                sys.exit(f"logic: no oscillator table at {part.table}")
+            print(f"  part {key}, target {part.fclk:.3e} Hz, table {part.table}")
+            plusargs = [f"+table={part.table}", f"+target_hz={part.fclk:.6e}"]
+            found = run_bench(TRIM_BENCH, "failures", plusargs, rtl, folder, f"redramp_trim_tb_{key}")
+            print(f"  part {key}: {found} failures")
+            failures += found
+        unknowns = run_bench(RESET_BENCH, "unknowns", [], rtl, folder, "redramp_trim_reset_tb")
+    except RuntimeError as error:
+        sys.exit(f"logic: {error}")
 
-    for figure, value in figures.items():
-        print(f"{figure} = {value}")
+    print(f"failures = {failures}")
+    print(f"unknowns = {unknowns}")
 
 
 if __name__ == "__main__":

@@ -1,11 +1,15 @@
-"""The three parts: each one's sign-off configuration, drawn core, target frequency, record label and block benches."""
+"""The three parts: each one's sign-off configuration, drawn core, target frequency, record label, block benches
+and the trim engine bench's oscillator table."""
 
 import collections
 
 # the 1 MHz part has no comparators of its own to time
-Part = collections.namedtuple("Part", "config core fclk label benches")
+Part = collections.namedtuple("Part", "config core fclk label benches table")
 PARTS = {
-    "2m": Part("signoff/redramp.toml", "redramp_core", 2.0e6, "", ("trim", "cmp_delay", "core", "headroom", "pd")),
-    "1m": Part("signoff/redramp_1m.toml", "redramp_core_1m", 1.0e6, ", 1 MHz part", ("trim", "core", "headroom", "pd")),
-    "4m": Part("signoff/redramp_4m.toml", "redramp_core_4m", 4.0e6, ", 4 MHz part", ("trim", "cmp_delay", "core", "headroom", "pd")),
+    "2m": Part("signoff/redramp.toml", "redramp_core", 2.0e6, "",
+               ("trim", "cmp_delay", "core", "headroom", "pd"), "tests/cases/oscillator_codes.txt"),
+    "1m": Part("signoff/redramp_1m.toml", "redramp_core_1m", 1.0e6, ", 1 MHz part",
+               ("trim", "core", "headroom", "pd"), "tests/cases/oscillator_codes_1m.txt"),
+    "4m": Part("signoff/redramp_4m.toml", "redramp_core_4m", 4.0e6, ", 4 MHz part",
+               ("trim", "cmp_delay", "core", "headroom", "pd"), "tests/cases/oscillator_codes_4m.txt"),
 }

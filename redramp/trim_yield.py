@@ -11,6 +11,7 @@ import numpy as np
 
 from . import measure, model, trim
 from .mismatch import ROOT, RecordError, read_seed, recorded, run_description, run_signoff
+from .parts import PARTS as PRODUCT_PARTS
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
 TARGET = model.TARGET
@@ -19,7 +20,7 @@ CELLS = ["redramp_core", "redramp_control", "redramp_bias", "redramp_ladder", "r
          "redramp_latch"]
 DOC = ROOT / "doc" / "yield.md"
 PLOT = ROOT / "doc" / "yield.png"
-TABLE = ROOT / "tests" / "cases" / "oscillator_codes.txt"
+TABLE = ROOT / PRODUCT_PARTS["2m"].table
 RECORD = ROOT / "doc" / "mismatch.md"
 
 # the engine's window: 2^14 cycles of 50 MHz

@@ -1,4 +1,5 @@
-// Self-checking bench of the trim engine, one trim for each case of an oscillator table (+table=FILE)
+// Self-checking bench of the trim engine, one trim for each case of an oscillator table (+table=FILE) and
+// the part's frequency (+target_hz=HZ)
 `timescale 1ns / 1ps
 
 module redramp_trim_tb;
@@ -7,7 +8,6 @@ module redramp_trim_tb;
   parameter int SETTLE_BITS = 10;
 
   localparam real CLK_HZ = 50.0e6;
-  localparam real TARGET_HZ = 2.00e6;
   localparam int MAX_CASES = 64;
   localparam int TRIM_CYCLES = 3 * ((1 << WINDOW_BITS) + (1 << SETTLE_BITS)) + 300;
 
@@ -22,6 +22,7 @@ module redramp_trim_tb;
   logic        fail;
 
   int    failures = 0;
+  real   target_hz;
   real   window_s;
   real   count_hz;
   string table_path;
@@ -135,9 +136,8 @@ module redramp_trim_tb;
 
   // Trim and judge one case
   // Counting windows quantise: a count is one edge short or over depending on phase. We therefore
-  // accept a pick whose frequency error is within one count (CLK_HZ / 2^WINDOW_BITS, 1/655 of the
-  // target) of the nearest code's, and take either flag where the pick's count lies within one count
-  // of the 3% bound.
+  // accept a pick whose frequency error is within one count (CLK_HZ / 2^WINDOW_BITS, 3.05 kHz) of the
+  // nearest code's, and take either flag where the pick's count lies within one count of the 3% bound.
   task automatic judge_case(input string name, input bit must_fail);
     bit         finished;
     int         nearest = 0;
@@ -153,7 +153,7 @@ module redramp_trim_tb;
     for (int k = 0; k < 8; k++)
       osc.set_frequency(k, trial_hz[k]);
     for (int k = 1; k < 8; k++)
-      if (magnitude(trial_hz[k] - TARGET_HZ) < magnitude(trial_hz[nearest] - TARGET_HZ))
+      if (magnitude(trial_hz[k] - target_hz) < magnitude(trial_hz[nearest] - target_hz))
         nearest = k;
 
     run_trim(finished);
@@ -161,7 +161,7 @@ module redramp_trim_tb;
     flag = done ? (fail ? "done+fail" : "done") : (fail ? "fail" : "none");
 
     if (finished) begin
-      if (magnitude(trial_hz[picked] - TARGET_HZ) > magnitude(trial_hz[nearest] - TARGET_HZ) + count_hz)
+      if (magnitude(trial_hz[picked] - target_hz) > magnitude(trial_hz[nearest] - target_hz) + count_hz)
         verdict = "FAIL, not the nearest code";
 
       picked_count = trial_hz[picked] * window_s;
@@ -189,7 +189,7 @@ module redramp_trim_tb;
     if (verdict != "pass")
       failures++;
     $display("%-10s picked %0d %-4s nearest %0d (%+.2f%%), picked %+.2f%%  %s", name, picked, flag, nearest,
-             100.0 * (trial_hz[nearest] / TARGET_HZ - 1.0), 100.0 * (trial_hz[picked] / TARGET_HZ - 1.0), verdict);
+             100.0 * (trial_hz[nearest] / target_hz - 1.0), 100.0 * (trial_hz[picked] / target_hz - 1.0), verdict);
   endtask
 
   initial begin
@@ -198,9 +198,13 @@ module redramp_trim_tb;
     real fastest;
 
     typ = -1;
+    if (!$value$plusargs("target_hz=%f", target_hz) || target_hz <= 0.0)
+      $fatal(1, "no target: give +target_hz=HZ");
     window_s = (1 << WINDOW_BITS) / CLK_HZ;
     count_hz = 1.0 / window_s;
-    target = $rtoi(TARGET_HZ * window_s + 0.5);
+    if (target_hz * window_s + 0.5 >= 4096.0)
+      $fatal(1, "a target of %0.0f Hz does not fit the 12-bit count", target_hz);
+    target = $rtoi(target_hz * window_s + 0.5);
     read_table();
     $display("window 2^%0d cycles, settling 2^%0d, target %0d edges", WINDOW_BITS, SETTLE_BITS, target);
 
@@ -235,10 +239,10 @@ module redramp_trim_tb;
         fastest = case_hz[8 * typ + k];
     end
     for (int k = 0; k < 8; k++)
-      trial_hz[k] = case_hz[8 * typ + k] * 0.90 * TARGET_HZ / fastest;
+      trial_hz[k] = case_hz[8 * typ + k] * 0.90 * target_hz / fastest;
     judge_case("far_low", 1'b1);
     for (int k = 0; k < 8; k++)
-      trial_hz[k] = case_hz[8 * typ + k] * 1.10 * TARGET_HZ / slowest;
+      trial_hz[k] = case_hz[8 * typ + k] * 1.10 * target_hz / slowest;
     judge_case("far_high", 1'b1);
 
     $display("failures = %0d", failures);

@@ -146,8 +146,8 @@ comparators' delays and the variants' loop delays) at the three corners, `make o
 over 20 mismatch samples at each corner, `make model` runs the period model against the whole 2 MHz circuit at
 the three corners, `make logic` runs the trim engine's Icarus benches and `make flow` takes the engine through
 the OpenROAD flow. `make mismatch PART=2m|1m|4m`, `make crossings`, `make supply-sweep` and `make yield` make the
-records in `doc/` (`make yield` also writes the trim engine bench's oscillator table,
-`tests/cases/oscillator_codes.txt`), `make tables` regenerates the sizing tables in `sizing/`, `make sizes` prints
+records in `doc/` (`make yield` also writes the trim engine bench's 2 MHz oscillator table, and `make
+oscillator-tables RUN=...` the variants' from a finished `make test`), `make tables` regenerates the sizing tables in `sizing/`, `make sizes` prints
 the sizes that `redramp/size.py` derives from them against the cells, and `make plots` remakes the PNG plots in
 `doc/` (`PLOTS_FROM=build/signoff` reads a finished `make test` instead of simulating again).
 
@@ -285,8 +285,8 @@ samples (doc/yield.md).
 compares the products with the target times code 4's entry, so the prediction needs no division. It then
 measures the predicted code and its neighbour toward the target (only the neighbour when the prediction is code
 4), keeps the measured code whose count is nearest the target, ties to the lower code, and raises done if
-|count - target| × 100 ≤ 3 × target, else fail. Its benches and flow run with the 2 MHz part's target and
-oscillator table only.
+|count - target| × 100 ≤ 3 × target, else fail. One step table serves the three parts (the 2 MHz model's,
+within 3/1024 of each part's trim bench at typ), because the engine measures the code that it predicts.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -300,11 +300,14 @@ oscillator table only.
 | done | output | 1 | the kept code's count is within 3% of target, until the next start |
 | fail | output | 1 | no measured code is within 3% of target, until the next start |
 
-The logic bench (`benches/logic.py`) runs the self-checking bench `tb/redramp_trim_tb.sv` in Icarus around a
-behavioural oscillator whose frequency at each code comes from `tests/cases/oscillator_codes.txt` (the model at
-the three corners and four mismatch draws, written by `make yield`), checks that the engine keeps the code that
-the model calls best and raises fail where no code is within 3%, and runs the reset test, which counts X and Z
-on the outputs. The flow bench runs `flow/run.sh`, the stock OpenROAD-flow-scripts flow for sky130hd with the
+The logic bench (`benches/logic.py`) runs the self-checking bench `tb/redramp_trim_tb.sv` in Icarus once for
+each part, with the part's target, around a behavioural oscillator whose frequency at each code comes from the
+part's table in `tests/cases/`. The 2 MHz table holds the model at the three corners and four mismatch draws
+(`oscillator_codes.txt`, written by `make yield`). The 1 and 4 MHz tables hold the whole circuit's trim bench
+at the three corners (`oscillator_codes_1m.txt` and `oscillator_codes_4m.txt`, written by `make
+oscillator-tables` from run C). The bench checks that the engine keeps the nearest code and raises fail where
+no code is within 3%, and adds up the failures of the three parts. The reset test counts X and Z on the
+outputs. The flow bench runs `flow/run.sh`, the stock OpenROAD-flow-scripts flow for sky130hd with the
 slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries and a 5% derate, and reads the worst slack and
 the router's violations from its reports.
 

@@ -135,7 +135,7 @@ and keep the measured code nearest it. Run Y applies it to model draws of the 2 
 of the 50 MHz system clock (327.68 us), so 2.00 MHz gives 655 counts (1.00 MHz 328, 4.00 MHz 1311), after a
 settling window of 2^10 cycles at each code. It keeps the measured code whose count is nearest the target, ties to the lower code, and raises
 done when |count - target| × 100 ≤ 3 × target, else fail. A trim takes three windows at most, about 1.05 ms.
-Its benches and flow run with the 2 MHz part's target and oscillator table only.
+Its self-checking bench runs each part's target against that part's frequencies at the three corners.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -241,5 +241,5 @@ comparators and latch, for a loop twice as fast against a ramp twice as steep.
 
 The loop delays come from the period model's block runs at each corner, with RAMP crossing each threshold at
 the slopes of codes 0 and 7: the loop bench of each variant (run B) and the model bench of the 2 MHz part (run
-C). The trim engine's benches and flow run with the 2 MHz target and oscillator table only; the variants' targets
-follow from the same count window.
+C). The trim engine takes each part's target at its target port, and its bench trims each part's frequencies
+at the three corners from run C's trim bench.
