@@ -258,7 +258,11 @@ full current, so the first period is within 1.7% of the final one in every part.
 discharge simply ends the forced discharge, and the next cycle starts from VL as usual.
 
 One unit of the NMOS copy (0.35 uA) stays on in power-down, so VBP rests close to its working level. This unit
-is most of the power-down current; the 4 MHz latch's short path devices add leakage at fast_hot.
+is most of the power-down current. The 4 MHz part adds 0.29 uA at fast_hot, nearly all of it in the CHGB
+driver's 3 um PMOS at L = 0.15, which is off with the whole supply across it while CHGB rests low. We keep it
+short because it drives the top reversal edge, and the part stays at 0.65 uA against 2 uA. (A copy of run C's
+pd deck at fast_hot with a zero-volt source in each block's supply gave 0.351 uA in the bias, 0.291 uA in the
+latch, 0.011 uA in the comparators and under 0.002 uA elsewhere, 0.286 uA of it through that PMOS.)
 
 ### The period model and the trim
 

@@ -154,7 +154,7 @@ Its self-checking bench runs each part's target against that part's frequencies 
 When PD rises, the latch forces a discharge and CLK goes low. Once RAMP is below VL the latch raises PARK,
 which turns off the arrays, the comparators and the bias copies, and HOLD, which ties RAMP to the VL tap. The
 ladder stays on, drawing from VREF only, and the supply current falls to about 0.35 uA (0.65 uA for the
-4 MHz part at fast_hot, run C).
+4 MHz part at fast_hot, run C, where the short PMOS that drives CHGB leaks 0.29 uA).
 
 When PD falls, the bias and the arrays wake at once, but HOLD keeps RAMP at VL and CLK low until the bias
 raises READY, 0.37 to 0.39 us later in every part. CLK then rises and the first charge starts from VL at full
