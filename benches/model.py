@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 from redramp import measure, model, raw, spice  # noqa: E402
+from redramp.parts import PARTS  # noqa: E402
 
 CODES = model.CODES
 TEMPERATURES = (-40, 27, 105)
@@ -18,13 +19,6 @@ TRIM_TEMPERATURE = 27
 TOP_LEVEL = pathlib.Path("cells/redramp.spice")
 TOP_NAME = "redramp"
 
-# each part's own leaves in place of the 2 MHz part's; the whole-circuit runs are the 2 MHz part's alone
-PART_CELLS = {
-    "2m": {},
-    "1m": {"redramp_core": "redramp_core_1m"},
-    "4m": {"redramp_core": "redramp_core_4m", "redramp_cmp_h": "redramp_cmp_h_4m",
-           "redramp_cmp_l": "redramp_cmp_l_4m", "redramp_latch": "redramp_latch_4m"},
-}
 # the most capacitance on RAMP that a part's ramp-time runs allow for: each run stops after that capacitance
 # would have ramped 80 mV past the swing (the 1 MHz part has about 8.3 pF)
 PART_MOST_CAPACITANCE = {"2m": 5e-12, "1m": 10e-12, "4m": 5e-12}
@@ -540,17 +534,38 @@ def blocks_only():
     print_all(parameters)
 
 
+def leaves(top_level):
+    """Each instance of a top level and the leaf that it names."""
+    found = {}
+    for line in top_level.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            found[words[0].lower()] = words[-1]
+    return found
+
+
+def part_cells(part):
+    """The part's own leaves in place of the 2 MHz part's, matched by instance name in the two top levels."""
+    ours, theirs = (pathlib.Path("cells") / (pathlib.Path(PARTS[key].config).stem + ".spice") for key in ("2m", part))
+    ours, theirs = leaves(ours), leaves(theirs)
+    if sorted(ours) != sorted(theirs):
+        raise SystemExit(f"model: the {part} part's instances {sorted(theirs)} are not the 2 MHz part's {sorted(ours)}")
+    return {cell: theirs[name] for name, cell in ours.items() if theirs[name] != cell}
+
+
 def use_part(part):
-    """Puts the part's own leaves and top level into the block decks."""
+    """Puts the part's own leaves and top level into the block decks; the whole-circuit runs are the 2 MHz part's."""
     global TOP_LEVEL, TOP_NAME, INPUTS, COMPARATORS, DELAYS, STEPS, MOST_CAPACITANCE
-    names = PART_CELLS[part]
+    names = part_cells(part)
     MOST_CAPACITANCE = PART_MOST_CAPACITANCE[part]
-    TOP_NAME = "redramp" if part == "2m" else f"redramp_{part}"
+    TOP_NAME = pathlib.Path(PARTS[part].config).stem
     TOP_LEVEL = pathlib.Path(f"cells/{TOP_NAME}.spice")
 
     def rename(text):
-        return re.sub(r"\bredramp_(core|cmp_h|cmp_l|latch)\b", lambda found: names.get(found.group(0), found.group(0)),
-                      text)
+        if not names:
+            return text
+        pattern = r"\b(" + "|".join(re.escape(name) for name in names) + r")\b"
+        return re.sub(pattern, lambda found: names[found.group(0)], text)
 
     INPUTS, COMPARATORS, DELAYS, STEPS = (rename(text) for text in (INPUTS, COMPARATORS, DELAYS, STEPS))
 
@@ -558,7 +573,7 @@ def use_part(part):
 def main():
     arguments = sys.argv[1:]
     part = "2m"
-    if arguments[:1] == ["--part"] and len(arguments) >= 2 and arguments[1] in PART_CELLS:
+    if arguments[:1] == ["--part"] and len(arguments) >= 2 and arguments[1] in PARTS:
         part, arguments = arguments[1], arguments[2:]
     if part != "2m" and arguments != ["--blocks"]:
         raise SystemExit(f"model: the {part} part has block runs only (--part {part} --blocks)")
