@@ -10,7 +10,8 @@ import sys
 import numpy as np
 
 from . import measure, model, trim
-from .mismatch import ROOT, RecordError, read_seed, recorded, run_description, run_signoff
+from .mismatch import (ROOT, SECTION, RecordError, headings, read_seed, recorded, run_description, run_signoff,
+                       split_sections)
 from .parts import PARTS as PRODUCT_PARTS
 
 CORNERS = ("typ", "slow_cold", "fast_hot")
@@ -158,11 +159,12 @@ RECORD_ROW = re.compile(r"^\| sample (\d+) \| (\d+) \| (.+) \|$")
 
 
 def read_record(path=RECORD):
-    """Best code, error and steps of each whole-circuit sample in the mismatch record."""
+    """Best code, error and steps of each whole-circuit sample in the mismatch record's 2 MHz section."""
     if not path.is_file():
         raise RecordError(f"{path} is missing")
+    section = split_sections(path.read_text(), headings())[1][SECTION]
     samples = []
-    for line in path.read_text().splitlines():
+    for line in section.splitlines():
         match = RECORD_ROW.match(line.strip())
         if not match:
             continue
@@ -173,7 +175,7 @@ def read_record(path=RECORD):
         except (ValueError, IndexError):
             raise RecordError(f"{path}: '{line.strip()}' cannot be read") from None
     if len(samples) < 2:
-        raise RecordError(f"{path}: {len(samples)} samples found in the trim record, 2 or more needed")
+        raise RecordError(f"{path}: {len(samples)} samples found in the 2 MHz trim record, 2 or more needed")
     return samples
 
 

@@ -46,8 +46,8 @@ and the other blocks as schematics, with estimated wire loads between them. The 
   samples at each corner.
 - Run M is `make mismatch PART=...` (the trim bench over 30 mismatch samples at typ, doc/mismatch.md) and run
   X is `make crossings` (block benches at six corner crossings, doc/crossings.md), both on the circuits of run
-  C. Run Y is `make yield` (the trim procedure on model draws of the 2 MHz part, doc/yield.md), made on commit
-  d66f843 with the core as first drawn.
+  C. Run Y is `make yield` (the trim procedure on model draws of the 2 MHz part, doc/yield.md), also on the
+  circuits of run C.
 
 ### The whole circuit, each part at the three corners (run C)
 
@@ -143,13 +143,14 @@ extraction; the sizes are read from the GDS that `make gds` writes. Before the r
 
 `make gds` draws the three cores, `make blocks` runs the block benches that no row reads (the reversal step, the
 comparators' delays and the variants' loop delays) at the three corners, `make offsets PART=4m` runs cmp_delay
-over 20 mismatch samples at each corner, `make model` runs the period model against the whole 2 MHz circuit at
-the three corners, `make logic` runs the trim engine's Icarus benches and `make flow` takes the engine through
-the OpenROAD flow. `make mismatch PART=2m|1m|4m`, `make crossings`, `make supply-sweep` and `make yield` make the
+over 20 mismatch samples at each corner, `make model` runs the period model against the whole 2 MHz circuit at the
+three corners, `make logic` runs the trim engine's Icarus benches and `make flow` takes the engine through the
+OpenROAD flow. `make mismatch PART=2m|1m|4m`, `make crossings`, `make supply-sweep` and `make yield` make the
 records in `doc/` (`make yield` also writes the trim engine bench's 2 MHz oscillator table, and `make
-oscillator-tables RUN=...` the variants' from a finished `make test`), `make tables` regenerates the sizing tables in `sizing/`, `make sizes` prints
-the sizes that `redramp/size.py` derives from them against the cells, and `make plots` remakes the PNG plots in
-`doc/` (`PLOTS_FROM=build/signoff` reads a finished `make test` instead of simulating again).
+oscillator-tables RUN=...` the variants' from a finished `make test`), `make tables` regenerates the sizing tables
+in `sizing/`, `make sizes` prints the sizes that `redramp/size.py` derives from them against the cells, and `make
+plots` remakes the PNG plots in `doc/` (`PLOTS_FROM=build/signoff` reads a finished `make test` instead of
+simulating again).
 
 ## What the project needs
 

@@ -58,8 +58,8 @@ estimated wire loads.
 - Run B is the block runs that no row reads (`make blocks`) on commit 5d981b9, with the 1 MHz loop bench on
   commit c066d3d; the circuits are those of run C.
 - Run M is `make mismatch PART=...`, the trim bench over 30 mismatch samples at typ (doc/mismatch.md).
-- Run Y is `make yield`, the model's mismatch draws of the 2 MHz part (doc/yield.md), made on commit d66f843
-  with the core as first drawn.
+- Run Y is `make yield`, the model's mismatch draws of the 2 MHz part (doc/yield.md), on the circuits of
+  run C.
 
 ### Each part at the three corners (run C, transistors)
 
@@ -218,8 +218,7 @@ Frequency against temperature after one trim at 27 C, from the model at each cor
 
 ![yield after trim](yield.png)
 
-Frequency error after the trim procedure over the model's mismatch draws at each corner (run Y, 2 MHz part,
-made on commit d66f843 with the core as first drawn).
+Frequency error after the trim procedure over the model's mismatch draws at each corner (run Y, 2 MHz part).
 
 ## Parts
 

@@ -282,3 +282,11 @@ runs stop once the most capacitance that they allow for would have ramped 80 mV 
 5 pF, set for the 2 MHz part's 4 pF; the 1 MHz part carries 7.4 to 9.3 pF. Each part now has its own allowance
 (10 pF for 1 MHz, 5 pF for the others, so the 2 MHz model figures do not move), and the bench gives the 1 MHz
 loop as 6.1 to 10.1 ns over codes 0 and 7 and the three corners (`make blocks`).
+
+## Yield record reading every part's samples
+
+When `make yield` was run again on the circuits of run C, its check against the whole circuit read 90 samples
+from the mismatch record: the 2 MHz part's 30 and the 1 and 4 MHz parts' 60, which have come into the same
+record since. The best-code mean came out as 3.122 against 3.067 for the 2 MHz samples alone. The reader now
+takes the 2 MHz section only (tests/test_yield_record.py), and the record was written again from the same block
+runs (`--read-only`).

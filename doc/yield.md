@@ -6,9 +6,9 @@ The parts are model draws. The model's parameters come from block runs at each c
 
 | corner | draws | yield, procedure | yield, best code | worst error after trim | kept codes |
 |---|---|---|---|---|---|
-| typ | 10000 | 100.00% | 100.00% | -1.85% | 3, 4 |
-| slow_cold | 10000 | 100.00% | 100.00% | -2.25% | 6, 7 |
-| fast_hot | 10000 | 100.00% | 100.00% | +2.32% | 0, 1 |
+| typ | 10000 | 100.00% | 100.00% | -1.81% | 2, 3, 4 |
+| slow_cold | 10000 | 100.00% | 100.00% | -2.01% | 6, 7 |
+| fast_hot | 10000 | 100.00% | 100.00% | +2.82% | 0, 1 |
 
 The step table that the procedure used is f(k)/f(4) of the model at typ, in 1/1024 for codes 0 to 7: 893, 926, 959, 991, 1024, 1056, 1089, 1121. The trim engine holds the same table (STEP_RATIO in rtl/redramp_trim.sv).
 
@@ -18,27 +18,27 @@ The mismatch record holds the trim bench's 30 whole-circuit samples at typ. The 
 
 | figure | whole circuit, mean | sigma | model on block samples, mean | sigma | model draws, mean | sigma |
 |---|---|---|---|---|---|---|
-| error at the best code, % | 0.987 | 0.452 | 1.005 | 0.449 | 0.967 | 0.438 |
-| smallest step, % | 2.921 | 0.055 | 2.943 | 0.037 | 2.955 | 0.034 |
-| largest step, % | 3.669 | 0.053 | 3.665 | 0.048 | 3.676 | 0.043 |
-| best code | 3.233 | 0.430 | 3.267 | 0.450 | 3.224 | 0.417 |
+| error at the best code, % | 0.883 | 0.458 | 0.882 | 0.458 | 0.840 | 0.452 |
+| smallest step, % | 2.931 | 0.066 | 2.943 | 0.047 | 2.953 | 0.039 |
+| largest step, % | 3.677 | 0.052 | 3.670 | 0.044 | 3.678 | 0.051 |
+| best code | 3.067 | 0.254 | 3.067 | 0.254 | 3.145 | 0.352 |
 
-One deviation vector stands for each block sample to within 0.137% in frequency at every code.
+One deviation vector stands for each block sample to within 0.112% in frequency at every code.
 
 | deviation | sigma |
 |---|---|
-| charge minimum | 0.647% |
-| charge branch1 | 1.926% |
-| charge branch2 | 1.575% |
-| charge branch4 | 1.358% |
-| discharge minimum | 0.394% |
-| discharge branch1 | 1.851% |
-| discharge branch2 | 1.177% |
-| discharge branch4 | 0.766% |
-| capacitance | 0.027% |
+| charge minimum | 0.677% |
+| charge branch1 | 2.544% |
+| charge branch2 | 1.429% |
+| charge branch4 | 1.038% |
+| discharge minimum | 0.398% |
+| discharge branch1 | 1.568% |
+| discharge branch2 | 0.777% |
+| discharge branch4 | 0.729% |
+| capacitance | 0.021% |
 | high | 1.243 mV |
 | low | 1.464 mV |
-| offset high | 2.158 mV |
-| offset low | 2.218 mV |
+| offset high | 2.183 mV |
+| offset low | 2.203 mV |
 
 Made by `python3 -m redramp.trim_yield --cores 6`, which runs `signoff sim build/yield/yield.toml model_blocks --corner typ --samples 30 --out build/yield/mismatch -j 6` and `signoff sim build/yield/yield.toml model_blocks --corner typ,slow_cold,fast_hot --samples 0 --out build/yield/corners -j 6` (the model bench's block runs alone) and draws 10000 parts at each corner with NumPy's generator seeded 1. Schematic of redramp_control, redramp_bias, redramp_ladder, redramp_cmp_h, redramp_cmp_l and 1 more, and redramp_core is simulated from the C-only extraction of its layout. The histogram is in `doc/yield.png`.
