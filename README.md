@@ -40,6 +40,9 @@ and the other blocks as schematics, with estimated wire loads between them. The 
 
 - Run C is the clean-clone CI run of commit fdc2c4d (`.ci/run` with an empty HOME, which runs `make test`:
   `signoff run` whole on all six configurations). All six ended SIGNOFF PASS, every planted fault caught.
+- Run D is the same CI run of commit c353ef6, whose trim engine bench trims all three parts and whose cells are
+  those of run C. All six ended SIGNOFF PASS, every planted fault caught, and each configuration's figures
+  (signoff's values.csv) are the same as run C's to the last digit.
 - Run B is the block runs that no row reads (`make blocks`) on commit 5d981b9, with the 1 MHz loop bench on
   commit c066d3d; the circuits are those of run C.
 - Run O is `make offsets PART=4m` on the cells and bench of commit 5d981b9: cmp_delay over 20 mismatch
@@ -81,14 +84,14 @@ most 0.37 V and high knee at least 1.03 V; wake-up 2 us at most; first period wi
 most; active power 250 uW at most at typ; CLK swing 90% of VDD at least; untrimmed frequency at typ 1.90 to
 2.10, 0.95 to 1.05 and 3.80 to 4.20 MHz.
 
-### Rows judged once, on the 2 MHz part (run C)
+### Rows judged once, on the 2 MHz configuration (run C)
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | model against the whole circuit, eight codes | 1% at most | 0.060% | 0.256% | 0.268% | model |
 | drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.44% | 0.47% | 0.58% | model |
 | cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 96 ps | 111 ps | 160 ps | transistors, schematic comparators and ladder |
-| trim engine bench failures | 0 | 0 |  |  | Icarus |
+| trim engine bench failures, each part at its own target (run D) | 0 | 0 |  |  | Icarus |
 | trim engine unknown outputs after reset | 0 | 0 |  |  | Icarus |
 | trim engine setup slack | 0 ns at least | 6.816 ns |  |  | ORFS sky130hd, slow and fast libraries, 5% derate |
 | trim engine hold slack | 0 ns at least | 0.111 ns |  |  | ORFS sky130hd |
@@ -165,10 +168,11 @@ simulating again).
   only, and `$PYTHON_EXE`'s klayout module for the layout plot.
 
 CI (`.ci/run`) installs what is missing, checks that the tools above are there, runs `make test` and fails when
-any configuration does not end SIGNOFF PASS. In a fresh clone with an empty HOME on 8 cores, run C took 2285 s
-from start to end, 2282 s of it in `make test`, within CI's 40 minutes. The six configurations run side by side;
-the longest are the 2 MHz part (its rows 1327 s, its two planted faults 952 s), the 1 MHz part (1546 s and 62 s)
-and the 4 MHz part (1664 s and 544 s), on 4, 2 and 2 cores. The trim and model benches set the time.
+any configuration does not end SIGNOFF PASS. In a fresh clone with an empty HOME on 8 cores, run D took about
+2180 s from start to end, 2175 s of it in `make test`, within CI's 40 minutes (run C 2285 s). The six
+configurations run side by side; the longest are the 2 MHz part (its rows 1280 s, its two planted faults
+891 s), the 1 MHz part (1463 s and 56 s) and the 4 MHz part (1595 s and 477 s), on 4, 2 and 2 cores. The trim
+and model benches set the time.
 
 ## Architecture
 

@@ -55,6 +55,8 @@ whole circuit with the part's drawn core as its C-only extraction and the other 
 estimated wire loads.
 
 - Run C is the clean-clone CI run of commit fdc2c4d (`make test`: `signoff run` on all six configurations).
+- Run D is the same CI run of commit c353ef6, on the same cells, with the trim engine bench trimming all three
+  parts. Every other figure is the same as in run C.
 - Run B is the block runs that no row reads (`make blocks`) on commit 5d981b9, with the 1 MHz loop bench on
   commit c066d3d; the circuits are those of run C.
 - Run M is `make mismatch PART=...`, the trim bench over 30 mismatch samples at typ (doc/mismatch.md).
@@ -97,14 +99,14 @@ error 0.15 to 1.63%, steps 2.78 to 3.82%, swing 0.623 to 0.646 V), the 1 MHz par
 to 1.59%, steps 2.87 to 3.88%, swing 0.608 to 0.623 V) and the 4 MHz part (best code 3 or 4, error 0.03 to
 1.61%, steps 2.85 to 3.84%, swing 0.622 to 0.642 V).
 
-### Judged on the 2 MHz part only (run C)
+### Judged in the 2 MHz configuration only (run C)
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | model against the whole circuit, eight codes | 1% at most | 0.060% | 0.256% | 0.268% | model |
 | drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.44% | 0.47% | 0.58% | model |
 | cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 96 ps | 111 ps | 160 ps | transistors, schematic comparators and ladder |
-| trim engine bench failures | 0 | 0 |  |  | Icarus |
+| trim engine bench failures, each part at its own target (run D) | 0 | 0 |  |  | Icarus |
 | trim engine unknown outputs after reset | 0 | 0 |  |  | Icarus |
 | trim engine setup slack | 0 ns at least | 6.816 ns |  |  | ORFS sky130hd, slow and fast libraries, 5% derate |
 | trim engine hold slack | 0 ns at least | 0.111 ns |  |  | ORFS sky130hd |
