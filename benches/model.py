@@ -546,8 +546,7 @@ def leaves(top_level):
 
 def part_cells(part):
     """The part's own leaves in place of the 2 MHz part's, matched by instance name in the two top levels."""
-    ours, theirs = (pathlib.Path("cells") / (pathlib.Path(PARTS[key].config).stem + ".spice") for key in ("2m", part))
-    ours, theirs = leaves(ours), leaves(theirs)
+    ours, theirs = (leaves(pathlib.Path(f"cells/{PARTS[key].top}.spice")) for key in ("2m", part))
     if sorted(ours) != sorted(theirs):
         raise SystemExit(f"model: the {part} part's instances {sorted(theirs)} are not the 2 MHz part's {sorted(ours)}")
     return {cell: theirs[name] for name, cell in ours.items() if theirs[name] != cell}
@@ -558,7 +557,7 @@ def use_part(part):
     global TOP_LEVEL, TOP_NAME, INPUTS, COMPARATORS, DELAYS, STEPS, MOST_CAPACITANCE
     names = part_cells(part)
     MOST_CAPACITANCE = PART_MOST_CAPACITANCE[part]
-    TOP_NAME = pathlib.Path(PARTS[part].config).stem
+    TOP_NAME = PARTS[part].top
     TOP_LEVEL = pathlib.Path(f"cells/{TOP_NAME}.spice")
 
     def rename(text):

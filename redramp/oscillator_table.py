@@ -42,7 +42,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     part = PARTS[arguments.part]
-    out = arguments.out or ROOT / "build" / "signoff" / pathlib.Path(part.config).stem
+    out = arguments.out or ROOT / "build" / "signoff" / part.top
     try:
         table = read_frequencies(out)
     except RecordError as error:

@@ -2,9 +2,17 @@
 and the trim engine bench's oscillator table."""
 
 import collections
+import pathlib
+
+
+class Part(collections.namedtuple("Part", "config core fclk label benches table")):
+    @property
+    def top(self):
+        """The top-level cell, whose name the configuration's file carries."""
+        return pathlib.PurePath(self.config).stem
+
 
 # the 1 MHz part has no comparators of its own to time
-Part = collections.namedtuple("Part", "config core fclk label benches table")
 PARTS = {
     "2m": Part("signoff/redramp.toml", "redramp_core", 2.0e6, "",
                ("trim", "cmp_delay", "core", "headroom", "pd"), "tests/cases/oscillator_codes.txt"),
