@@ -9,24 +9,14 @@ import sys
 import gdstk
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+from primitives import CUT, PAD, Frame, diff_contact, mim_plate, snap, tap, transistor, via_stack  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("generate", ROOT / "cells" / "generate.py")
 generate = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(generate)
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-}
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-
-GRID = 0.005
-CUT = 0.17            # licon and mcon
-CUT_PITCH = 0.34
-PAD = 0.26            # met1 stub width, wide enough for a via1
-SIDE = 0.5            # source or drain strip beside a switch gate
 STRIP = generate.DIFFUSION   # source or drain strip of an array unit, the width its ad and as assume
 UNIT_GAP = 0.3        # diffusion gap between array units
 TRACK_PITCH = 0.6     # met2 tracks, 0.3 wide
@@ -43,10 +33,6 @@ GATE_SWITCHES = ["XTNM", "XTPM", "XOFM", "XTN0", "XTP0", "XOF0", "XTN1", "XTP1",
                  "XUNM", "XUPM", "XONM", "XUN0", "XUP0", "XON0", "XUN1", "XUP1", "XON1", "XUN2", "XUP2", "XON2"]
 OUTPUT_SWITCHES = ["XSND", "XSNR", "XSPR", "XSPD", "XHLD", "XDP", "XDN"]
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-
-
-def snap(value):
-    return round(value / GRID) * GRID
 
 
 class Schematic:
@@ -120,40 +106,12 @@ def centroid_order(counts):
     return order + middle + order[::-1]
 
 
-class Frame:
-    """Local coordinates of one band: x as drawn, y growing towards the bank of tracks."""
-
-    def __init__(self, cell, y0, sy):
-        self.cell, self.y0, self.sy = cell, y0, sy
-
-    def rect(self, layer, x1, y1, x2, y2):
-        ya, yb = sorted((self.y0 + self.sy * y1, self.y0 + self.sy * y2))
-        xa, xb = sorted((x1, x2))
-        number, datatype = LAYERS[layer]
-        self.cell.add(gdstk.rectangle((snap(xa), snap(ya)), (snap(xb), snap(yb)), layer=number, datatype=datatype))
-
-    def y(self, local):
-        return self.y0 + self.sy * local
-
-    def cuts(self, layer, x, y1, y2, size=CUT, pitch=CUT_PITCH, margin=0.06):
-        """A column of square cuts from x, centred in y1..y2; returns the span they cover."""
-        count = max(1, int((y2 - y1 - 2 * margin - size) / pitch + 1e-9) + 1)
-        start = (y1 + y2) / 2 - ((count - 1) * pitch + size) / 2
-        for index in range(count):
-            self.rect(layer, x, start + index * pitch, x + size, start + index * pitch + size)
-        return start, start + (count - 1) * pitch + size
-
-    def pin(self, x, y):
-        """mcon and met1 landing on li at (x, y), the cut's centre."""
-        self.rect("mcon", x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-        self.rect("met1", x - PAD / 2, y - CUT / 2 - 0.06, x + PAD / 2, y + CUT / 2 + 0.06)
-
-
 class Layout:
     def __init__(self, schematic):
         self.schematic = schematic
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(schematic.cell)
+        self.top = Frame(self.cell)
         self.bank = []     # (x, net, frame) of every stub into the track bank
         self.rails = {}    # net: (frame, local y of the rail's bank-side edge)
         self.lines = {}    # net: (frame, local y) of every line over the source units
@@ -168,12 +126,10 @@ class Layout:
         self.nmos_y0 = self.rail[1]
 
     def rect(self, layer, x1, y1, x2, y2):
-        number, datatype = LAYERS[layer]
-        self.cell.add(gdstk.rectangle((snap(x1), snap(y1)), (snap(x2), snap(y2)), layer=number, datatype=datatype))
+        self.top.rect(layer, x1, y1, x2, y2)
 
     def label(self, layer, text, x, y):
-        number, texttype = TEXT[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=texttype))
+        self.top.label(layer, text, x, y)
 
     # stubs
 
@@ -202,7 +158,7 @@ class Layout:
         pin, track = frame.y(y), band.y(local)
         sense = 1 if track > pin else -1
         ya, yb = sorted((pin - sense * (CUT / 2 + 0.06), track + sense * 0.16))
-        if abs(track - pin) < GRID:
+        if abs(track - pin) < 0.005:
             # a pin on its line: a pad long enough for met1's area and the via's enclosure
             ya, yb = pin - 0.25, pin + 0.25
         self.rect("met1", x - PAD / 2, ya, x + PAD / 2, yb)
@@ -217,24 +173,6 @@ class Layout:
 
     # devices
 
-    def gate_contact(self, frame, centre, length, top):
-        """Poly pad with licon, npc and li just above local y = top (towards the bank); returns the pin's y."""
-        half = max(length, 0.27) / 2
-        frame.rect("poly", centre - half, top + 0.16, centre + half, top + 0.51)
-        frame.rect("licon", centre - 0.085, top + 0.25, centre + 0.085, top + 0.42)
-        frame.rect("npc", centre - 0.185, top + 0.15, centre + 0.185, top + 0.52)
-        frame.rect("li", centre - 0.085, top + 0.16, centre + 0.085, top + 0.51)
-        return top + 0.335
-
-    def diff_contact(self, frame, x, bottom, top, towards):
-        """licon column with its li strip from x, out to a pin towards the bank (+1) or away (-1); returns the pin's y."""
-        low, high = frame.cuts("licon", x, bottom, top)
-        if towards > 0:
-            frame.rect("li", x, low - 0.08, x + CUT, top + 0.51)
-            return top + 0.335
-        frame.rect("li", x, bottom - 0.51, x + CUT, high + 0.08)
-        return bottom - 0.335
-
     def switch(self, frame, x, width, length, nets, nmos, fingers=1, low_vt=False):
         """One transistor in fingers, source and drain strips alternating from the left; returns its right edge.
 
@@ -242,39 +180,22 @@ class Layout:
         """
         drain, gate, source = nets
         rail, far_rail = ("VSS", "VDD") if nmos else ("VDD", "VSS")
-        pitch = SIDE + length
-        span = fingers * pitch + SIDE
-        frame.rect("diff", x, -width, x + span, 0)
-        if low_vt:
-            # lvtn 0.18 past the diffusion, as Magic draws it round a low-Vt gate
-            frame.rect("lvtn", x - 0.18, -width - 0.18, x + span + 0.18, 0.18)
-        for strip in range(fingers + 1):
-            net = drain if strip % 2 else source
-            if strip == 0:
-                cut = x + 0.06
-            elif strip == fingers:
-                cut = x + span - 0.06 - CUT
-            else:
-                cut = x + strip * pitch + (SIDE - CUT) / 2
-            own_line = net in self.lines and self.lines[net][0] is frame
-            towards = -1 if net == rail or own_line else 1
-            y = self.diff_contact(frame, cut, -width, 0, towards)
-            frame.pin(cut + CUT / 2, y)
+        strip_nets = [drain if strip % 2 else source for strip in range(fingers + 1)]
+        towards = [-1 if net == rail or (net in self.lines and self.lines[net][0] is frame) else 1
+                   for net in strip_nets]
+        device = transistor(frame, x, width, length, fingers, low_vt, towards)
+        for net, sense, (pin_x, y) in zip(strip_nets, towards, device.strips):
             if net == far_rail:
-                self.to_far_rail(frame, cut + CUT / 2, y, net)
+                self.to_far_rail(frame, pin_x, y, net)
             elif net in self.lines:
-                self.to_line(frame, cut + CUT / 2, y, net)
-            elif towards > 0:
-                self.to_bank(frame, cut + CUT / 2, net)
+                self.to_line(frame, pin_x, y, net)
+            elif sense > 0:
+                self.to_bank(frame, pin_x, net)
             else:
-                self.to_rail(frame, cut + CUT / 2, y)
-        for finger in range(fingers):
-            start = x + SIDE + finger * pitch
-            frame.rect("poly", start, -width - 0.13, start + length, 0.16)
-            centre = start + length / 2
-            frame.pin(centre, self.gate_contact(frame, centre, length, 0))
+                self.to_rail(frame, pin_x, y)
+        for centre, _ in device.gates:
             self.to_bank(frame, centre, gate)
-        return x + span
+        return device.right
 
     def unit(self, frame, x, middle, cascode_gate, output, dummy):
         """A source unit under its cascode in one diffusion; a dummy has every terminal on the rail.
@@ -293,7 +214,7 @@ class Layout:
         frame.rect("poly", cascode, -wc - 0.51, cascode + lc, 0.13)
 
         # source on the rail, away from the bank
-        source_y = self.diff_contact(frame, x + 0.06, -ws, 0, -1)
+        source_y = diff_contact(frame, x + 0.06, -ws, 0, -1)
         source_x = x + 0.06 + CUT / 2
         frame.pin(source_x, source_y)
         self.to_rail(frame, source_x, source_y)
@@ -316,7 +237,7 @@ class Layout:
         low, high = frame.cuts("licon", middle_x, -ws, 0)
         frame.rect("li", middle_x, low - 0.08, middle_x + CUT, high + 0.08)
         drain_x = end - 0.06 - CUT
-        self.diff_contact(frame, drain_x, -wc, 0, 1)
+        diff_contact(frame, drain_x, -wc, 0, 1)
         if dummy:
             # li bar over the unit ties the middle node and the output to the source strip
             frame.rect("li", middle_x, high, middle_x + CUT, 0.78)
@@ -354,21 +275,6 @@ class Layout:
         return max(x for x, net, _ in self.bank if net == "RAMP") + 0.6
 
     # bands
-
-    def tap_strip(self, frame, x1, x2, nmos):
-        """Substrate or well tap under the rail, with its implant."""
-        centre = -self.tap_centre
-        low, high = centre - 0.205, centre + 0.205
-        frame.rect("tap", x1, low, x2, high)
-        implant = "psdm" if nmos else "nsdm"
-        frame.rect(implant, x1 - 0.125, low - 0.125, x2 + 0.125, high + 0.125)
-        frame.rect("li", x1 + 0.04, centre - 0.085, x2 - 0.04, centre + 0.085)
-        count = int((x2 - x1 - 0.4) / 0.5)
-        start = (x1 + x2) / 2 - (count - 1) * 0.25
-        for index in range(count):
-            cx = start + index * 0.5
-            frame.rect("licon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
-            frame.rect("mcon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
 
     def tracks(self, bottom, extend):
         """Give every bank net a met2 track, then draw the tracks, the stubs and their vias.
@@ -444,8 +350,7 @@ class Layout:
         bottom = base + MIM_MARGIN
         top = bottom + side + MIM_MARGIN
         for x in columns:
-            self.rect("capm", x, bottom, x + side, bottom + side)
-            self.rect("met3", x - MIM_MARGIN, base, x + side + MIM_MARGIN, top)
+            mim_plate(self.top, x, bottom, side, MIM_MARGIN)
 
         # Bottom plates joined along the top edge only, so that the gaps under RAMP's metal stay clear
         vss_left, vss_right = self.rows_x0 + 0.5, self.rows_x0 + 2.1
@@ -457,8 +362,7 @@ class Layout:
         self.rect("met2", vss_left, rail_y[0], vss_right, rail_y[1])
         for vx in (vss_left + 0.2, vss_left + 0.7, vss_left + 1.2):
             for vy in (rail_y[0] + 0.2, rail_y[0] + 0.6):
-                self.rect("via2", vx, vy, vx + 0.2, vy + 0.2)
-                self.rect("via1", vx + 0.025, vy + 0.025, vx + 0.175, vy + 0.175)
+                via_stack(self.top, vx + 0.1, vy + 0.1, "met1", "met3")
 
         # Each top plate is contacted at one bottom corner, two plates to a met4 bar across their gap. Magic
         # counts met4 over a bottom plate as RAMP-to-VSS capacitance even where capm lies between them.
@@ -483,9 +387,7 @@ class Layout:
         # RAMP from its track up past the PMOS band to a bus over the VDD rail, and up each gap to a bar
         x = self.riser()
         y = self.track_y["RAMP"]
-        self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.rect("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-        self.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        via_stack(self.top, x, y, "met2", "met4", pad=0.6)
         bus = pmos_y0 + (self.rail[0] + self.rail[1]) / 2
         self.rect("met4", x - 0.3, y - 0.3, x + 0.3, bus + 0.25)
         self.rect("met4", min(x, *gaps) - 0.3, bus - 0.25, self.width, bus + 0.25)
@@ -555,7 +457,7 @@ def place(layout, pmos_y0):
     pframe.rect("psdm", X0 - 0.125, -layout.depth - 0.125, switch_end - 0.6 + 0.125, 0.125)
     pframe.rect("nwell", X0 - 0.6, -layout.rail[1] - 0.1, switch_end, 0.6)
     for frame, nmos, net in ((nframe, True, "VSS"), (pframe, False, "VDD")):
-        layout.tap_strip(frame, X0, switch_end - 0.6, nmos)
+        tap(frame, X0, switch_end - 0.6, -layout.tap_centre, nmos)
         frame.rect("met1", 0, -layout.rail[1], width, -layout.rail[0])
         layout.label("met1", net, 0.5, frame.y(-sum(layout.rail) / 2))
 
