@@ -93,14 +93,14 @@ class Layout:
         self.cell = self.library.new_cell(schematic.cell)
         self.half = schematic.length / 2
 
-        # every local y below counts outwards from the row's middle, in the top frame or the bottom frame
+        # local y counts outwards from the row's middle, in the top frame or the bottom frame
         side = schematic.plate_side
         self.plate_inner = PLATE_GAP / 2 + MIM_MARGIN
         self.rail_inner = self.plate_inner + side + MIM_MARGIN + RAIL_GAP
         self.rail_outer = self.rail_inner + RAIL
         middle = snap(self.rail_outer)
         self.frames = {1: Frame(self.cell, middle, 1), -1: Frame(self.cell, middle, -1)}
-        self.middle = Frame(self.cell)
+        self.absolute = Frame(self.cell)
         self.head = self.half + HEAD_END
         self.via = self.head + VIA_OUT
 
@@ -137,10 +137,10 @@ class Layout:
     def segments(self):
         bottom = self.frames[1].y0 - self.half
         for x in self.centres:
-            poly_resistor(self.middle, x - RESISTOR_WIDTH / 2, bottom, self.schematic.length)
+            poly_resistor(self.absolute, x - RESISTOR_WIDTH / 2, bottom, self.schematic.length)
 
         # one psdm over the whole row: each segment's own is closer to the next than psdm's spacing allows
-        self.middle.rect("psdm", self.centres[0] - 0.285, bottom - 2.19, self.centres[-1] + 0.285,
+        self.absolute.rect("psdm", self.centres[0] - 0.285, bottom - 2.19, self.centres[-1] + 0.285,
                          bottom + self.schematic.length + 2.19)
 
     def joints(self):

@@ -84,3 +84,16 @@ def test_chain_runs_from_vref_to_vss_through_both_taps(drawn):
     nodes = schematic.nodes
     assert nodes[0] == "VREF" and nodes[-1] == "VSS"
     assert nodes.index("VH") == 1 and nodes.index("VL") == 4
+
+
+def test_both_straps_are_alike(drawn):
+    cell, _ = drawn
+    rows = {}
+    for (x1, y1), (x2, y2) in boxes(cell, (70, 44)):
+        rows.setdefault(round((y1 + y2) / 2, 3), []).append(round((x1 + x2) / 2, 3))
+    assert len(rows) == 2
+    offsets = [[x - min(xs) for x in sorted(xs)] for xs in rows.values()]
+    assert offsets[0] == pytest.approx(offsets[1], abs=1e-6)
+    (_, bottom), (_, top) = cell.bounding_box()
+    low, high = sorted(rows)
+    assert low - bottom == pytest.approx(top - high, abs=1e-6)
