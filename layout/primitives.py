@@ -28,7 +28,7 @@ METALS = ["li", "met1", "met2", "met3", "met4"]
 RESISTOR_WIDTH = 0.35
 RESISTOR_HEAD = 2.08        # poly past each end of the body
 RESISTOR_SLOT = 2.0
-RESISTOR_PITCH = 0.83       # closest side-by-side pitch, as the generator's arrays
+RESISTOR_PITCH = 0.83       # closest side-by-side pitch; segments this close need one psdm over the row (psdm.1)
 
 
 def snap(value):

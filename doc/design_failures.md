@@ -290,3 +290,18 @@ from the mismatch record: the 2 MHz part's 30 and the 1 and 4 MHz parts' 60, whi
 record since. The best-code mean came out as 3.122 against 3.067 for the 2 MHz samples alone. The reader now
 takes the 2 MHz section only (tests/test_yield_record.py), and the record was written again from the same block
 runs (`--read-only`).
+
+## Ladder segments at the resistor pitch
+
+The resistor primitive draws a p+ implant with each res_high_po segment, as the core's one resistor needs. At the
+0.83 um pitch of the ladder's row the implants of neighbours came closer than psdm.1 allows, and KLayout's deck
+flagged every gap. The ladder's script now adds one psdm over the whole row with its dummies
+(signoff/redramp_ladder.toml, DRC clean).
+
+## LVS compares the ladder's segments only as sums
+
+We expected LVS to hold each segment's length. Netgen merges series resistors before it compares, and judges the
+merged bodies within 1%, so a segment below VL drawn 0.5 um long passes LVS while it moves VL by 0.41%. The
+ladder's configuration therefore holds each tap within 0.2% of its share of VREF on the extraction (the project's
+rows tap_vh and tap_vl), and a planted segment drawn 0.5 um long is caught by tap_vl
+(tests/faults/ladder_long_segment.patch).
