@@ -40,6 +40,9 @@ STEP_GAP = 10e-9
 STEP_SPAN = 50e-9
 STEP_CODES = (0, 7)
 
+# the dither's ends: code 0 two units down and code 7 two units up, of Imin + code = 26 and 33 units
+DITHER_ENDS = {"dither_low": (0, 24 / 26), "dither_high": (7, 35 / 33)}
+
 # the latch's inputs in the step run
 PULSE = 20e-9
 EDGE = 1e-9
@@ -263,7 +266,7 @@ write {name}.raw v(ramp) v(chgb) v(hib) v(lob)
 
 
 def delay_points(high, low, slopes):
-    """PWL corners of RAMP and each code's window: a first triangle at code 4's slopes, then codes 0 to 7."""
+    """PWL corners of RAMP and each window: a first triangle at code 4's slopes, codes 0 to 7, the dither's ends."""
     points = [(0.0, low - slopes[4][1] * OVERRUN)]
     windows = {}
 
@@ -271,7 +274,7 @@ def delay_points(high, low, slopes):
         t, v = points[-1]
         points.append((t + abs(level - v) / slope, level))
 
-    for code in [4, *CODES]:
+    for code in [4, *CODES, *DITHER_ENDS]:
         rise, fall = slopes[code]
         begin = points[-1][0]
         to(high - APPROACH, TRAVEL)
@@ -285,6 +288,9 @@ def delay_points(high, low, slopes):
 def delays(folder, temperature, high, low, slopes):
     """tdH and tdL of each code, and the latch's part of each (from HIB or LOB to CHGB)."""
     name = f"delays_{tag(temperature)}"
+    slopes = dict(slopes)
+    for end, (code, scale) in DITHER_ENDS.items():
+        slopes[end] = (slopes[code][0] * scale, slopes[code][1] * scale)
     points, windows = delay_points(high, low, slopes)
     deck = DELAYS.format(code=code_parameters(4), inputs=INPUTS, comparators=COMPARATORS, latch=LATCH,
                          loads=wire_loads(LOOP_NETS), points=" ".join(f"{t:.6e} {v:.6f}" for t, v in points),
@@ -299,7 +305,7 @@ def delays(folder, temperature, high, low, slopes):
              "hib": measure.rising_edges(t, -data["v(hib)"], -half),
              "lob": measure.rising_edges(t, -data["v(lob)"], -half)}
     found = {}
-    for code in CODES:
+    for code in [*CODES, *DITHER_ENDS]:
         begin, end = windows[code]
         inside = {key: times[(times >= begin) & (times <= end)] for key, times in edges.items()}
         if any(len(times) != 1 for times in inside.values()):
@@ -441,7 +447,8 @@ def block_parameters(folder, temperature):
         step_top=[interpolate({key: found[key]["step_top"] for key in STEP_CODES}, code) for code in CODES],
         step_bottom=[interpolate({key: found[key]["step_bottom"] for key in STEP_CODES}, code) for code in CODES])
     behind = {"capacitance_charge": capacitance_charge, "capacitance_discharge": capacitance_discharge,
-              "residual_high": residual_high, "residual_low": residual_low}
+              "residual_high": residual_high, "residual_low": residual_low,
+              "dither_ends": {end: measured[end] for end in DITHER_ENDS}}
     return parameters, behind
 
 
@@ -503,6 +510,11 @@ def print_parameters(parameters, behind):
         print(f"tdl_code{code}_ns = {1e9 * p.delay_low[code]:.4f}")
     print(f"tdh_fit_rms_ns = {1e9 * behind['residual_high']:.4f}")
     print(f"tdl_fit_rms_ns = {1e9 * behind['residual_low']:.4f}")
+
+    # measured, not fitted: about 0.1 ns of time-step scatter each
+    for end, measured in behind["dither_ends"].items():
+        print(f"tdh_{end}_ns = {1e9 * measured['delay_high']:.4f}")
+        print(f"tdl_{end}_ns = {1e9 * measured['delay_low']:.4f}")
     for code in STEP_CODES:
         print(f"step_top_code{code}_mv = {1e3 * p.step_top[code]:.4f}")
         print(f"step_bottom_code{code}_mv = {1e3 * p.step_bottom[code]:.4f}")
