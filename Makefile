@@ -106,6 +106,7 @@ gds:
 	python3 layout/redramp_core.py redramp_core build/gds/redramp_core.gds
 	python3 layout/redramp_core.py redramp_core_1m build/gds/redramp_core_1m.gds
 	python3 layout/redramp_core.py redramp_core_4m build/gds/redramp_core_4m.gds
+	python3 layout/redramp_bias.py build/gds/redramp_bias.gds
 
 clean:
 	rm -rf build
