@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Draws redramp_bias in SKY130: the interleaved unit rows, the switches at their east end, the READY plate over
-the NMOS switches and the resistors in a column at the west edge."""
+"""Draws redramp_bias in SKY130 from its generated netlist."""
 
 import importlib.util
 import pathlib
@@ -508,8 +507,10 @@ def edge_ports(layout):
 
 def build(path, cell=CELL):
     schematic = Schematic(cell)
-    # the plate's track runs 0.3 past its via stack, for via2's enclosure
-    reach = lambda layout: layout.plate_x + schematic.plate_side / 2 + 0.14  # noqa: E731
+
+    def reach(layout):
+        # the plate's track runs past its via stack, for via2's enclosure
+        return layout.plate_x + schematic.plate_side / 2 + 0.14
 
     # The bank's height follows from the track count, so the first pass only counts tracks.
     trial = Layout(schematic)

@@ -65,25 +65,84 @@ def test_units_are_drawn_where_the_script_placed_them(drawn, script):
     assert gates == pytest.approx(placed, abs=0.01)
 
 
+def rows(layout):
+    """Each band's units as (stack prefix or None, x of the source gate), west to east."""
+    found = {}
+    for frame, prefix, x in layout.units:
+        found.setdefault(frame.sy, []).append((prefix, x))
+    return {sense: sorted(units, key=lambda unit: unit[1]) for sense, units in found.items()}
+
+
+def test_each_row_has_a_dummy_at_each_end_and_none_between(drawn):
+    layout, _ = drawn
+    found = rows(layout)
+    assert len(found) == 2
+    for units in found.values():
+        prefixes = [prefix for prefix, _ in units]
+        assert prefixes[0] is None and prefixes[-1] is None
+        assert None not in prefixes[1:-1]
+
+
+def test_each_row_holds_its_reference_and_every_copy_of_it(drawn):
+    layout, _ = drawn
+    schematic = layout.schematic
+    for sense, units in rows(layout).items():
+        nmos = sense > 0
+        drawn_prefixes = {prefix for prefix, _ in units if prefix is not None}
+        assert drawn_prefixes == {stack.prefix for stack in schematic.stacks if stack.nmos == nmos}
+        assert schematic.row(nmos)[0].prefix in drawn_prefixes
+
+
+def test_each_row_is_mirrored_about_its_centre(drawn):
+    layout, _ = drawn
+    for units in rows(layout).values():
+        prefixes = [prefix for prefix, _ in units[1:-1]]
+        counts = {prefix: prefixes.count(prefix) for prefix in set(prefixes)}
+        half = (len(prefixes) - sum(count % 2 for count in counts.values())) // 2
+        assert prefixes[:half] == prefixes[::-1][:half]
+
+
+def test_every_group_of_four_or_more_reaches_each_quarter_of_its_row(drawn):
+    layout, _ = drawn
+    for units in rows(layout).values():
+        prefixes = [prefix for prefix, _ in units[1:-1]]
+        quarter = len(prefixes) / 4
+        for prefix in set(prefixes):
+            places = [index for index, name in enumerate(prefixes) if name == prefix]
+            if len(places) >= 4:
+                quarters = {int(index // quarter) for index in places}
+                assert quarters == {0, 1, 2, 3}, f"{prefix} is bunched in quarters {sorted(quarters)}"
+
+
 def test_each_interleaved_group_is_centred_on_its_row(drawn, script):
     layout, _ = drawn
     pitch = script.unit_pitch()
-    rows = {}
-    for frame, prefix, x in layout.units:
-        rows.setdefault(frame.sy, []).append((prefix, x))
-    assert len(rows) == 2
-    for units in rows.values():
+    for units in rows(layout).values():
         places = [x for _, x in units]
         centre = (min(places) + max(places)) / 2
-        assert units[0][0] is None and units[-1][0] is None, "a dummy at each row end"
         groups = {}
         for prefix, x in units:
             if prefix is not None:
                 groups.setdefault(prefix, []).append(x)
-        assert len(groups) >= 3
         for prefix, xs in groups.items():
             centroid = sum(xs) / len(xs)
-            assert abs(centroid - centre) <= pitch, f"{prefix} is centred {centroid - centre:+.2f} um off its row"
+            assert abs(centroid - centre) <= pitch / 2 + 1e-6, \
+                f"{prefix} is centred {centroid - centre:+.2f} um off its row"
+
+
+@pytest.mark.parametrize("counts", [[29, 28, 1, 14], [29, 14, 1], [6, 4, 2], [7, 2], [8, 3, 1]])
+def test_interleave_keeps_the_counts_and_the_mirror(script, counts):
+    order = script.interleave(counts)
+    assert [order.count(group) for group in range(len(counts))] == counts
+    odd = sum(count % 2 for count in counts)
+    half = (len(order) - odd) // 2
+    assert order[:half] == order[::-1][:half]
+    assert sorted(order[half:half + odd]) == [group for group, count in enumerate(counts) if count % 2]
+
+
+def test_interleave_refuses_three_odd_groups(script):
+    with pytest.raises(SystemExit):
+        script.interleave([5, 3, 1])
 
 
 def test_every_unit_of_the_netlist_is_drawn_once(drawn):
