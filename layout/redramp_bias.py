@@ -189,6 +189,26 @@ class Layout:
             return frame.y(local)
         return self.biases[net][0].y(-self.vbias_track)
 
+    def head_y(self, net):
+        """y of a resistor head's net: its bank track where it has one, else its line or bias track.
+
+        A head carries the resistor's current, so it lands on the track that also takes the drains; the gates'
+        bias track then joins that net at one drop and carries no current, and sits at the port's voltage.
+        """
+        if net in self.track_y:
+            return self.track_y[net]
+        return self.net_y(net)
+
+    def head_reach(self):
+        """x of the westmost resistor head on each bank net, for the net's track span."""
+        bank = {net for _, net, _ in self.bank}
+        reach = {}
+        for index, (_, (first, second, _)) in enumerate(sorted(self.schematic.resistors.items())):
+            x = X0 + index * RESISTOR_STEP + RESISTOR_WIDTH / 2
+            for net in {first, second} & bank:
+                reach[net] = min(reach.get(net, x), x)
+        return reach
+
     # stubs
 
     def to_bank(self, frame, x, net):
@@ -382,12 +402,12 @@ class Layout:
                     raise SystemExit(f"stubs of {net} and {other[3]} meet at x = {x:.3f}")
 
     def resistors(self, height):
-        """Each resistor upright in the west column, its heads on the lines or bias tracks of its two nets."""
+        """Each resistor upright in the west column, a head on each of its two nets."""
         rail_top, rail_bottom = self.rail[1] - self.rail[0], height - (self.rail[1] - self.rail[0])
         for index, (name, (first, second, length)) in enumerate(sorted(self.schematic.resistors.items())):
             x = X0 + index * RESISTOR_STEP
             try:
-                low, high = sorted((self.net_y(first), self.net_y(second)))
+                low, high = sorted((self.head_y(first), self.head_y(second)))
             except KeyError:
                 raise SystemExit(f"{name}: both nets must run on a line or a bias track") from None
 
@@ -403,6 +423,27 @@ class Layout:
                 ya, yb = sorted((pin_y, target + sense * 0.16))
                 self.rect("met1", pin_x - PAD / 2, min(ya, target - 0.16), pin_x + PAD / 2, max(yb, target + 0.16))
                 self.rect("via1", pin_x - 0.075, target - 0.075, pin_x + 0.075, target + 0.075)
+
+    def straps(self, frames):
+        """met2 and met3 along both rails, and met3 over each band's devices.
+
+        The rails take the stacks' currents out to the ports at the west edge, and on a met1 rail alone the
+        input stacks' sources sat 0.55 mV off the ports on average, which moved the arrays' current by 1%.
+        """
+        low, high = -self.rail[1], -self.rail[0]
+        plate = (self.plate_x - 0.6, self.plate_x + self.schematic.plate_side + 0.6)
+        for frame in frames:
+            frame.rect("met2", 0, low, self.width, high)
+            frame.rect("met3", 0, low, self.width, high)
+            frame.rect("met3", self.band_x0 - 0.3, low, self.switch_end - 0.3, 0)
+            # two rows of vias on a 0.5 um pitch, as the whole row's current crowds into the few by the port
+            x = 0.5
+            while x < self.width - 0.4:
+                # the plate's own vias join its bottom plate to the rail there
+                if not (frame.sy > 0 and plate[0] < x < plate[1]):
+                    for y in (low + 0.25, high - 0.25):
+                        via_stack(frame, x, y, "met1", "met3")
+                x += 0.5
 
     def plate(self, nframe, x, det_y):
         """The READY plate over the NMOS band, its bottom plate on the VSS rail, its top plate up to its track."""
@@ -475,6 +516,7 @@ def place(layout, pmos_y0):
     for name, switch in schematic.switches.items():
         x = layout.switch(frames[switch.nmos], x, switch) + 0.6
     switch_end = x
+    layout.switch_end = switch_end
     layout.width = snap(switch_end - 0.6 + X0)
 
     # READY plate over the last NMOS switches
@@ -508,24 +550,31 @@ def edge_ports(layout):
 def build(path, cell=CELL):
     schematic = Schematic(cell)
 
-    def reach(layout):
-        # the plate's track runs past its via stack, for via2's enclosure
-        return layout.plate_x + schematic.plate_side / 2 + 0.14
+    def extend(layout, east):
+        """Bank tracks out to the east edge, to the resistor heads and past the plate's via stack."""
+        ends = {net: layout.width for net in east}
+        for net, x in layout.head_reach().items():
+            if net in ends:
+                raise SystemExit(f"{net} would run to both a resistor head and the east edge")
+            ends[net] = x
+        ends[schematic.plate_top] = layout.plate_x + schematic.plate_side / 2 + 0.14
+        return ends
 
     # The bank's height follows from the track count, so the first pass only counts tracks.
     trial = Layout(schematic)
     place(trial, 100.0)
     west, east = edge_ports(trial)
-    trial.tracks(trial.nmos_y0, {**{net: trial.width for net in east}, schematic.plate_top: reach(trial)})
+    trial.tracks(trial.nmos_y0, extend(trial, east))
     pmos_y0 = snap(trial.nmos_y0 + 2 * FIRST_TRACK + TRACK_PITCH * (trial.track_count - 1))
 
     layout = Layout(schematic)
-    nframe, _ = place(layout, pmos_y0)
-    layout.tracks(layout.nmos_y0, {**{net: layout.width for net in east}, schematic.plate_top: reach(layout)})
+    nframe, pframe = place(layout, pmos_y0)
+    layout.tracks(layout.nmos_y0, extend(layout, east))
     layout.height = snap(pmos_y0 + layout.rail[1])
     layout.resistors(layout.height)
     layout.draw_lines(west)
     layout.plate(nframe, layout.plate_x, layout.track_y[schematic.plate_top])
+    layout.straps((nframe, pframe))
 
     for net in west:
         layout.label("met2", net, 0.3, layout.net_y(net))
