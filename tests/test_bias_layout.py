@@ -167,3 +167,17 @@ def test_resistor_bodies_follow_the_schematic(drawn):
     layout, cell = drawn
     bodies = sorted(round(high[1] - low[1], 3) for low, high in boxes(cell, (66, 13)))
     assert bodies == pytest.approx(sorted(length for _, _, length in layout.schematic.resistors.values()))
+
+
+def test_resistor_heads_land_on_the_drains_tracks_and_off_the_gate_lines(drawn, script):
+    layout, cell = drawn
+    vias = boxes(cell, (68, 44))
+    for index, (name, (first, second, _)) in enumerate(sorted(layout.schematic.resistors.items())):
+        x = script.X0 + index * script.RESISTOR_STEP + script.RESISTOR_WIDTH / 2
+        ys = [(low[1] + high[1]) / 2 for low, high in vias if abs((low[0] + high[0]) / 2 - x) < 1e-3]
+        assert len(ys) == 2, f"{name} has {len(ys)} head vias"
+        for net in (first, second):
+            if net in layout.track_y:
+                assert any(abs(y - layout.track_y[net]) < 1e-3 for y in ys), f"{name} misses {net}'s bank track"
+                if net in layout.biases or net in layout.lines:
+                    assert all(abs(y - layout.net_y(net)) > 1e-3 for y in ys), f"{name} lands on {net}'s gate line"
