@@ -436,7 +436,7 @@ class Layout:
             frame.rect("met2", 0, low, self.width, high)
             frame.rect("met3", 0, low, self.width, high)
             frame.rect("met3", self.band_x0 - 0.3, low, self.switch_end - 0.3, 0)
-            # two rows of vias on a 0.5 um pitch, as the whole row's current crowds into the few by the port
+            # vias down to the met1 rail
             x = 0.5
             while x < self.width - 0.4:
                 # the plate's own vias join its bottom plate to the rail there
