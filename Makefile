@@ -38,11 +38,10 @@ signoff: gds
 # variants' loop delays and steps from the period model's block runs
 blocks:
 	signoff sim $(CONFIG) core cmp_delay --corner typ,slow_cold,fast_hot --out build/signoff/blocks
-	signoff sim signoff/redramp_1m.toml core loop --corner typ,slow_cold,fast_hot --out build/signoff/blocks_1m
+	signoff sim signoff/redramp_1m.toml core cmp_delay loop --corner typ,slow_cold,fast_hot --out build/signoff/blocks_1m
 	signoff sim signoff/redramp_4m.toml core cmp_delay loop --corner typ,slow_cold,fast_hot --out build/signoff/blocks_4m
 
-# the comparators' delays and random offsets over 20 mismatch samples at the three corners, PART=2m or 4m
-# (the 1 MHz part uses the 2 MHz comparators)
+# the comparators' delays and random offsets over 20 mismatch samples at the three corners, PART=2m, 1m or 4m
 offsets:
 	signoff sim $(PART_CONFIG) cmp_delay --corner typ,slow_cold,fast_hot --samples 20 -j 3 --out build/signoff/offsets_$(PART)
 

@@ -7,8 +7,8 @@ xbias VDD VSS park IBIAS vbn vcn vbp vcp vbnc vbpc ready redramp_bias
 xcontrol VDD VSS park hold TRIM0 TRIM1 TRIM2 chgb pdb chg spr sprb en0 en1 en2 enb0 enb1 enb2 redramp_control
 xcore VDD VSS park pdb hold en0 en1 en2 enb0 enb1 enb2 chgb chg spr sprb vbn vcn vbp vcp vl VREF RAMP redramp_core_1m
 xladder VREF VSS vh vl redramp_ladder
-xcmph VDD VSS park vbnc RAMP vh hib redramp_cmp_h
-xcmpl VDD VSS park vbpc RAMP vl lob redramp_cmp_l
+xcmph VDD VSS park vbnc RAMP vh hib redramp_cmp_h_1m
+xcmpl VDD VSS park vbpc RAMP vl lob redramp_cmp_l_1m
 xlatch VDD VSS PD hib lob ready chgb CLK park hold redramp_latch
 
 * wire loads at 0.1 fF/um (met2 over substrate, both edges), each with its estimated length

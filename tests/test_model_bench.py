@@ -19,7 +19,8 @@ def test_each_part_names_its_own_leaves(monkeypatch):
     monkeypatch.chdir(ROOT)
     bench = load_bench()
     assert bench.part_cells("2m") == {}
-    assert bench.part_cells("1m") == {"redramp_core": "redramp_core_1m"}
+    assert bench.part_cells("1m") == {"redramp_core": "redramp_core_1m", "redramp_cmp_h": "redramp_cmp_h_1m",
+                                      "redramp_cmp_l": "redramp_cmp_l_1m"}
     assert bench.part_cells("4m") == {"redramp_core": "redramp_core_4m", "redramp_cmp_h": "redramp_cmp_h_4m",
                                       "redramp_cmp_l": "redramp_cmp_l_4m", "redramp_latch": "redramp_latch_4m"}
 
