@@ -30,9 +30,11 @@ WHOLE_STOP = 4.2e-6
 WHOLE_PERIODS = 3
 
 # delay run: RAMP travels fast to APPROACH short of each threshold, then crosses it at the code's
-# slope and turns OVERRUN after the crossing
+# slope and turns OVERRUN after the crossing, which must outlast the loop's delay (the 1 MHz part's own
+# comparators take up to 15 ns at slow_cold on the dither's shallowest slope)
 APPROACH = 0.15
-OVERRUN = 12e-9
+PART_OVERRUN = {"2m": 12e-9, "1m": 24e-9, "4m": 12e-9}
+OVERRUN = PART_OVERRUN["2m"]
 TRAVEL = 10e6
 
 # step run: the line before each reversal is fitted over STEP_SPAN, ending STEP_GAP before it
@@ -566,9 +568,10 @@ def part_cells(part):
 
 def use_part(part):
     """Puts the part's own leaves and top level into the block decks; the whole-circuit runs are the 2 MHz part's."""
-    global TOP_LEVEL, TOP_NAME, INPUTS, COMPARATORS, DELAYS, STEPS, MOST_CAPACITANCE
+    global TOP_LEVEL, TOP_NAME, INPUTS, COMPARATORS, DELAYS, STEPS, MOST_CAPACITANCE, OVERRUN
     names = part_cells(part)
     MOST_CAPACITANCE = PART_MOST_CAPACITANCE[part]
+    OVERRUN = PART_OVERRUN[part]
     TOP_NAME = PARTS[part].top
     TOP_LEVEL = pathlib.Path(f"cells/{TOP_NAME}.spice")
 
