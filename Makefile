@@ -63,13 +63,15 @@ tables:
 sizes:
 	$(PYTHON) -m redramp.size
 
-# RAMP and CLK, frequency against code for each part, and the drawn core; PLOTS_FROM may name a folder of
-# finished signoff runs (build/signoff, say), which then serve every plot without simulating again
+# RAMP and CLK, frequency against code for each part, and the drawn core, bias and high comparator; PLOTS_FROM
+# may name a folder of finished signoff runs (build/signoff, say), which then serve every plot without simulating again
 plots: gds
 	$(PYTHON) doc/make_plots.py $(if $(PLOTS_FROM),$(PLOTS_FROM)/redramp)
 	$(PYTHON) doc/make_plots.py --part 1m $(if $(PLOTS_FROM),$(PLOTS_FROM)/redramp_1m)
 	$(PYTHON) doc/make_plots.py --part 4m $(if $(PLOTS_FROM),$(PLOTS_FROM)/redramp_4m)
-	$$PYTHON_EXE layout/plot_core.py build/gds/redramp_core.gds doc/core_layout.png
+	$$PYTHON_EXE layout/plot_layout.py build/gds/redramp_core.gds doc/core_layout.png
+	$$PYTHON_EXE layout/plot_layout.py build/gds/redramp_bias.gds doc/bias_layout.png
+	$$PYTHON_EXE layout/plot_layout.py build/gds/redramp_cmp_h.gds doc/cmp_h_layout.png
 
 # trim figures of 30 mismatch samples at typ into doc/mismatch.md, PART=2m, 1m or 4m: 31 trim runs of 5 to 8 min,
 # three at a time

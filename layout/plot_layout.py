@@ -1,4 +1,4 @@
-"""Renders the drawn core to a PNG with KLayout's layer colours; run it with $PYTHON_EXE, which has klayout."""
+"""Renders a drawn cell to a PNG with KLayout's layer colours; run it with $PYTHON_EXE, which has klayout."""
 
 import os
 import pathlib
