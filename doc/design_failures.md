@@ -305,3 +305,29 @@ merged bodies within 1%, so a segment below VL drawn 0.5 um long passes LVS whil
 ladder's configuration therefore holds each tap within 0.2% of its share of VREF on the extraction (the project's
 rows tap_vh and tap_vl), and a planted segment drawn 0.5 um long is caught by tap_vl
 (tests/faults/ladder_long_segment.patch).
+
+## The 1 MHz comparators' first sizing
+
+The first cut of the 1 MHz part's own comparators took the 2 MHz circuits with four and three tail units and as
+many mirror units a side, so that each mirror unit kept its 2.4 uA. Over 20 mismatch samples of cmp_delay the
+random offset came out at 2.4 / 2.6 mV sigma at typ, 4.5 / 2.6 mV at slow_cold and 2.6 / 3.2 mV at fast_hot
+(cmp_h / cmp_l, schematic), against the plan's 2 mV, because a mirror of four small units matches worse than one
+of seven. HIB also fell to 36 mV in the 100 ns after PD fell at fast_hot (4 mV in the worst of the 20 samples).
+Read from the circuit, and not probed: with the tail halved, x comes down more slowly than the unchanged 4.8 uA
+copy pulls y down, so the output stages trip before the pair has settled. HOLD would mask that edge in the whole
+circuit, but a comparator should not need it to. The overshoot was only about 10 mV
+a side, and the osc bench gave a swing of 0.615 to 0.621 V at the three corners.
+
+The sizing that stands keeps the 2 MHz mirrors (seven and six units a side, now at 1.4 and 1.2 uA a unit) and
+halves the two later stages with W = 4 copies of the tail device, so every stage runs at about half its 2 MHz
+current. The offsets are 1.5 / 2.1 mV sigma at typ (1.5 / 2.1 at slow_cold, 1.5 / 2.2 at fast_hot), HIB stays
+at VDD through the wake at every corner, and the osc bench over 20 samples at typ gives a swing of 0.614 V at the
+mean less three sigma and 0.633 V at the mean plus three sigma (schematic comparators). cmp_l's sigma is
+0.1 mV over the plan's 2 mV, and the swing rows hold with it.
+
+## Loop bench window shorter than the 1 MHz loop
+
+The loop bench drives RAMP 12 ns past each threshold before it turns. With the 1 MHz part's own comparators the
+falling loop took over 12 ns at slow_cold on the dither's shallowest slope, so CHGB reversed after RAMP had
+turned and the bench stopped on a window with two reversals. The overrun now follows the part (24 ns for 1 MHz,
+12 ns as before for the others).
