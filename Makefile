@@ -106,6 +106,10 @@ gds:
 	python3 layout/redramp_core.py redramp_core build/gds/redramp_core.gds
 	python3 layout/redramp_core.py redramp_core_1m build/gds/redramp_core_1m.gds
 	python3 layout/redramp_core.py redramp_core_4m build/gds/redramp_core_4m.gds
+	python3 layout/redramp_cmp.py redramp_cmp_h build/gds/redramp_cmp_h.gds
+	python3 layout/redramp_cmp.py redramp_cmp_l build/gds/redramp_cmp_l.gds
+	python3 layout/redramp_cmp.py redramp_cmp_h_4m build/gds/redramp_cmp_h_4m.gds
+	python3 layout/redramp_cmp.py redramp_cmp_l_4m build/gds/redramp_cmp_l_4m.gds
 
 clean:
 	rm -rf build

@@ -12,10 +12,10 @@ XT_5 tail VBPC VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1.5 ad=2.32 as=2.32 pd=16.5
 
 * input pair
 * Low-Vt devices: with the 1.8 V PMOS the pair's VSG left the tail 57 mV at ss 1.62 V -40 C.
-X1_0 x RAMP tail VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16 $ 60 um2 a side, 1.4 mV of Vt mismatch; more area runs past 6 ns; shared drain keeps x light
-X1_1 x RAMP tail VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
-X2_0 b VL tail VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16 $ matches X1
-X2_1 b VL tail VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=2 ad=8.7 as=17.4 pd=60.58 ps=121.16
+X1_0 x RAMP tail VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 60 um2 a side, 1.4 mV of Vt mismatch; more area runs past 6 ns; six 10 um fingers, since a 30 um finger leaves diffusion over 15 um from the well tap; shared drains keep x light
+X1_1 x RAMP tail VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+X2_0 b VL tail VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ matches X1
+X2_1 b VL tail VDD sky130_fd_pr__pfet_01v8_lvt W=60 L=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * mirror load
 X3_0 b b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1.1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.4 uA a unit; long L for low gm against the pair, b low enough for 0.15 V of pair VSD at ff 1.62 V 105 C

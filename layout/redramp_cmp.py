@@ -1,0 +1,575 @@
+#!/usr/bin/env python3
+"""Draws a redramp comparator in SKY130 from its netlist: pair, tail and mirror rows, the later stages beside them."""
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+from primitives import CUT, PAD, Frame, gate_contact, snap, tap  # noqa: E402
+
+STRIP = 0.29          # narrowest source or drain strip, the width the netlists' ad and as assume
+PIN_PITCH = 0.40      # closest met1 pins in one line, 0.26 wide and 0.14 apart
+ISLAND_GAP = 0.3      # diffusion gap inside a row
+SLOT_GAP = 0.6        # between the later stages' islands
+ROW_GAP = 1.0         # between rows, and between the rows and the later stages
+X0 = 1.0              # devices from the left edge, and the right margin
+TRACK_PITCH = 0.6     # met2 tracks, 0.3 wide
+FIRST_TRACK = 0.9     # from a band's diffusion edge
+RAIL = (1.0, 2.0)     # supply rail from a band's deepest diffusion
+SPAN_GAP = 0.3        # between two nets on one track
+RAILS = {"n": "VSS", "p": "VDD"}
+OTHER = {"n": "p", "p": "n"}
+
+
+def snap_up(value):
+    return math.ceil(value / 0.005 - 1e-6) * 0.005
+
+
+class Device:
+    def __init__(self, words):
+        self.name = words[0]
+        self.drain, self.gate, self.source, self.body = words[1:5]
+        self.model = words[5]
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        if "nfet" in self.model:
+            self.band = "n"
+        elif "pfet" in self.model:
+            self.band = "p"
+        else:
+            raise SystemExit(f"{self.name}: {self.model} is not a MOS this script draws")
+        self.low_vt = self.model.endswith("_lvt")
+        self.width = float(params["W"])
+        self.length = float(params["L"])
+        self.fingers = int(params.get("nf", 1))
+        if abs(snap(self.width / self.fingers) * self.fingers - self.width) > 1e-6:
+            raise SystemExit(f"{self.name}: W={self.width:g} in {self.fingers} fingers is off the grid")
+        if self.body != RAILS[self.band]:
+            raise SystemExit(f"{self.name}: body on {self.body}, not {RAILS[self.band]}")
+
+    def __repr__(self):
+        return self.name
+
+
+class Schematic:
+    """A comparator's devices in the groups the drawing places, read from its netlist."""
+
+    def __init__(self, cell, path=None):
+        self.cell = cell
+        self.path = pathlib.Path(path) if path else ROOT / "cells" / f"{cell}.spice"
+        text = re.sub(r"\n\+", " ", self.path.read_text())
+        inside, self.ports, self.devices = False, None, []
+        for line in text.splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[:2] == [".subckt", cell]:
+                inside, self.ports = True, words[2:]
+            elif inside and words[0].lower() == ".ends":
+                break
+            elif inside and words[0][0] in "Xx":
+                self.devices.append(Device(words))
+            elif inside:
+                raise SystemExit(f"{self.path}: cannot read '{line.strip()}'")
+        if self.ports is None:
+            raise SystemExit(f"{self.path}: no .subckt {cell}")
+
+        def named(stem):
+            found = [device for device in self.devices if re.fullmatch(rf"{stem}_\d+", device.name)]
+            if not found:
+                raise SystemExit(f"{self.path}: no {stem}_* devices")
+            return sorted(found, key=lambda device: int(device.name.rsplit("_", 1)[1]))
+
+        self.pair = (named("X1"), named("X2"))
+        self.mirror = (named("X3"), named("X4"))
+        self.tail = named("XT")
+        if len(self.pair[0]) != len(self.pair[1]) or len(self.mirror[0]) != len(self.mirror[1]):
+            raise SystemExit(f"{self.path}: the pair's and the mirror's sides must have equal unit counts")
+        self.ramp, self.threshold = self.pair[0][0].gate, self.pair[1][0].gate
+        self.bias = self.tail[0].gate
+        self.first = (self.pair[0][0].drain, self.pair[1][0].drain)
+        grouped = {device.name for group in (*self.pair, *self.mirror, self.tail) for device in group}
+        self.copies = [device for device in self.devices if device.name not in grouped and device.gate == self.bias]
+        rest = [device for device in self.devices if device.name not in grouped and device.gate != self.bias]
+        outputs = [port for port in self.ports if port not in ("VDD", "VSS", "PD", self.bias, self.ramp,
+                                                                 self.threshold)]
+        if len(outputs) != 1:
+            raise SystemExit(f"{self.path}: ports {self.ports} leave no single output")
+        self.output = outputs[0]
+
+        # Stages follow the signal from the first stage's nodes: each device's place is the earliest stage of
+        # its nets. Power-down devices on no signal net come next, and the output inverter last.
+        level = {net: 0 for net in self.first}
+        for _ in rest:
+            for device in rest:
+                if device.gate in level and device.drain not in ("VDD", "VSS", self.output):
+                    level[device.drain] = min(level.get(device.drain, 99), level[device.gate] + 1)
+
+        def place(device):
+            nets = [level[net] for net in (device.drain, device.gate, device.source) if net in level]
+            if self.output in (device.drain, device.source):
+                return 999
+            return min(nets) if nets else 998
+        self.stages = sorted(rest, key=place)
+        self.pair_band = self.pair[0][0].band
+
+
+class Island:
+    """One diffusion: its strips' nets left to right and the gate of each finger between them."""
+
+    def __init__(self, device, dummy=False):
+        self.width = snap(device.width / device.fingers)
+        self.band, self.low_vt, self.dummy = device.band, device.low_vt, dummy
+        self.strips, self.gates = [], []     # gates as (net, length, device name)
+
+    def fits(self, device):
+        return (snap(device.width / device.fingers), device.band, device.low_vt) == \
+            (self.width, self.band, self.low_vt)
+
+    @staticmethod
+    def nets(device, flip):
+        return [device.drain if (index % 2 == 1) != flip else device.source for index in range(device.fingers + 1)]
+
+    def add(self, device, flip):
+        nets = self.nets(device, flip)
+        if self.strips and self.strips[-1] != nets[0]:
+            raise ValueError(device.name)
+        self.strips += nets[1:] if self.strips else nets
+        self.gates += [(device.gate, device.length, device.name)] * device.fingers
+
+
+def flips(device):
+    """Orientations a device may take; an even finger count keeps its sources outside."""
+    return [False, True] if device.fingers % 2 else [False]
+
+
+def chain(devices):
+    """Devices in order into as few islands as shared strips allow."""
+    islands = []
+    for index, device in enumerate(devices):
+        last = islands[-1] if islands else None
+        if last and last.fits(device):
+            flip = next((flip for flip in flips(device) if Island.nets(device, flip)[0] == last.strips[-1]), None)
+            if flip is not None:
+                last.add(device, flip)
+                continue
+        island = Island(device)
+        after = devices[index + 1] if index + 1 < len(devices) else None
+        ends = set()
+        if after is not None and island.fits(after):
+            ends = {Island.nets(after, flip)[0] for flip in flips(after)}
+        flip = next((flip for flip in flips(device) if Island.nets(device, flip)[-1] in ends), False)
+        island.add(device, flip)
+        islands.append(island)
+    return islands
+
+
+def dummy(device):
+    island = Island(device, dummy=True)
+    rail = RAILS[device.band]
+    island.strips = [rail, rail]
+    island.gates = [(rail, device.length, None)]
+    return island
+
+
+def pair_order(schematic):
+    """ABBA: the first half alternates from side A and the second half mirrors it, so both sides share one
+    centroid; an odd count a side only alternates."""
+    sides = [list(side) for side in schematic.pair]
+    count = len(sides[0])
+    pattern = [index % 2 for index in range(count)]
+    pattern = pattern + pattern[::-1] if count % 2 == 0 else [index % 2 for index in range(2 * count)]
+    return [sides[side].pop(0) for side in pattern]
+
+
+def mirror_order(schematic):
+    """Interdigitated with shared drains: A, then pairs BB, AA, ..., then the last single unit."""
+    diode, output = (list(side) for side in schematic.mirror)
+    order = [diode.pop(0)]
+    take = [output, diode]
+    turn = 0
+    while len(diode) + len(output) > 1:
+        side = take[turn % 2]
+        order += [side.pop(0), side.pop(0)]
+        turn += 1
+    order += diode + output
+    return order
+
+
+def row_width(islands, gap=ISLAND_GAP):
+    return sum(geometry(island, 0.0)[2] for island in islands) + gap * (len(islands) - 1)
+
+
+def geometry(island, x):
+    """Strip widths and positions: every pin in the bank-side line stays PIN_PITCH from the next."""
+    count = len(island.strips)
+    sides = []
+    for index in range(count):
+        near = [island.gates[gate][1] for gate in (index - 1, index) if 0 <= gate < len(island.gates)]
+        if index in (0, count - 1):
+            side = max(STRIP, PIN_PITCH + 0.06 + CUT / 2 - near[0] / 2)
+        else:
+            side = max(STRIP, 2 * PIN_PITCH - min(near))
+        sides.append(snap_up(side))
+    strips, gates, position = [], [], x
+    for index, side in enumerate(sides):
+        if index == 0:
+            cut = position + 0.06
+        elif index == count - 1:
+            cut = position + side - 0.06 - CUT
+        else:
+            cut = position + (side - CUT) / 2
+        strips.append(snap(cut))
+        position += side
+        if index < len(island.gates):
+            gates.append(snap(position))
+            position += island.gates[index][1]
+    return strips, gates, snap(position)
+
+
+class Layout:
+    def __init__(self, schematic, offset):
+        self.schematic = schematic
+        self.offset = offset
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell(schematic.cell)
+        self.top = Frame(self.cell)
+        self.stubs = []       # (x, net, band) into the track bank
+        self.far = []         # (x, band) straight across to the other band's rail
+        self.rows = {}        # row: [(device name or None for a dummy, x left, x right)]
+        self.depth = {}
+        for band in "np":
+            widths = [snap(device.width / device.fingers) for device in schematic.devices if device.band == band]
+            self.depth[band] = max(widths) if widths else 1.0
+
+    def rect(self, layer, x1, y1, x2, y2):
+        self.top.rect(layer, x1, y1, x2, y2)
+
+    # devices
+
+    def island(self, band, x, island, bar=False):
+        """Draw one island from x; strips go to the bank, or away to the band's own rail. Returns its right edge.
+
+        With bar set, a run of neighbouring gates on one net shares a poly bar on the bank side, contacted once.
+        A strip on that net under the bar is joined to it by a poly contact, as a diode.
+        """
+        frame, rail, width = self.frames[band], RAILS[band], island.width
+        strips, gates, right = geometry(island, x)
+        frame.rect("diff", x, -width, right, 0)
+        if island.low_vt:
+            frame.rect("lvtn", x - 0.18, -width - 0.18, right + 0.18, 0.18)
+
+        for cut, net in zip(strips, island.strips):
+            centre = cut + CUT / 2
+            low, high = frame.cuts("licon", cut, -width, 0)
+            if island.dummy or net == rail:
+                frame.rect("li", cut, -width - 0.51, cut + CUT, high + 0.08)
+                frame.pin(centre, -width - 0.335)
+                self.to_rail(band, centre, -width - 0.335)
+            else:
+                frame.rect("li", cut, low - 0.08, cut + CUT, 0.51)
+                frame.pin(centre, 0.335)
+                if net == RAILS[OTHER[band]]:
+                    self.far.append((centre, band))
+                else:
+                    self.stubs.append((centre, net, band))
+
+        for start, (net, length, _) in zip(gates, island.gates):
+            if island.dummy:
+                # gate contacted away from the bank, down to the rail
+                half = max(length, 0.27) / 2
+                centre = start + length / 2
+                frame.rect("poly", start, -width - 0.51, start + length, 0.13)
+                frame.rect("poly", centre - half, -width - 0.51, centre + half, -width - 0.16)
+                frame.rect("licon", centre - 0.085, -width - 0.42, centre + 0.085, -width - 0.25)
+                frame.rect("npc", centre - 0.185, -width - 0.52, centre + 0.185, -width - 0.15)
+                frame.rect("li", centre - 0.085, -width - 0.51, centre + 0.085, -width - 0.16)
+                frame.pin(centre, -width - 0.335)
+                self.to_rail(band, centre, -width - 0.335)
+            else:
+                frame.rect("poly", start, -width - 0.13, start + length, 0.16)
+
+        if island.dummy:
+            return right
+        runs = []
+        for index, (net, _, _) in enumerate(island.gates):
+            if bar and runs and island.gates[runs[-1][-1]][0] == net:
+                runs[-1].append(index)
+            else:
+                runs.append([index])
+        for run in runs:
+            net = island.gates[run[0]][0]
+            if net in RAILS.values():
+                raise SystemExit(f"{island.gates[run[0]][2]}: a gate on {net} is not drawn here")
+            diodes = []
+            if len(run) > 1:
+                first, last = run[0], run[-1]
+                frame.rect("poly", gates[first], 0.16, gates[last] + island.gates[last][1], 0.51)
+                diodes = [strips[index] for index in range(first + 1, last + 1) if island.strips[index] == net]
+            for cut in diodes:
+                centre = cut + CUT / 2
+                frame.rect("licon", centre - 0.085, 0.25, centre + 0.085, 0.42)
+                frame.rect("npc", centre - 0.185, 0.15, centre + 0.185, 0.52)
+            if not diodes:
+                middle = run[len(run) // 2]
+                length = island.gates[middle][1]
+                centre = gates[middle] + length / 2
+                gate_contact(frame, centre, length, 0)
+                frame.pin(centre, 0.335)
+                self.stubs.append((centre, net, band))
+        return right
+
+    def row(self, name, band, x, islands, bar=False, gap=ISLAND_GAP):
+        placed = []
+        for island in islands:
+            start = x
+            x = self.island(band, x, island, bar)
+            names = sorted({gate[2] for gate in island.gates}, key=[gate[2] for gate in island.gates].index)
+            placed.append((names if not island.dummy else None, start, x))
+            x += gap
+        self.rows[name] = placed
+        return x - gap
+
+    def to_rail(self, band, x, y):
+        frame = self.frames[band]
+        frame.rect("met1", x - PAD / 2, -self.rail(band)[0] - 0.01, x + PAD / 2, y + CUT / 2 + 0.06)
+
+    def rail(self, band):
+        return (self.depth[band] + RAIL[0], self.depth[band] + RAIL[1])
+
+    # placement
+
+    def place(self, nmos_y0, pmos_y0):
+        schematic = self.schematic
+        self.frames = {"n": Frame(self.cell, nmos_y0, 1), "p": Frame(self.cell, pmos_y0, -1)}
+        band = schematic.pair_band
+        other = OTHER[band]
+        tail = [*schematic.tail, *schematic.copies]
+        pair = pair_order(schematic)
+        mirror = mirror_order(schematic)
+        rows = {"tail": [dummy(tail[0]), *chain(tail), dummy(tail[0])],
+                "pair": [dummy(pair[0]), *chain(pair), dummy(pair[-1])],
+                "mirror": [dummy(mirror[0]), *chain(mirror), dummy(mirror[0])]}
+        widths = {name: row_width(islands) for name, islands in rows.items()}
+
+        # The pair band holds the tail row, its bias copies at the end next to the pair row, then the pair row.
+        # The mirror row ends over the pair row's end, so that the first stage's nodes stop short of the stages.
+        start = X0 + max(0.0, widths["mirror"] + self.offset - widths["tail"] - ROW_GAP - widths["pair"])
+        tail_end = self.row("tail", band, start, rows["tail"], bar=True)
+        pair_end = self.row("pair", band, tail_end + ROW_GAP, rows["pair"])
+        mirror_end = self.row("mirror", other, pair_end - widths["mirror"] - self.offset, rows["mirror"], bar=True)
+
+        # later stages, each island in an x slot of its own
+        x = max(pair_end, mirror_end) + ROW_GAP
+        placed = []
+        for island in self.stage_islands():
+            start = x
+            x = self.island(island.band, x, island) + SLOT_GAP
+            placed.append(([gate[2] for gate in island.gates], start, x - SLOT_GAP))
+        self.rows["stages"] = placed
+        self.devices_end = x - SLOT_GAP
+        self.width = snap(self.devices_end + X0)
+
+    def stage_islands(self):
+        islands = []
+        for device in self.schematic.stages:
+            last = islands[-1] if islands else None
+            if last and last.fits(device):
+                flip = next((flip for flip in flips(device) if Island.nets(device, flip)[0] == last.strips[-1]),
+                            None)
+                if flip is not None:
+                    last.add(device, flip)
+                    continue
+            island = Island(device)
+            island.add(device, False)
+            islands.append(island)
+        return islands
+
+    # track bank
+
+    def edges(self):
+        """The edge each port's track runs to: the nearer one to its pins."""
+        pins = {}
+        for net in self.schematic.ports:
+            xs = [x for x, name, _ in self.stubs if name == net]
+            if xs and net not in RAILS.values():
+                pins[net] = 0.0 if min(xs) < self.width - max(xs) else self.width
+        return pins
+
+    def spans(self):
+        spans = {}
+        for x, net, _ in self.stubs:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        spans = {net: (low - 0.16, high + 0.16) for net, (low, high) in spans.items()}
+        for net, edge in self.edges().items():
+            low, high = spans[net]
+            spans[net] = (min(low, edge), max(high, edge))
+        # the two inputs and the two first-stage nodes run alike
+        for alike in ((self.schematic.ramp, self.schematic.threshold), self.schematic.first):
+            low = min(spans[net][0] for net in alike)
+            high = max(spans[net][1] for net in alike)
+            for net in alike:
+                spans[net] = (low, high)
+        return spans
+
+    def assign(self):
+        """Tracks counted from the pair band's side, or None where stubs from the two bands would cross.
+
+        A stub from the pair band must end nearer that band than any stub of another net that comes from
+        the other band within PIN_PITCH of it; the nets then pack onto tracks, left edge first.
+        """
+        band = self.schematic.pair_band
+        near = {net: [x for x, name, side in self.stubs if name == net and side == band] for net in self.spans_}
+        far = {net: [x for x, name, side in self.stubs if name == net and side != band] for net in self.spans_}
+        for x, side in self.far:
+            if any(abs(x - stub) < PIN_PITCH - 1e-6 for stub, _, stub_side in self.stubs if stub_side != side):
+                return None
+        after = {net: set() for net in self.spans_}
+        for net, xs in near.items():
+            for other, others in far.items():
+                if other != net and any(abs(a - b) < PIN_PITCH - 1e-6 for a in xs for b in others):
+                    after[other].add(net)
+
+        schematic = self.schematic
+        first = [schematic.ramp, schematic.threshold]
+        rest = sorted(set(self.spans_) - set(first),
+                      key=lambda net: (-len(near[net]) / (len(near[net]) + len(far[net])), self.spans_[net][0], net))
+        a, x = schematic.first
+        rest.remove(x)
+        rest.insert(rest.index(a) + 1, x)
+        order = first + rest
+
+        track, used = {}, {}
+        while len(track) < len(order):
+            ready = [net for net in order if net not in track and all(before in track for before in after[net])]
+            if not ready:
+                return None
+            net = ready[0]
+            low, high = self.spans_[net]
+            index = max([track[before] + 1 for before in after[net]], default=0)
+            while any(not (high + SPAN_GAP <= a or b + SPAN_GAP <= low) for a, b in used.get(index, [])):
+                index += 1
+            used.setdefault(index, []).append((low, high))
+            track[net] = index
+        return track
+
+    def tracks(self, nmos_y0, count, track):
+        """met2 tracks, the stubs onto them with their vias, and the stubs across to the far rails."""
+        band = self.schematic.pair_band
+        self.track_y = {}
+        for net, index in track.items():
+            bottom = index if band == "n" else count - 1 - index
+            self.track_y[net] = nmos_y0 + FIRST_TRACK + TRACK_PITCH * bottom
+        for net, (low, high) in self.spans_.items():
+            y = self.track_y[net]
+            self.rect("met2", low, y - 0.15, high, y + 0.15)
+        vias = {}
+        for x, net, side in self.stubs:
+            frame = self.frames[side]
+            y = self.track_y[net]
+            ya, yb = sorted((frame.y(0.19), y + 0.16 * frame.sy))
+            self.rect("met1", x - PAD / 2, ya, x + PAD / 2, yb)
+            vias.setdefault(net, []).append(x)
+
+        # Stubs of one net from the two bands can meet the track a little apart: they are bridged, and share a via
+        # where two would stand too close.
+        for net, xs in vias.items():
+            y = self.track_y[net]
+            last = None
+            for x in sorted(xs):
+                if last is not None and x - last < PIN_PITCH - 1e-6:
+                    self.rect("met1", last - PAD / 2, y - 0.16, x + PAD / 2, y + 0.16)
+                    if x - last < 0.32:
+                        continue
+                self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+                last = x
+        for x, side in self.far:
+            frame, other = self.frames[side], self.frames[OTHER[side]]
+            ya, yb = sorted((frame.y(0.19), other.y(-self.rail(OTHER[side])[0] - 0.5)))
+            self.rect("met1", x - PAD / 2, ya, x + PAD / 2, yb)
+        self.check_stubs()
+
+    def check_stubs(self):
+        """Stubs from the two bands that share x must not share y; the assignment keeps them apart."""
+        spans = []
+        for x, net, side in self.stubs:
+            frame = self.frames[side]
+            spans.append((x, *sorted((frame.y(0.19), self.track_y[net] + 0.16 * frame.sy)), net))
+        for x, side in self.far:
+            frame, other = self.frames[side], self.frames[OTHER[side]]
+            spans.append((x, *sorted((frame.y(0.19), other.y(-self.rail(OTHER[side])[0]))), RAILS[OTHER[side]]))
+        spans.sort()
+        for index, (x, ya, yb, net) in enumerate(spans):
+            for other in spans[index + 1:]:
+                if other[0] - x >= PAD + 0.14 - 1e-6:
+                    break
+                if other[3] != net and other[1] < yb + 0.14 and ya < other[2] + 0.14:
+                    raise SystemExit(f"stubs of {net} and {other[3]} meet at x = {x:.3f}")
+
+    # wells, implants, taps and rails
+
+    def finish(self):
+        end = self.devices_end
+        for band in "np":
+            frame, depth = self.frames[band], self.depth[band]
+            rail = self.rail(band)
+            implant = "nsdm" if band == "n" else "psdm"
+            frame.rect(implant, X0 - 0.125, -depth - 0.125, end + 0.125, 0.125)
+            tap(frame, X0, end, -(rail[0] + rail[1]) / 2, band == "n")
+            frame.rect("met1", 0, -rail[1], self.width, -rail[0])
+            frame.label("met1", RAILS[band], 0.5, -(rail[0] + rail[1]) / 2)
+        self.frames["p"].rect("nwell", X0 - 0.6, -self.rail("p")[1], end + 0.6, 0.6)
+        for net, edge in self.edges().items():
+            self.top.label("met2", net, 0.3 if edge == 0 else self.width - 0.3, self.track_y[net])
+        self.height = self.frames["p"].y(-self.rail("p")[1])
+
+
+def build(cell, path, netlist=None):
+    schematic = Schematic(cell, netlist)
+
+    # The bank's height follows from its track count; trial passes find the mirror's shift and the count.
+    for step in range(200):
+        offset = snap(0.05 * step)
+        trial = Layout(schematic, offset)
+        trial.place(100.0, 200.0)
+        trial.spans_ = trial.spans()
+        track = trial.assign()
+        if track is not None:
+            break
+    else:
+        raise SystemExit(f"{cell}: no shift of the mirror row keeps its stubs clear of the pair's")
+    count = max(track.values()) + 1
+
+    layout = Layout(schematic, offset)
+    nmos_y0 = layout.depth["n"] + RAIL[1]
+    pmos_y0 = snap(nmos_y0 + 2 * FIRST_TRACK + TRACK_PITCH * (count - 1))
+    layout.place(nmos_y0, pmos_y0)
+    layout.spans_ = layout.spans()
+    layout.tracks(nmos_y0, count, track)
+    layout.track_count = count
+    layout.finish()
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.library.write_gds(str(path))
+    return layout
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Draw a redramp comparator from its netlist.")
+    parser.add_argument("cell")
+    parser.add_argument("gds")
+    parser.add_argument("--netlist", help="the cell's netlist, cells/CELL.spice by default")
+    options = parser.parse_args(arguments)
+    layout = build(options.cell, options.gds, options.netlist)
+    print(f"{options.cell}: {layout.width:.2f} x {layout.height:.2f} um, {layout.width * layout.height:.0f} um2, "
+          f"{layout.track_count} tracks, mirror row shifted {layout.offset:.2f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
