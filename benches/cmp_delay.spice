@@ -157,14 +157,16 @@ let offset_l_mv = (trip_l - $vl0)*1e3
 echo "offset_l_mv = $&offset_l_mv"
 
 * tail headroom with each input held at its trip point; tail_margin is VDS less Vdsat
+* A tail unit is a copy of its bias diode at the same VGS, so the diode's Vdsat stands for the unit's:
+* an extracted comparator's devices are renumbered and cannot be probed by name.
 alter Vin_h dc = $trip_h
 alter Vin_l dc = $trip_l
 op
 let tail_vds_h_mv = v(xstatic_h.tail)*1e3
-let tail_vdsat_h_mv = @m.xstatic_h.xt_0.msky130_fd_pr__nfet_01v8[vdsat]*1e3
+let tail_vdsat_h_mv = @m.xdiode_n2.msky130_fd_pr__nfet_01v8[vdsat]*1e3
 let tail_margin_h_mv = tail_vds_h_mv - tail_vdsat_h_mv
 let tail_vds_l_mv = (v(vdd) - v(xstatic_l.tail))*1e3
-let tail_vdsat_l_mv = abs(@m.xstatic_l.xt_0.msky130_fd_pr__pfet_01v8[vdsat])*1e3
+let tail_vdsat_l_mv = abs(@m.xdiode_p2.msky130_fd_pr__pfet_01v8[vdsat])*1e3
 let tail_margin_l_mv = tail_vds_l_mv - tail_vdsat_l_mv
 echo "tail_vds_h_mv = $&tail_vds_h_mv"
 echo "tail_vdsat_h_mv = $&tail_vdsat_h_mv"

@@ -26,6 +26,7 @@ RAIL = (1.0, 2.0)     # supply rail from a band's deepest diffusion
 SPAN_GAP = 0.3        # between two nets on one track
 RAILS = {"n": "VSS", "p": "VDD"}
 OTHER = {"n": "p", "p": "n"}
+SHIELDS = ("shield below", "shield above")   # the pair band's rail either side of the inputs' tracks
 
 
 def snap_up(value):
@@ -95,8 +96,7 @@ class Schematic:
         self.bias = self.tail[0].gate
         self.first = (self.pair[0][0].drain, self.pair[1][0].drain)
         grouped = {device.name for group in (*self.pair, *self.mirror, self.tail) for device in group}
-        self.copies = [device for device in self.devices if device.name not in grouped and device.gate == self.bias]
-        rest = [device for device in self.devices if device.name not in grouped and device.gate != self.bias]
+        rest = [device for device in self.devices if device.name not in grouped]
         outputs = [port for port in self.ports if port not in ("VDD", "VSS", "PD", self.bias, self.ramp,
                                                                  self.threshold)]
         if len(outputs) != 1:
@@ -117,6 +117,7 @@ class Schematic:
                 return 999
             return min(nets) if nets else 998
         self.stages = sorted(rest, key=place)
+        self.signals = set(level) | {self.output}
         self.pair_band = self.pair[0][0].band
 
 
@@ -243,6 +244,8 @@ class Layout:
         self.stubs = []       # (x, net, band) into the track bank
         self.far = []         # (x, band) straight across to the other band's rail
         self.rows = {}        # row: [(device name or None for a dummy, x left, x right)]
+        self.fingers = {}     # row: [(gate centre x, gate net, device name or None for a dummy)]
+        self.drawn = []
         self.depth = {}
         for band in "np":
             widths = [snap(device.width / device.fingers) for device in schematic.devices if device.band == band]
@@ -280,7 +283,8 @@ class Layout:
                 else:
                     self.stubs.append((centre, net, band))
 
-        for start, (net, length, _) in zip(gates, island.gates):
+        for start, (net, length, name) in zip(gates, island.gates):
+            self.drawn.append((snap(start + length / 2), net, name))
             if island.dummy:
                 # gate contacted away from the bank, down to the rail
                 half = max(length, 0.27) / 2
@@ -327,6 +331,7 @@ class Layout:
 
     def row(self, name, band, x, islands, bar=False, gap=ISLAND_GAP):
         placed = []
+        first = len(self.drawn)
         for island in islands:
             start = x
             x = self.island(band, x, island, bar)
@@ -334,6 +339,7 @@ class Layout:
             placed.append((names if not island.dummy else None, start, x))
             x += gap
         self.rows[name] = placed
+        self.fingers[name] = self.drawn[first:]
         return x - gap
 
     def to_rail(self, band, x, y):
@@ -350,7 +356,7 @@ class Layout:
         self.frames = {"n": Frame(self.cell, nmos_y0, 1), "p": Frame(self.cell, pmos_y0, -1)}
         band = schematic.pair_band
         other = OTHER[band]
-        tail = [*schematic.tail, *schematic.copies]
+        tail = schematic.tail
         pair = pair_order(schematic)
         mirror = mirror_order(schematic)
         rows = {"tail": [dummy(tail[0]), *chain(tail), dummy(tail[0])],
@@ -358,7 +364,7 @@ class Layout:
                 "mirror": [dummy(mirror[0]), *chain(mirror), dummy(mirror[0])]}
         widths = {name: row_width(islands) for name, islands in rows.items()}
 
-        # The pair band holds the tail row, its bias copies at the end next to the pair row, then the pair row.
+        # The pair band holds the tail row, then the pair row.
         # The mirror row ends over the pair row's end, so that the first stage's nodes stop short of the stages.
         start = X0 + max(0.0, widths["mirror"] + self.offset - widths["tail"] - ROW_GAP - widths["pair"])
         tail_end = self.row("tail", band, start, rows["tail"], bar=True)
@@ -417,7 +423,16 @@ class Layout:
             high = max(spans[net][1] for net in alike)
             for net in alike:
                 spans[net] = (low, high)
+
+        # The shields run past the inputs' tracks out to the margin, where each drops to the rail.
+        low, high = spans[self.schematic.ramp]
+        drop = self.drop_x()
+        for shield in SHIELDS:
+            spans[shield] = (min(low - 0.3, drop - 0.2), max(high + 0.3, drop + 0.2))
         return spans
+
+    def drop_x(self):
+        return X0 / 2 if self.edges()[self.schematic.ramp] == 0 else self.width - X0 / 2
 
     def assign(self):
         """Tracks counted from the pair band's side, or None where stubs from the two bands would cross.
@@ -438,26 +453,37 @@ class Layout:
                     after[other].add(net)
 
         schematic = self.schematic
-        first = [schematic.ramp, schematic.threshold]
-        rest = sorted(set(self.spans_) - set(first),
+        inputs = [SHIELDS[0], schematic.ramp, schematic.threshold, SHIELDS[1]]
+        rest = sorted(set(self.spans_) - set(inputs),
                       key=lambda net: (-len(near[net]) / (len(near[net]) + len(far[net])), self.spans_[net][0], net))
         a, x = schematic.first
         rest.remove(x)
         rest.insert(rest.index(a) + 1, x)
-        order = first + rest
+        units = [inputs] + [[net] for net in rest]
 
+        # Two signal nets never run on neighbouring tracks: the coupling from one stage's node to the next
+        # is multiplied by the stage's gain.
+        def clashes(index, low, high, signal):
+            near = [(index, False)] + ([(index - 1, True), (index + 1, True)] if signal else [])
+            return any(not (high + SPAN_GAP <= a or b + SPAN_GAP <= low) and (not beside or other in schematic.signals)
+                       for at, beside in near for a, b, other in used.get(at, []))
+
+        # the inputs and their shields take neighbouring tracks as one unit
         track, used = {}, {}
-        while len(track) < len(order):
-            ready = [net for net in order if net not in track and all(before in track for before in after[net])]
+        while len(track) < len(self.spans_):
+            waits = [{before for net in unit for before in after[net]} - set(unit) for unit in units]
+            ready = [unit for unit, wait in zip(units, waits) if unit[0] not in track and wait <= set(track)]
             if not ready:
                 return None
-            net = ready[0]
-            low, high = self.spans_[net]
-            index = max([track[before] + 1 for before in after[net]], default=0)
-            while any(not (high + SPAN_GAP <= a or b + SPAN_GAP <= low) for a, b in used.get(index, [])):
+            unit = ready[0]
+            wait = waits[units.index(unit)]
+            index = max([track[before] + 1 for before in wait], default=0)
+            while any(clashes(index + step, *self.spans_[net], net in schematic.signals)
+                      for step, net in enumerate(unit)):
                 index += 1
-            used.setdefault(index, []).append((low, high))
-            track[net] = index
+            for step, net in enumerate(unit):
+                used.setdefault(index + step, []).append((*self.spans_[net], net))
+                track[net] = index + step
         return track
 
     def tracks(self, nmos_y0, count, track):
@@ -473,8 +499,7 @@ class Layout:
         vias = {}
         for x, net, side in self.stubs:
             frame = self.frames[side]
-            y = self.track_y[net]
-            ya, yb = sorted((frame.y(0.19), y + 0.16 * frame.sy))
+            ya, yb = sorted((frame.y(0.19), self.reach(net, side) + 0.16 * frame.sy))
             self.rect("met1", x - PAD / 2, ya, x + PAD / 2, yb)
             vias.setdefault(net, []).append(x)
 
@@ -494,14 +519,34 @@ class Layout:
             frame, other = self.frames[side], self.frames[OTHER[side]]
             ya, yb = sorted((frame.y(0.19), other.y(-self.rail(OTHER[side])[0] - 0.5)))
             self.rect("met1", x - PAD / 2, ya, x + PAD / 2, yb)
+        for shield in SHIELDS:
+            x, y = self.drop_x(), self.track_y[shield]
+            self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            low, high = self.drop(y)
+            self.rect("met1", x - PAD / 2, low, x + PAD / 2, high)
         self.check_stubs()
+
+    def reach(self, net, side):
+        """Where a stub ends: its own track, but an input's stubs run on past the other input's track, so that
+        both inputs cross each other's track equally often."""
+        inputs = (self.schematic.ramp, self.schematic.threshold)
+        if net not in inputs:
+            return self.track_y[net]
+        frame = self.frames[side]
+        return max((self.track_y[name] for name in inputs), key=lambda y: (y - frame.y0) * frame.sy)
+
+    def drop(self, y):
+        frame = self.frames[self.schematic.pair_band]
+        return sorted((frame.y(-self.rail(self.schematic.pair_band)[0] - 0.01), y + 0.16 * frame.sy))
 
     def check_stubs(self):
         """Stubs from the two bands that share x must not share y; the assignment keeps them apart."""
         spans = []
         for x, net, side in self.stubs:
             frame = self.frames[side]
-            spans.append((x, *sorted((frame.y(0.19), self.track_y[net] + 0.16 * frame.sy)), net))
+            spans.append((x, *sorted((frame.y(0.19), self.reach(net, side) + 0.16 * frame.sy)), net))
+        for shield in SHIELDS:
+            spans.append((self.drop_x(), *self.drop(self.track_y[shield]), RAILS[self.schematic.pair_band]))
         for x, side in self.far:
             frame, other = self.frames[side], self.frames[OTHER[side]]
             spans.append((x, *sorted((frame.y(0.19), other.y(-self.rail(OTHER[side])[0]))), RAILS[OTHER[side]]))
