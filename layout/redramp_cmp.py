@@ -428,7 +428,7 @@ class Layout:
         low, high = spans[self.schematic.ramp]
         drop = self.drop_x()
         for shield in SHIELDS:
-            spans[shield] = (min(low - 0.3, drop - 0.2), max(high + 0.3, drop + 0.2))
+            spans[shield] = (max(min(low - 0.3, drop - 0.2), 0.2), min(max(high + 0.3, drop + 0.2), self.width - 0.2))
         return spans
 
     def drop_x(self):
