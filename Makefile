@@ -110,6 +110,8 @@ gds:
 	python3 layout/redramp_cmp.py redramp_cmp_l build/gds/redramp_cmp_l.gds
 	python3 layout/redramp_cmp.py redramp_cmp_h_4m build/gds/redramp_cmp_h_4m.gds
 	python3 layout/redramp_cmp.py redramp_cmp_l_4m build/gds/redramp_cmp_l_4m.gds
+	python3 layout/redramp_cmp.py redramp_cmp_h_1m build/gds/redramp_cmp_h_1m.gds
+	python3 layout/redramp_cmp.py redramp_cmp_l_1m build/gds/redramp_cmp_l_1m.gds
 
 clean:
 	rm -rf build
