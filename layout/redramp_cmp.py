@@ -2,6 +2,7 @@
 """Draws a redramp comparator in SKY130 from its netlist: pair, tail and mirror rows, the later stages beside them."""
 
 import argparse
+import itertools
 import math
 import pathlib
 import re
@@ -24,6 +25,7 @@ TRACK_PITCH = 0.6     # met2 tracks, 0.3 wide
 FIRST_TRACK = 0.9     # from a band's diffusion edge
 RAIL = (1.0, 2.0)     # supply rail from a band's deepest diffusion
 SPAN_GAP = 0.3        # between two nets on one track
+JOG_PITCH = 0.5       # met1 jogs between the banks, so that tracks ending and starting at neighbouring jogs clear
 RAILS = {"n": "VSS", "p": "VDD"}
 OTHER = {"n": "p", "p": "n"}
 SHIELDS = ("shield below", "shield above")   # the pair band's rail either side of the inputs' tracks
@@ -233,16 +235,38 @@ def geometry(island, x):
             position += island.gates[index][1]
     return strips, gates, snap(position)
 
+class Region:
+    """Rows sharing one track bank: their frames, the stubs into the bank and the stubs straight across it."""
+
+    def __init__(self, frames):
+        self.frames = frames
+        self.stubs = []       # (x, net, band) into the track bank
+        self.far = []         # (x, band) straight across to the other band's rail
+        self.spans, self.track, self.track_y = {}, {}, {}
+
+
+def lifted(cell, y0, sy, lift):
+    frame = Frame(cell, y0, sy)
+    frame.lift = lift
+    return frame
+
+
+def joined_nets(schematic):
+    """Nets of both the first stage's rows and the later stages."""
+    first = {net for group in (*schematic.pair, *schematic.mirror, schematic.tail) for device in group
+             for net in (device.drain, device.gate, device.source)}
+    later = {net for device in schematic.stages for net in (device.drain, device.gate, device.source)}
+    return sorted((first & later) - set(RAILS.values()))
+
 
 class Layout:
-    def __init__(self, schematic, offset):
+    def __init__(self, schematic, offset, cluster_offset=0.0, joined=None):
         self.schematic = schematic
         self.offset = offset
+        self.cluster_offset = cluster_offset
         self.library = gdstk.Library(unit=1e-6, precision=1e-9)
         self.cell = self.library.new_cell(schematic.cell)
         self.top = Frame(self.cell)
-        self.stubs = []       # (x, net, band) into the track bank
-        self.far = []         # (x, band) straight across to the other band's rail
         self.rows = {}        # row: [(device name or None for a dummy, x left, x right)]
         self.fingers = {}     # row: [(gate centre x, gate net, device name or None for a dummy)]
         self.drawn = []
@@ -250,19 +274,25 @@ class Layout:
         for band in "np":
             widths = [snap(device.width / device.fingers) for device in schematic.devices if device.band == band]
             self.depth[band] = max(widths) if widths else 1.0
+        first = {net for group in (*schematic.pair, *schematic.mirror, schematic.tail) for device in group
+                 for net in (device.drain, device.gate, device.source)}
+        later = {net for device in schematic.stages for net in (device.drain, device.gate, device.source)}
+        self.first_nets = first - set(RAILS.values())
+        self.joined = list(joined) if joined is not None else joined_nets(schematic)
 
     def rect(self, layer, x1, y1, x2, y2):
         self.top.rect(layer, x1, y1, x2, y2)
 
     # devices
 
-    def island(self, band, x, island, bar=False):
+    def island(self, band, x, island, bar=False, region=None):
         """Draw one island from x; strips go to the bank, or away to the band's own rail. Returns its right edge.
 
         With bar set, a run of neighbouring gates on one net shares a poly bar on the bank side, contacted once.
         A strip on that net under the bar is joined to it by a poly contact, as a diode.
         """
-        frame, rail, width = self.frames[band], RAILS[band], island.width
+        region = region or self.main
+        frame, rail, width = region.frames[band], RAILS[band], island.width
         strips, gates, right = geometry(island, x)
         frame.rect("diff", x, -width, right, 0)
         if island.low_vt:
@@ -274,14 +304,14 @@ class Layout:
             if island.dummy or net == rail:
                 frame.rect("li", cut, -width - 0.51, cut + CUT, high + 0.08)
                 frame.pin(centre, -width - 0.335)
-                self.to_rail(band, centre, -width - 0.335)
+                self.to_rail(frame, band, centre, -width - 0.335)
             else:
                 frame.rect("li", cut, low - 0.08, cut + CUT, 0.51)
                 frame.pin(centre, 0.335)
                 if net == RAILS[OTHER[band]]:
-                    self.far.append((centre, band))
+                    region.far.append((centre, band))
                 else:
-                    self.stubs.append((centre, net, band))
+                    region.stubs.append((centre, net, band))
 
         for start, (net, length, name) in zip(gates, island.gates):
             self.drawn.append((snap(start + length / 2), net, name))
@@ -295,7 +325,7 @@ class Layout:
                 frame.rect("npc", centre - 0.185, -width - 0.52, centre + 0.185, -width - 0.15)
                 frame.rect("li", centre - 0.085, -width - 0.51, centre + 0.085, -width - 0.16)
                 frame.pin(centre, -width - 0.335)
-                self.to_rail(band, centre, -width - 0.335)
+                self.to_rail(frame, band, centre, -width - 0.335)
             else:
                 frame.rect("poly", start, -width - 0.13, start + length, 0.16)
 
@@ -326,15 +356,15 @@ class Layout:
                 centre = gates[middle] + length / 2
                 gate_contact(frame, centre, length, 0)
                 frame.pin(centre, 0.335)
-                self.stubs.append((centre, net, band))
+                region.stubs.append((centre, net, band))
         return right
 
-    def row(self, name, band, x, islands, bar=False, gap=ISLAND_GAP):
+    def row(self, name, band, x, islands, bar=False, gap=ISLAND_GAP, region=None):
         placed = []
         first = len(self.drawn)
         for island in islands:
             start = x
-            x = self.island(band, x, island, bar)
+            x = self.island(band, x, island, bar, region)
             names = sorted({gate[2] for gate in island.gates}, key=[gate[2] for gate in island.gates].index)
             placed.append((names if not island.dummy else None, start, x))
             x += gap
@@ -342,18 +372,20 @@ class Layout:
         self.fingers[name] = self.drawn[first:]
         return x - gap
 
-    def to_rail(self, band, x, y):
-        frame = self.frames[band]
-        frame.rect("met1", x - PAD / 2, -self.rail(band)[0] - 0.01, x + PAD / 2, y + CUT / 2 + 0.06)
+    def to_rail(self, frame, band, x, y):
+        frame.rect("met1", x - PAD / 2, -self.rail(band, frame)[0] - 0.01, x + PAD / 2, y + CUT / 2 + 0.06)
 
-    def rail(self, band):
-        return (self.depth[band] + RAIL[0], self.depth[band] + RAIL[1])
+    def rail(self, band, frame=None):
+        lift = frame.lift if frame is not None else 0.0
+        return (self.depth[band] + RAIL[0] + lift, self.depth[band] + RAIL[1] + lift)
 
     # placement
 
-    def place(self, nmos_y0, pmos_y0):
+    def place(self, nmos_y0, pmos_y0, lift=0.0):
         schematic = self.schematic
-        self.frames = {"n": Frame(self.cell, nmos_y0, 1), "p": Frame(self.cell, pmos_y0, -1)}
+        self.frames = {"n": lifted(self.cell, nmos_y0, 1, 0.0), "p": lifted(self.cell, pmos_y0, -1, 0.0)}
+        self.main = Region(self.frames)
+        self.stubs, self.far = self.main.stubs, self.main.far
         band = schematic.pair_band
         other = OTHER[band]
         tail = schematic.tail
@@ -370,21 +402,39 @@ class Layout:
         tail_end = self.row("tail", band, start, rows["tail"], bar=True)
         pair_end = self.row("pair", band, tail_end + ROW_GAP, rows["pair"])
         mirror_end = self.row("mirror", other, pair_end - widths["mirror"] - self.offset, rows["mirror"], bar=True)
+        self.first_end = max(pair_end, mirror_end)
 
-        # later stages, each island in an x slot of its own
-        x = max(pair_end, mirror_end) + ROW_GAP
-        placed = []
-        for island in self.stage_islands():
-            start = x
-            x = self.island(island.band, x, island) + SLOT_GAP
-            placed.append(([gate[2] for gate in island.gates], start, x - SLOT_GAP))
-        self.rows["stages"] = placed
-        self.devices_end = x - SLOT_GAP
+        # The nets of both groups change banks on a short met1 jog each, in the gap between them.
+        self.jog_x = {net: snap(self.first_end + ROW_GAP / 2 + JOG_PITCH * index)
+                      for index, net in enumerate(self.joined)}
+        x = snap(self.first_end + ROW_GAP + JOG_PITCH * len(self.joined))
+
+        # The later stages form one cluster with a bank of its own, lifted off the bands' rails towards each
+        # other, so that their nodes see short stubs and none of the first stage's tracks.
+        frames = {"n": lifted(self.cell, nmos_y0 + lift, 1, lift), "p": lifted(self.cell, pmos_y0 - lift, -1, lift)}
+        self.cluster = Region(frames)
+        self.cluster_start = x
+        ends = []
+        for side in "np":
+            start = x + (self.cluster_offset if side == "p" else 0.0)
+            placed = []
+            for island in self.stage_islands(side):
+                left = start
+                start = self.island(side, start, island, region=self.cluster) + SLOT_GAP
+                placed.append(([gate[2] for gate in island.gates], left, start - SLOT_GAP))
+            self.rows[f"stages {side}"] = placed
+            ends.append(start - SLOT_GAP)
+        self.devices_end = max(ends)
         self.width = snap(self.devices_end + X0)
 
-    def stage_islands(self):
+    def stage_islands(self, band):
+        """The band's later-stage devices in signal order, those with a strip on the other band's rail first,
+        that strip outermost, so that its stub across the bank passes no device of the other band."""
+        devices = [device for device in self.schematic.stages if device.band == band]
+        across = RAILS[OTHER[band]]
+        devices.sort(key=lambda device: across not in (device.drain, device.source))
         islands = []
-        for device in self.schematic.stages:
+        for device in devices:
             last = islands[-1] if islands else None
             if last and last.fits(device):
                 flip = next((flip for flip in flips(device) if Island.nets(device, flip)[0] == last.strips[-1]),
@@ -393,19 +443,23 @@ class Layout:
                     last.add(device, flip)
                     continue
             island = Island(device)
-            island.add(device, False)
+            flip = next((flip for flip in flips(device) if Island.nets(device, flip)[0] == across), False)
+            island.add(device, flip)
             islands.append(island)
         return islands
 
-    # track bank
+    # track banks
 
     def edges(self):
-        """The edge each port's track runs to: the nearer one to its pins."""
+        """The edge each port's track runs to: the first stage's ports to the left, the later stages' to the right."""
         pins = {}
         for net in self.schematic.ports:
-            xs = [x for x, name, _ in self.stubs if name == net]
-            if xs and net not in RAILS.values():
-                pins[net] = 0.0 if min(xs) < self.width - max(xs) else self.width
+            if net in RAILS.values():
+                continue
+            if net in self.first_nets:
+                pins[net] = 0.0
+            elif any(name == net for _, name, _ in self.cluster.stubs):
+                pins[net] = self.width
         return pins
 
     def spans(self):
@@ -415,14 +469,18 @@ class Layout:
             spans[net] = (min(low, x), max(high, x))
         spans = {net: (low - 0.16, high + 0.16) for net, (low, high) in spans.items()}
         for net, edge in self.edges().items():
-            low, high = spans[net]
-            spans[net] = (min(low, edge), max(high, edge))
-        # the two inputs and the two first-stage nodes run alike
-        for alike in ((self.schematic.ramp, self.schematic.threshold), self.schematic.first):
-            low = min(spans[net][0] for net in alike)
-            high = max(spans[net][1] for net in alike)
-            for net in alike:
-                spans[net] = (low, high)
+            if net in spans:
+                low, high = spans[net]
+                spans[net] = (min(low, edge), max(high, edge))
+        for net, x in self.jog_x.items():
+            low, high = spans.get(net, (x - 0.16, x + 0.16))
+            spans[net] = (min(low, x - 0.16), max(high, x + 0.16))
+        # the two inputs run alike
+        alike = (self.schematic.ramp, self.schematic.threshold)
+        low = min(spans[net][0] for net in alike)
+        high = max(spans[net][1] for net in alike)
+        for net in alike:
+            spans[net] = (low, high)
 
         # The shields run past the inputs' tracks out to the margin, where each drops to the rail.
         low, high = spans[self.schematic.ramp]
@@ -431,46 +489,53 @@ class Layout:
             spans[shield] = (max(min(low - 0.3, drop - 0.2), 0.2), min(max(high + 0.3, drop + 0.2), self.width - 0.2))
         return spans
 
+    def cluster_spans(self):
+        spans = {}
+        for x, net, _ in self.cluster.stubs:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        spans = {net: (low - 0.16, high + 0.16) for net, (low, high) in spans.items()}
+        for net, edge in self.edges().items():
+            if net in spans and net not in self.first_nets:
+                spans[net] = (spans[net][0], edge)
+        for net, x in self.jog_x.items():
+            spans[net] = (min(spans[net][0], x - 0.16), spans[net][1])
+        return spans
+
     def drop_x(self):
         return X0 / 2 if self.edges()[self.schematic.ramp] == 0 else self.width - X0 / 2
 
-    def assign(self):
-        """Tracks counted from the pair band's side, or None where stubs from the two bands would cross.
-
-        A stub from the pair band must end nearer that band than any stub of another net that comes from
-        the other band within PIN_PITCH of it; the nets then pack onto tracks, left edge first.
-        """
-        band = self.schematic.pair_band
-        near = {net: [x for x, name, side in self.stubs if name == net and side == band] for net in self.spans_}
-        far = {net: [x for x, name, side in self.stubs if name == net and side != band] for net in self.spans_}
-        for x, side in self.far:
-            if any(abs(x - stub) < PIN_PITCH - 1e-6 for stub, _, stub_side in self.stubs if stub_side != side):
-                return None
-        after = {net: set() for net in self.spans_}
+    @staticmethod
+    def orders(region, band):
+        """Which nets' tracks must lie nearer the given band than which: a stub from that band must end before
+        any stub of another net that comes from the other band within PIN_PITCH of it."""
+        near = {net: [x for x, name, side in region.stubs if name == net and side == band] for net in region.spans}
+        far = {net: [x for x, name, side in region.stubs if name == net and side != band] for net in region.spans}
+        for x, side in region.far:
+            if any(abs(x - stub) < PIN_PITCH - 1e-6 for stub, _, stub_side in region.stubs if stub_side != side):
+                return None, near, far
+        after = {net: set() for net in region.spans}
         for net, xs in near.items():
             for other, others in far.items():
                 if other != net and any(abs(a - b) < PIN_PITCH - 1e-6 for a in xs for b in others):
                     after[other].add(net)
+        return after, near, far
 
-        schematic = self.schematic
-        inputs = [SHIELDS[0], schematic.ramp, schematic.threshold, SHIELDS[1]]
-        rest = sorted(set(self.spans_) - set(inputs),
-                      key=lambda net: (-len(near[net]) / (len(near[net]) + len(far[net])), self.spans_[net][0], net))
-        a, x = schematic.first
-        rest.remove(x)
-        rest.insert(rest.index(a) + 1, x)
-        units = [inputs] + [[net] for net in rest]
+    def pack(self, region, units, after):
+        """Tracks for the units in order, each as soon as the tracks it waits for are placed.
 
-        # Two signal nets never run on neighbouring tracks: the coupling from one stage's node to the next
-        # is multiplied by the stage's gain.
+        Two signal nets never run on neighbouring tracks: the coupling from one stage's node to the next
+        is multiplied by the stage's gain.
+        """
+        signals = self.schematic.signals
+
         def clashes(index, low, high, signal):
             near = [(index, False)] + ([(index - 1, True), (index + 1, True)] if signal else [])
-            return any(not (high + SPAN_GAP <= a or b + SPAN_GAP <= low) and (not beside or other in schematic.signals)
+            return any(not (high + SPAN_GAP <= a or b + SPAN_GAP <= low) and (not beside or other in signals)
                        for at, beside in near for a, b, other in used.get(at, []))
 
-        # the inputs and their shields take neighbouring tracks as one unit
         track, used = {}, {}
-        while len(track) < len(self.spans_):
+        while len(track) < len(region.spans):
             waits = [{before for net in unit for before in after[net]} - set(unit) for unit in units]
             ready = [unit for unit, wait in zip(units, waits) if unit[0] not in track and wait <= set(track)]
             if not ready:
@@ -478,78 +543,118 @@ class Layout:
             unit = ready[0]
             wait = waits[units.index(unit)]
             index = max([track[before] + 1 for before in wait], default=0)
-            while any(clashes(index + step, *self.spans_[net], net in schematic.signals)
-                      for step, net in enumerate(unit)):
+            while any(clashes(index + step, *region.spans[net], net in signals) for step, net in enumerate(unit)):
                 index += 1
             for step, net in enumerate(unit):
-                used.setdefault(index + step, []).append((*self.spans_[net], net))
+                used.setdefault(index + step, []).append((*region.spans[net], net))
                 track[net] = index + step
         return track
 
-    def tracks(self, nmos_y0, count, track):
-        """met2 tracks, the stubs onto them with their vias, and the stubs across to the far rails."""
-        band = self.schematic.pair_band
-        self.track_y = {}
-        for net, index in track.items():
-            bottom = index if band == "n" else count - 1 - index
-            self.track_y[net] = nmos_y0 + FIRST_TRACK + TRACK_PITCH * bottom
-        for net, (low, high) in self.spans_.items():
-            y = self.track_y[net]
+    def assign(self):
+        """The first stage's tracks counted from the pair band's side, or None where stubs would cross;
+        the inputs and their shields take neighbouring tracks as one unit."""
+        after, near, far = self.orders(self.main, self.schematic.pair_band)
+        if after is None:
+            return None
+        schematic = self.schematic
+        inputs = [SHIELDS[0], schematic.ramp, schematic.threshold, SHIELDS[1]]
+        rest = sorted(set(self.main.spans) - set(inputs),
+                      key=lambda net: (-len(near[net]) / max(1, len(near[net]) + len(far[net])),
+                                       self.main.spans[net][0], net))
+        return self.pack(self.main, [inputs] + [[net] for net in rest], after)
+
+    def assign_cluster(self):
+        """The cluster's tracks counted from the NMOS side."""
+        after, near, far = self.orders(self.cluster, "n")
+        if after is None:
+            return None
+        rest = sorted(self.cluster.spans, key=lambda net: (-len(near[net]) / max(1, len(near[net]) + len(far[net])),
+                                                           self.cluster.spans[net][0], net))
+        return self.pack(self.cluster, [[net] for net in rest], after)
+
+    def tracks(self, region, count, side):
+        """met2 tracks counted from the given band's side, the stubs onto them with their vias, and the stubs
+        across to the far rails."""
+        frame = region.frames[side]
+        region.track_y = {net: frame.y(FIRST_TRACK + TRACK_PITCH * index) for net, index in region.track.items()}
+        for net, (low, high) in region.spans.items():
+            y = region.track_y[net]
             self.rect("met2", low, y - 0.15, high, y + 0.15)
         vias = {}
-        for x, net, side in self.stubs:
-            frame = self.frames[side]
-            ya, yb = sorted((frame.y(0.19), self.reach(net, side) + 0.16 * frame.sy))
+        for x, net, band in region.stubs:
+            frame = region.frames[band]
+            ya, yb = sorted((frame.y(0.19), self.reach(region, net, band) + 0.16 * frame.sy))
             self.rect("met1", x - PAD / 2, ya, x + PAD / 2, yb)
             vias.setdefault(net, []).append(x)
 
         # Stubs of one net from the two bands can meet the track a little apart: they are bridged, and share a via
         # where two would stand too close.
         for net, xs in vias.items():
-            y = self.track_y[net]
+            y = region.track_y[net]
             last = None
             for x in sorted(xs):
                 if last is not None and x - last < PIN_PITCH - 1e-6:
                     self.rect("met1", last - PAD / 2, y - 0.16, x + PAD / 2, y + 0.16)
                     if x - last < 0.32:
                         continue
-                self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+                self.via(x, y)
                 last = x
-        for x, side in self.far:
-            frame, other = self.frames[side], self.frames[OTHER[side]]
-            ya, yb = sorted((frame.y(0.19), other.y(-self.rail(OTHER[side])[0] - 0.5)))
+        for x, band in region.far:
+            frame, other = region.frames[band], region.frames[OTHER[band]]
+            ya, yb = sorted((frame.y(0.19), other.y(-self.rail(OTHER[band], other)[0] - 0.5)))
             self.rect("met1", x - PAD / 2, ya, x + PAD / 2, yb)
+
+    def via(self, x, y):
+        self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def shields(self):
         for shield in SHIELDS:
             x, y = self.drop_x(), self.track_y[shield]
-            self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            self.via(x, y)
             low, high = self.drop(y)
             self.rect("met1", x - PAD / 2, low, x + PAD / 2, high)
-        self.check_stubs()
 
-    def reach(self, net, side):
+    def jogs(self):
+        for net, x in self.jog_x.items():
+            ya, yb = sorted((self.main.track_y[net], self.cluster.track_y[net]))
+            self.rect("met1", x - PAD / 2, ya - 0.16, x + PAD / 2, yb + 0.16)
+            self.via(x, ya)
+            self.via(x, yb)
+
+    def jogs_clear(self):
+        """No track that runs on past its jog meets another net's track that has begun at an earlier jog."""
+        for late, early in itertools.permutations(self.joined, 2):
+            if self.jog_x[late] > self.jog_x[early]:
+                if abs(self.main.track_y[late] - self.cluster.track_y[early]) < 0.44 - 1e-6:
+                    return False
+        return True
+
+    def reach(self, region, net, side):
         """Where a stub ends: its own track, but an input's stubs run on past the other input's track, so that
         both inputs cross each other's track equally often."""
         inputs = (self.schematic.ramp, self.schematic.threshold)
-        if net not in inputs:
-            return self.track_y[net]
-        frame = self.frames[side]
-        return max((self.track_y[name] for name in inputs), key=lambda y: (y - frame.y0) * frame.sy)
+        if region is not self.main or net not in inputs:
+            return region.track_y[net]
+        frame = region.frames[side]
+        return max((region.track_y[name] for name in inputs), key=lambda y: (y - frame.y0) * frame.sy)
 
     def drop(self, y):
         frame = self.frames[self.schematic.pair_band]
         return sorted((frame.y(-self.rail(self.schematic.pair_band)[0] - 0.01), y + 0.16 * frame.sy))
 
-    def check_stubs(self):
+    def check_stubs(self, region):
         """Stubs from the two bands that share x must not share y; the assignment keeps them apart."""
         spans = []
-        for x, net, side in self.stubs:
-            frame = self.frames[side]
-            spans.append((x, *sorted((frame.y(0.19), self.reach(net, side) + 0.16 * frame.sy)), net))
-        for shield in SHIELDS:
-            spans.append((self.drop_x(), *self.drop(self.track_y[shield]), RAILS[self.schematic.pair_band]))
-        for x, side in self.far:
-            frame, other = self.frames[side], self.frames[OTHER[side]]
-            spans.append((x, *sorted((frame.y(0.19), other.y(-self.rail(OTHER[side])[0]))), RAILS[OTHER[side]]))
+        for x, net, side in region.stubs:
+            frame = region.frames[side]
+            spans.append((x, *sorted((frame.y(0.19), self.reach(region, net, side) + 0.16 * frame.sy)), net))
+        if region is self.main:
+            for shield in SHIELDS:
+                spans.append((self.drop_x(), *self.drop(self.track_y[shield]), RAILS[self.schematic.pair_band]))
+        for x, side in region.far:
+            frame, other = region.frames[side], region.frames[OTHER[side]]
+            spans.append((x, *sorted((frame.y(0.19), other.y(-self.rail(OTHER[side], other)[0]))),
+                           RAILS[OTHER[side]]))
         spans.sort()
         for index, (x, ya, yb, net) in enumerate(spans):
             for other in spans[index + 1:]:
@@ -567,41 +672,85 @@ class Layout:
             rail = self.rail(band)
             implant = "nsdm" if band == "n" else "psdm"
             frame.rect(implant, X0 - 0.125, -depth - 0.125, end + 0.125, 0.125)
+            lifted_frame = self.cluster.frames[band]
+            lifted_frame.rect(implant, self.cluster_start - 0.125, -depth - lifted_frame.lift - 0.125,
+                              end + 0.125, 0.125)
             tap(frame, X0, end, -(rail[0] + rail[1]) / 2, band == "n")
             frame.rect("met1", 0, -rail[1], self.width, -rail[0])
             frame.label("met1", RAILS[band], 0.5, -(rail[0] + rail[1]) / 2)
         self.frames["p"].rect("nwell", X0 - 0.6, -self.rail("p")[1], end + 0.6, 0.6)
+        cluster = self.cluster.frames["p"]
+        cluster.rect("nwell", self.cluster_start - 0.6, -self.rail("p", cluster)[1], end + 0.6, 0.6)
         for net, edge in self.edges().items():
-            self.top.label("met2", net, 0.3 if edge == 0 else self.width - 0.3, self.track_y[net])
+            y = self.main.track_y[net] if net in self.first_nets else self.cluster.track_y[net]
+            self.top.label("met2", net, 0.3 if edge == 0 else self.width - 0.3, y)
         self.height = self.frames["p"].y(-self.rail("p")[1])
+
+
+def bank_height(count):
+    return 2 * FIRST_TRACK + TRACK_PITCH * (count - 1)
 
 
 def build(cell, path, netlist=None):
     schematic = Schematic(cell, netlist)
+    for joined in itertools.permutations(joined_nets(schematic)):
+        layout = draw(schematic, joined)
+        if layout.jogs_clear():
+            break
+    else:
+        raise SystemExit(f"{cell}: every order of the jogs puts one bank's track on another's")
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.library.write_gds(str(path))
+    return layout
 
-    # The bank's height follows from its track count; trial passes find the mirror's shift and the count.
+
+def draw(schematic, joined):
+    cell = schematic.cell
+
+    # The banks' heights follow from their track counts; trial passes find the rows' shifts and the counts.
+    def trial(offset, cluster_offset):
+        layout = Layout(schematic, offset, cluster_offset, joined)
+        layout.place(100.0, 200.0)
+        layout.spans_ = layout.main.spans = layout.spans()
+        layout.cluster.spans = layout.cluster_spans()
+        return layout
+
     for step in range(200):
         offset = snap(0.05 * step)
-        trial = Layout(schematic, offset)
-        trial.place(100.0, 200.0)
-        trial.spans_ = trial.spans()
-        track = trial.assign()
+        track = trial(offset, 0.0).assign()
         if track is not None:
             break
     else:
         raise SystemExit(f"{cell}: no shift of the mirror row keeps its stubs clear of the pair's")
+    for step in range(200):
+        cluster_offset = snap(0.05 * step)
+        cluster_track = trial(offset, cluster_offset).assign_cluster()
+        if cluster_track is not None:
+            break
+    else:
+        raise SystemExit(f"{cell}: no shift of the later stages' PMOS keeps their stubs clear of the NMOS")
     count = max(track.values()) + 1
+    cluster_count = max(cluster_track.values()) + 1
 
-    layout = Layout(schematic, offset)
+    # The cluster's tracks stay on the first stage's grid, so that the two banks meet cleanly at the jogs.
+    layout = Layout(schematic, offset, cluster_offset, joined)
+    bank = bank_height(max(count, cluster_count))
     nmos_y0 = layout.depth["n"] + RAIL[1]
-    pmos_y0 = snap(nmos_y0 + 2 * FIRST_TRACK + TRACK_PITCH * (count - 1))
-    layout.place(nmos_y0, pmos_y0)
-    layout.spans_ = layout.spans()
-    layout.tracks(nmos_y0, count, track)
-    layout.track_count = count
+    pmos_y0 = snap(nmos_y0 + bank)
+    lift = TRACK_PITCH * (abs(count - cluster_count) // 2)
+    layout.place(nmos_y0, pmos_y0, snap(lift))
+    layout.spans_ = layout.main.spans = layout.spans()
+    layout.cluster.spans = layout.cluster_spans()
+    layout.main.track, layout.cluster.track = track, cluster_track
+    layout.tracks(layout.main, count, schematic.pair_band)
+    layout.track_y = layout.main.track_y
+    layout.tracks(layout.cluster, cluster_count, "n")
+    layout.shields()
+    layout.jogs()
+    layout.check_stubs(layout.main)
+    layout.check_stubs(layout.cluster)
+    layout.track_count = (count, cluster_count)
     layout.finish()
-    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
-    layout.library.write_gds(str(path))
     return layout
 
 
@@ -613,7 +762,8 @@ def main(arguments):
     options = parser.parse_args(arguments)
     layout = build(options.cell, options.gds, options.netlist)
     print(f"{options.cell}: {layout.width:.2f} x {layout.height:.2f} um, {layout.width * layout.height:.0f} um2, "
-          f"{layout.track_count} tracks, mirror row shifted {layout.offset:.2f} um")
+          f"{layout.track_count[0]} and {layout.track_count[1]} tracks, mirror row shifted {layout.offset:.2f} um, "
+          f"later stages' PMOS {layout.cluster_offset:.2f} um")
 
 
 if __name__ == "__main__":
