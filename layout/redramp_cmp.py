@@ -25,6 +25,7 @@ TRACK_PITCH = 0.6     # met2 tracks, 0.3 wide
 FIRST_TRACK = 0.9     # from a band's diffusion edge
 RAIL = (1.0, 2.0)     # supply rail from a band's deepest diffusion
 SPAN_GAP = 0.3        # between two nets on one track
+DRAIN_CONTACTS = 0.8  # length of a signal drain's contact column
 JOG_PITCH = 0.5       # met1 jogs between the banks, so that tracks ending and starting at neighbouring jogs clear
 RAILS = {"n": "VSS", "p": "VDD"}
 OTHER = {"n": "p", "p": "n"}
@@ -300,7 +301,12 @@ class Layout:
 
         for cut, net in zip(strips, island.strips):
             centre = cut + CUT / 2
-            low, high = frame.cuts("licon", cut, -width, 0)
+            if net in (rail, self.schematic.tail[0].drain) or island.dummy:
+                low, high = frame.cuts("licon", cut, -width, 0)
+            else:
+                # Signal drains are contacted only at the bank end, which keeps their li off the gates and the
+                # source strips beside them; the diffusion's own resistance costs a few mV at these currents.
+                low, high = frame.cuts("licon", cut, -min(width, DRAIN_CONTACTS), 0)
             if island.dummy or net == rail:
                 frame.rect("li", cut, -width - 0.51, cut + CUT, high + 0.08)
                 frame.pin(centre, -width - 0.335)
