@@ -4,9 +4,8 @@ import itertools
 import pathlib
 import subprocess
 
+import gdstk
 import pytest
-
-gdstk = pytest.importorskip("gdstk")
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ("redramp_cmp_h", "redramp_cmp_l", "redramp_cmp_h_4m", "redramp_cmp_l_4m", "redramp_cmp_h_1m",

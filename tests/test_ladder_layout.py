@@ -1,9 +1,8 @@
 import importlib.util
 import pathlib
 
+import gdstk
 import pytest
-
-gdstk = pytest.importorskip("gdstk")
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 POLYRES = (66, 13)

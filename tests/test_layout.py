@@ -1,9 +1,8 @@
 import importlib.util
 import pathlib
 
+import gdstk
 import pytest
-
-gdstk = pytest.importorskip("gdstk")
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORES = ("redramp_core", "redramp_core_1m", "redramp_core_4m")
