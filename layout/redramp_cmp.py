@@ -243,6 +243,7 @@ class Region:
         self.frames = frames
         self.stubs = []       # (x, net, band) into the track bank
         self.far = []         # (x, band) straight across to the other band's rail
+        self.pads = []        # (x, net, band) pins joined by a strap, with no stub of their own
         self.spans, self.track, self.track_y = {}, {}, {}
 
 
@@ -363,7 +364,29 @@ class Layout:
                 gate_contact(frame, centre, length, 0)
                 frame.pin(centre, 0.335)
                 region.stubs.append((centre, net, band))
+        if region is not self.main:
+            self.strap(frame, region, band, x, right)
         return right
+
+    def strap(self, frame, region, band, left, right):
+        """Neighbouring bank-side pins of one net in a later-stage island are joined on met1 at the pins, and
+        only the middle one of them goes on to the bank."""
+        pins = sorted([(x, net) for x, net, side in region.stubs if side == band and left <= x <= right] +
+                      [(x, RAILS[OTHER[band]]) for x, side in region.far if side == band and left <= x <= right])
+        runs = []
+        for x, net in pins:
+            if runs and runs[-1][1] == net:
+                runs[-1][0].append(x)
+            else:
+                runs.append(([x], net))
+        for xs, net in runs:
+            if len(xs) < 2 or net in RAILS.values():
+                continue
+            frame.rect("met1", xs[0] - PAD / 2, 0.19, xs[-1] + PAD / 2, 0.48)
+            keep = xs[len(xs) // 2]
+            region.pads += [(x, net, band) for x in xs if x != keep]
+            region.stubs[:] = [stub for stub in region.stubs
+                               if not (stub[1] == net and stub[2] == band and stub[0] in xs and stub[0] != keep)]
 
     def row(self, name, band, x, islands, bar=False, gap=ISLAND_GAP, region=None):
         placed = []
@@ -426,7 +449,7 @@ class Layout:
             placed = []
             for island in self.stage_islands(side):
                 left = start
-                start = self.island(side, start, island, region=self.cluster) + SLOT_GAP
+                start = self.island(side, start, island, bar=True, region=self.cluster) + SLOT_GAP
                 placed.append(([gate[2] for gate in island.gates], left, start - SLOT_GAP))
             self.rows[f"stages {side}"] = placed
             ends.append(start - SLOT_GAP)
@@ -435,22 +458,31 @@ class Layout:
 
     def stage_islands(self, band):
         """The band's later-stage devices in signal order, those with a strip on the other band's rail first,
-        that strip outermost, so that its stub across the bank passes no device of the other band."""
-        devices = [device for device in self.schematic.stages if device.band == band]
+        that strip outermost, so that its stub across the bank passes no device of the other band; the first island
+        starts on a rail strip, under the other band's stubs across. Each island
+        takes in every later device that can share its last strip, so that a stage's node is one diffusion."""
+        remaining = [device for device in self.schematic.stages if device.band == band]
         across = RAILS[OTHER[band]]
-        devices.sort(key=lambda device: across not in (device.drain, device.source))
+        remaining.sort(key=lambda device: across not in (device.drain, device.source))
         islands = []
-        for device in devices:
-            last = islands[-1] if islands else None
-            if last and last.fits(device):
-                flip = next((flip for flip in flips(device) if Island.nets(device, flip)[0] == last.strips[-1]),
-                            None)
-                if flip is not None:
-                    last.add(device, flip)
-                    continue
+        while remaining:
+            device = remaining.pop(0)
             island = Island(device)
-            flip = next((flip for flip in flips(device) if Island.nets(device, flip)[0] == across), False)
-            island.add(device, flip)
+            later = [other for other in remaining if island.fits(other)]
+            shared = {Island.nets(other, flip)[0] for other in later for flip in flips(other)}
+
+            def rank(flip):
+                nets = Island.nets(device, flip)
+                return (nets[0] != across, not islands and nets[0] not in RAILS.values(),
+                        nets[-1] not in shared, nets[-1] in RAILS.values())
+            island.add(device, min(flips(device), key=rank))
+            while True:
+                found = next(((other, flip) for other in remaining if island.fits(other) for flip in flips(other)
+                              if Island.nets(other, flip)[0] == island.strips[-1]), None)
+                if found is None:
+                    break
+                island.add(*found)
+                remaining.remove(found[0])
             islands.append(island)
         return islands
 
@@ -654,6 +686,9 @@ class Layout:
         for x, net, side in region.stubs:
             frame = region.frames[side]
             spans.append((x, *sorted((frame.y(0.19), self.reach(region, net, side) + 0.16 * frame.sy)), net))
+        for x, net, side in region.pads:
+            frame = region.frames[side]
+            spans.append((x, *sorted((frame.y(0.19), frame.y(0.48))), net))
         if region is self.main:
             for shield in SHIELDS:
                 spans.append((self.drop_x(), *self.drop(self.track_y[shield]), RAILS[self.schematic.pair_band]))
