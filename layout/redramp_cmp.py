@@ -453,7 +453,8 @@ class Layout:
                 placed.append(([gate[2] for gate in island.gates], left, start - SLOT_GAP))
             self.rows[f"stages {side}"] = placed
             ends.append(start - SLOT_GAP)
-        self.devices_end = max(ends)
+        # on a 0.01 grid, so that the taps' cuts centred between X0 and the end stay on the 0.005 grid
+        self.devices_end = math.ceil(max(ends) / 0.01 - 1e-6) * 0.01
         self.width = snap(self.devices_end + X0)
 
     def stage_islands(self, band):
