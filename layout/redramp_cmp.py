@@ -23,6 +23,7 @@ ROW_GAP = 1.0         # between rows, and between the rows and the later stages
 X0 = 1.0              # devices from the left edge, and the right margin
 TRACK_PITCH = 0.6     # met2 tracks, 0.3 wide
 FIRST_TRACK = 0.9     # from a band's diffusion edge
+CLUSTER_TRACK = 0.8   # the same in the later stages, whose via pads need only clear the pins
 RAIL = (1.0, 2.0)     # supply rail from a band's deepest diffusion
 SPAN_GAP = 0.3        # between two nets on one track
 DRAIN_CONTACTS = 0.8  # length of a signal drain's contact column
@@ -615,7 +616,8 @@ class Layout:
         """met2 tracks counted from the given band's side, the stubs onto them with their vias, and the stubs
         across to the far rails."""
         frame = region.frames[side]
-        region.track_y = {net: frame.y(FIRST_TRACK + TRACK_PITCH * index) for net, index in region.track.items()}
+        first = FIRST_TRACK if region is self.main else CLUSTER_TRACK
+        region.track_y = {net: frame.y(first + TRACK_PITCH * index) for net, index in region.track.items()}
         for net, (low, high) in region.spans.items():
             y = region.track_y[net]
             self.rect("met2", low, y - 0.15, high, y + 0.15)
@@ -656,6 +658,10 @@ class Layout:
     def jogs(self):
         for net, x in self.jog_x.items():
             ya, yb = sorted((self.main.track_y[net], self.cluster.track_y[net]))
+            if yb - ya < 0.5:
+                # tracks this close are joined on met2, where two vias would stand too close
+                self.rect("met2", x - 0.15, ya - 0.15, x + 0.15, yb + 0.15)
+                continue
             self.rect("met1", x - PAD / 2, ya - 0.16, x + PAD / 2, yb + 0.16)
             self.via(x, ya)
             self.via(x, yb)
@@ -729,8 +735,8 @@ class Layout:
         self.height = self.frames["p"].y(-self.rail("p")[1])
 
 
-def bank_height(count):
-    return 2 * FIRST_TRACK + TRACK_PITCH * (count - 1)
+def bank_height(count, first=FIRST_TRACK):
+    return 2 * first + TRACK_PITCH * (count - 1)
 
 
 def build(cell, path, netlist=None):
@@ -774,12 +780,12 @@ def draw(schematic, joined):
     count = max(track.values()) + 1
     cluster_count = max(cluster_track.values()) + 1
 
-    # The cluster's tracks stay on the first stage's grid, so that the two banks meet cleanly at the jogs.
+    # The cluster's rows close in on its own bank, which is shorter where it has fewer tracks.
     layout = Layout(schematic, offset, cluster_offset, joined)
-    bank = bank_height(max(count, cluster_count))
+    bank = max(bank_height(count), bank_height(cluster_count, CLUSTER_TRACK))
     nmos_y0 = layout.depth["n"] + RAIL[1]
     pmos_y0 = snap(nmos_y0 + bank)
-    lift = TRACK_PITCH * (abs(count - cluster_count) // 2)
+    lift = (bank - bank_height(cluster_count, CLUSTER_TRACK)) / 2
     layout.place(nmos_y0, pmos_y0, snap(lift))
     layout.spans_ = layout.main.spans = layout.spans()
     layout.cluster.spans = layout.cluster_spans()
