@@ -23,6 +23,7 @@ ROW_GAP = 1.0         # between rows, and between the rows and the later stages
 X0 = 1.0              # devices from the left edge, and the right margin
 TRACK_PITCH = 0.6     # met2 tracks, 0.3 wide
 FIRST_TRACK = 0.9     # from a band's diffusion edge
+CLUSTER_TRACK = 0.8   # the same in the later stages, whose via pads need only clear the pins
 RAIL = (1.0, 2.0)     # supply rail from a band's deepest diffusion
 SPAN_GAP = 0.3        # between two nets on one track
 DRAIN_CONTACTS = 0.8  # length of a signal drain's contact column
@@ -243,6 +244,7 @@ class Region:
         self.frames = frames
         self.stubs = []       # (x, net, band) into the track bank
         self.far = []         # (x, band) straight across to the other band's rail
+        self.pads = []        # (x, net, band) pins joined by a strap, with no stub of their own
         self.spans, self.track, self.track_y = {}, {}, {}
 
 
@@ -363,7 +365,29 @@ class Layout:
                 gate_contact(frame, centre, length, 0)
                 frame.pin(centre, 0.335)
                 region.stubs.append((centre, net, band))
+        if region is not self.main:
+            self.strap(frame, region, band, x, right)
         return right
+
+    def strap(self, frame, region, band, left, right):
+        """Neighbouring bank-side pins of one net in a later-stage island are joined on met1 at the pins, and
+        only the middle one of them goes on to the bank."""
+        pins = sorted([(x, net) for x, net, side in region.stubs if side == band and left <= x <= right] +
+                      [(x, RAILS[OTHER[band]]) for x, side in region.far if side == band and left <= x <= right])
+        runs = []
+        for x, net in pins:
+            if runs and runs[-1][1] == net:
+                runs[-1][0].append(x)
+            else:
+                runs.append(([x], net))
+        for xs, net in runs:
+            if len(xs) < 2 or net in RAILS.values():
+                continue
+            frame.rect("met1", xs[0] - PAD / 2, 0.19, xs[-1] + PAD / 2, 0.48)
+            keep = xs[len(xs) // 2]
+            region.pads += [(x, net, band) for x in xs if x != keep]
+            region.stubs[:] = [stub for stub in region.stubs
+                               if not (stub[1] == net and stub[2] == band and stub[0] in xs and stub[0] != keep)]
 
     def row(self, name, band, x, islands, bar=False, gap=ISLAND_GAP, region=None):
         placed = []
@@ -426,31 +450,41 @@ class Layout:
             placed = []
             for island in self.stage_islands(side):
                 left = start
-                start = self.island(side, start, island, region=self.cluster) + SLOT_GAP
+                start = self.island(side, start, island, bar=True, region=self.cluster) + SLOT_GAP
                 placed.append(([gate[2] for gate in island.gates], left, start - SLOT_GAP))
             self.rows[f"stages {side}"] = placed
             ends.append(start - SLOT_GAP)
-        self.devices_end = max(ends)
+        # on a 0.01 grid, so that the taps' cuts centred between X0 and the end stay on the 0.005 grid
+        self.devices_end = math.ceil(max(ends) / 0.01 - 1e-6) * 0.01
         self.width = snap(self.devices_end + X0)
 
     def stage_islands(self, band):
         """The band's later-stage devices in signal order, those with a strip on the other band's rail first,
-        that strip outermost, so that its stub across the bank passes no device of the other band."""
-        devices = [device for device in self.schematic.stages if device.band == band]
+        that strip outermost, so that its stub across the bank passes no device of the other band; the first island
+        starts on a rail strip, under the other band's stubs across. Each island
+        takes in every later device that can share its last strip, so that a stage's node is one diffusion."""
+        remaining = [device for device in self.schematic.stages if device.band == band]
         across = RAILS[OTHER[band]]
-        devices.sort(key=lambda device: across not in (device.drain, device.source))
+        remaining.sort(key=lambda device: across not in (device.drain, device.source))
         islands = []
-        for device in devices:
-            last = islands[-1] if islands else None
-            if last and last.fits(device):
-                flip = next((flip for flip in flips(device) if Island.nets(device, flip)[0] == last.strips[-1]),
-                            None)
-                if flip is not None:
-                    last.add(device, flip)
-                    continue
+        while remaining:
+            device = remaining.pop(0)
             island = Island(device)
-            flip = next((flip for flip in flips(device) if Island.nets(device, flip)[0] == across), False)
-            island.add(device, flip)
+            later = [other for other in remaining if island.fits(other)]
+            shared = {Island.nets(other, flip)[0] for other in later for flip in flips(other)}
+
+            def rank(flip):
+                nets = Island.nets(device, flip)
+                return (nets[0] != across, not islands and nets[0] not in RAILS.values(),
+                        nets[-1] not in shared, nets[-1] in RAILS.values())
+            island.add(device, min(flips(device), key=rank))
+            while True:
+                found = next(((other, flip) for other in remaining if island.fits(other) for flip in flips(other)
+                              if Island.nets(other, flip)[0] == island.strips[-1]), None)
+                if found is None:
+                    break
+                island.add(*found)
+                remaining.remove(found[0])
             islands.append(island)
         return islands
 
@@ -582,7 +616,8 @@ class Layout:
         """met2 tracks counted from the given band's side, the stubs onto them with their vias, and the stubs
         across to the far rails."""
         frame = region.frames[side]
-        region.track_y = {net: frame.y(FIRST_TRACK + TRACK_PITCH * index) for net, index in region.track.items()}
+        first = FIRST_TRACK if region is self.main else CLUSTER_TRACK
+        region.track_y = {net: frame.y(first + TRACK_PITCH * index) for net, index in region.track.items()}
         for net, (low, high) in region.spans.items():
             y = region.track_y[net]
             self.rect("met2", low, y - 0.15, high, y + 0.15)
@@ -623,6 +658,10 @@ class Layout:
     def jogs(self):
         for net, x in self.jog_x.items():
             ya, yb = sorted((self.main.track_y[net], self.cluster.track_y[net]))
+            if yb - ya < 0.5:
+                # tracks this close are joined on met2, where two vias would stand too close
+                self.rect("met2", x - 0.15, ya - 0.15, x + 0.15, yb + 0.15)
+                continue
             self.rect("met1", x - PAD / 2, ya - 0.16, x + PAD / 2, yb + 0.16)
             self.via(x, ya)
             self.via(x, yb)
@@ -654,6 +693,9 @@ class Layout:
         for x, net, side in region.stubs:
             frame = region.frames[side]
             spans.append((x, *sorted((frame.y(0.19), self.reach(region, net, side) + 0.16 * frame.sy)), net))
+        for x, net, side in region.pads:
+            frame = region.frames[side]
+            spans.append((x, *sorted((frame.y(0.19), frame.y(0.48))), net))
         if region is self.main:
             for shield in SHIELDS:
                 spans.append((self.drop_x(), *self.drop(self.track_y[shield]), RAILS[self.schematic.pair_band]))
@@ -693,8 +735,8 @@ class Layout:
         self.height = self.frames["p"].y(-self.rail("p")[1])
 
 
-def bank_height(count):
-    return 2 * FIRST_TRACK + TRACK_PITCH * (count - 1)
+def bank_height(count, first=FIRST_TRACK):
+    return 2 * first + TRACK_PITCH * (count - 1)
 
 
 def build(cell, path, netlist=None):
@@ -738,12 +780,12 @@ def draw(schematic, joined):
     count = max(track.values()) + 1
     cluster_count = max(cluster_track.values()) + 1
 
-    # The cluster's tracks stay on the first stage's grid, so that the two banks meet cleanly at the jogs.
+    # The cluster's rows close in on its own bank, which is shorter where it has fewer tracks.
     layout = Layout(schematic, offset, cluster_offset, joined)
-    bank = bank_height(max(count, cluster_count))
+    bank = max(bank_height(count), bank_height(cluster_count, CLUSTER_TRACK))
     nmos_y0 = layout.depth["n"] + RAIL[1]
     pmos_y0 = snap(nmos_y0 + bank)
-    lift = TRACK_PITCH * (abs(count - cluster_count) // 2)
+    lift = (bank - bank_height(cluster_count, CLUSTER_TRACK)) / 2
     layout.place(nmos_y0, pmos_y0, snap(lift))
     layout.spans_ = layout.main.spans = layout.spans()
     layout.cluster.spans = layout.cluster_spans()
