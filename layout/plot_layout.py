@@ -26,6 +26,7 @@ def main(gds=ROOT / "build/gds/redramp_core.gds", png=ROOT / "doc/core_layout.pn
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     box = layout.top_cell().dbbox().enlarged(2.0, 2.0)
+    width = int(width)
     height = int(width * box.height() / box.width())
     view.save_image_with_options(str(png), width, height, 0, 0, 0, box, False)
 
