@@ -248,3 +248,63 @@ part, and cases worked by hand. Cases V1 to V5 came from that reading.
      - minor
      - every locked file copied again before other work
      - signoff lock (the lock check of every configuration)
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan's section on drawing every leaf, drawing each part whole and the spread-spectrum mode was read with the
+README's figures and the schematics, and cases were worked by hand. Cases B1 to B7 came from that reading. This
+issue draws the comparators, the ladder and the bias; the latches, the control, the macros and the dither come
+later, so several cases are covered only once those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - the spectrum figure was a five-line estimate, which the triangle sequence of offsets does not give
+     - serious
+     - the spread is computed from the edge train of one modulation period built from each offset's measured
+       period, lines closer than 9 kHz summed, against the undithered line; limit 7 dB
+     - a later issue builds it (the dither bench's spread row)
+   * - B2
+     - top-level faults stop reaching the simulation once the macro is drawn
+     - serious
+     - the macro script takes its connections from the top-level netlist, every top-level fault is rebuilt
+       with ``make gds``, and the RAMP to CLK coupling becomes a drawing slip in the macro script
+     - a later issue builds it (each part's faults on the macro's extraction); today the top levels are
+       still schematics, and model_coupling, variant_1m_core and variant_4m_comparators still reach the
+       simulation
+   * - B3
+     - a dither input read as a level contradicted "DTH = 0 is today's circuit"
+     - serious
+     - DTH is a signed offset of -2 to +2 units, 0 is rest, and the codes outside decode to rest
+     - a later issue builds it (the rows at DTH = 0 and the logic bench's encoding)
+   * - B4
+     - the loop-delay windows did not cover the dither's slopes
+     - serious
+     - the windows re-derived at 24 and 35 units for each part; the 1 MHz floor of 8.7 ns mended by its own
+       comparators
+     - the loop bench now measures both of the dither's ends (code 0 two units down, code 7 two units up) in
+       every part; the swing and duty rows at the dither's ends come with the dither
+   * - B5
+     - CI time would pass 60 minutes
+     - serious
+     - the dither's ends as two segments of the trim bench, the spread and mean rows at typ only, a transient on
+       the drawn leaves timed first, CI within 60 minutes and measured
+     - CI's measured time in the README; the dither's share comes with the dither
+   * - B6
+     - each new configuration needs a locked file of its own name
+     - minor
+     - the fourteen new locks copied unchanged before any other work
+     - ``signoff lock``, 20 of 20 files
+   * - B7
+     - a 20 kHz modulation in every part fails the spread row at 1 MHz
+     - serious
+     - one step every 12 CLK edges in every part, so the modulation runs at f/96
+     - a later issue builds it (the dither bench's spread row of each part)

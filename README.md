@@ -9,13 +9,14 @@ starts from VL.
 
 It comes as three parts from one source: `redramp` at 2.00 MHz, `redramp_1m` at 1.00 MHz and `redramp_4m` at
 4.00 MHz. They share the bias, the trim decode, the ladder and the current arrays; each has its own drawn core,
-whose only difference is the timing capacitor, and the 4 MHz part has its own comparators and latch for a loop
-twice as fast.
+whose only difference is the timing capacitor. The 4 MHz part has its own comparators and latch for a loop
+twice as fast, and the 1 MHz part its own comparators at about half the current, for a longer loop on its
+shallower ramp.
 
 | Part | Top level | Drawn core | Timing capacitor | Comparators and latch |
 |---|---|---|---|---|
 | 2.00 MHz | `redramp` | `redramp_core`, four 21.05 um MIM plates | 4.03 pF on RAMP at typ | `redramp_cmp_h`, `redramp_cmp_l`, `redramp_latch` |
-| 1.00 MHz | `redramp_1m` | `redramp_core_1m`, eight 22.05 um plates | 8.34 pF | those of the 2 MHz part |
+| 1.00 MHz | `redramp_1m` | `redramp_core_1m`, eight 22.05 um plates | 8.34 pF | `redramp_cmp_h_1m`, `redramp_cmp_l_1m`, `redramp_latch` |
 | 4.00 MHz | `redramp_4m` | `redramp_core_4m`, four 13.7 um plates | 2.02 pF | `redramp_cmp_h_4m`, `redramp_cmp_l_4m`, `redramp_latch_4m` |
 
 The capacitance on RAMP counts the plates, the comparators' inputs, the 200 fF load and the wires; it is the
@@ -202,11 +203,12 @@ holds the seven instances and one estimated wire load per net between blocks, an
 | redramp_cmp_l | the same with a PMOS pair; LOB low while RAMP is below VL |
 | redramp_latch | NAND SR latch, the park latch, HOLD, the switch driver and the CLK driver |
 | redramp_cmp_h_4m, redramp_cmp_l_4m | the 4 MHz part's comparators: six-unit tails (29 uA), keepers that hold each mirror at its trip current at rest, later stages loaded by 1/0.5 copies of a local diode |
+| redramp_cmp_h_1m, redramp_cmp_l_1m | the 1 MHz part's comparators: the 2 MHz circuits with four and three tail units (19 and 14 uA) on the 2 MHz mirrors, and W = 4 bias copies that halve the two later stages |
 | redramp_latch_4m | the 4 MHz part's latch: set and reset paths as two complex gates with CHGB one gate after chg, L = 0.15 on the path devices only |
 
 The core's gate logic sits in its own leaf so that the drawn cell holds only the arrays, their switches and
-the capacitor. A variant has its own core, and the 4 MHz part its own comparators and latch, but never its own
-arrays, bias or ladder, so the matching, the headroom and the power-down current carry over.
+the capacitor. A variant has its own core, the 1 MHz part its own comparators and the 4 MHz part its own comparators and
+latch, but never its own arrays, bias or ladder, so the matching, the headroom and the power-down current carry over.
 
 ### Benches for three parts
 
@@ -234,7 +236,7 @@ code's two settling and measured periods. On the 2 MHz part it agrees with separ
 t1=1` for code 7 on commit 5d981b9, against the trim bench's of `signoff run signoff/redramp.toml` on the same
 circuit; the osc bench prints five digits).
 
-### The drawn cores
+### The drawn leaves
 
 `layout/redramp_core.py` draws any of the three cores from the cells' own description (`make gds` writes
 `build/gds/redramp_core.gds`, `redramp_core_1m.gds` and `redramp_core_4m.gds`, which are never committed). Each
@@ -245,8 +247,37 @@ units, the steering pairs, the hold switch and the dump holders sit at the rows'
 are short, and the plates stand in one row above the PMOS band (four for 2 and 4 MHz, eight for 1 MHz). Every
 port is a label on metal that reaches the cell's edge: VDD and VSS on met1 and twelve ports on met2 (VBN, VCN,
 VBP, VCP, PD, PDB, EN0 to EN2, ENB0 to ENB2) at the west edge, seven on met2 (VREF, VL, HOLD, CHG, CHGB, SPR,
-SPRB) and RAMP on met4 at the east edge. There is no LEF yet. In each part's configuration every whole-circuit
-bench simulates the part's core as its C-only extraction.
+SPRB) and RAMP on met4 at the east edge. There is no LEF yet.
+
+The scripts share `layout/primitives.py`, which draws a transistor with its contacts, a via stack, a well or
+substrate tap, a MIM plate and a poly resistor segment, and places and routes nothing by itself. Each leaf's
+script reads the leaf's netlist and places every device that it finds there.
+
+`layout/redramp_ladder.py` draws the six segments side by side at the resistor pitch (0.83 um), all the same
+length and direction, with a dummy segment at each end and one p+ implant over the row. The taps are reached by
+straps of the same shape, and the VH plate stands above the row and the VL plate below it. VREF (met2) and VSS
+(met1) are at the west edge, VH and VL on met4 at the east edge.
+
+`layout/redramp_bias.py` draws each polarity as one row of unit devices, 72 NMOS and 44 PMOS, with a shorted
+dummy at each end. Inside a row the input stack and every copy whose ratio sets a current (the arrays' VBN and
+VBP, the comparators' VBNC and VBPC) are interleaved, each group spread over the row so that its centroid lies
+within half a pitch of the row's middle. The gate lines and the middle nodes run over the source units as in
+the core, the resistors stand in a column at the west end with each head landing on its net's drain track, and
+the READY plate lies over the NMOS switches. met2 and met3 run along both rails, because the stacks' sources
+otherwise sat 0.6 mV from the points the arrays copy (Design failures, "Bias mirrors read on a capacitance-only
+extraction").
+
+`layout/redramp_cmp.py` draws the six comparators. The pair band holds the tail row and the pair row, whose four
+input devices stand in the order ABBA with a dummy at each end; the mirror row in the other band lies over the
+pair row's end, its diode and output units interdigitated. The first stage's nets run in a met2 bank between the
+bands, where the two inputs take tracks alike between two rail shields, so that RAMP and the threshold see the
+same wire capacitance (within 0.05 fF on every cell). The later stages form one cluster at the east end, their
+devices chained along the signal path so that each stage node is one shared diffusion, with a bank of its own.
+VDD and VSS are met1 rails and every signal port is a met2 label at the west or east edge.
+
+In each part's configuration every whole-circuit bench simulates the drawn leaves as their C-only extractions.
+The estimated wire loads in the top levels all stand for wiring between blocks, so none of them left with the
+drawn leaves; they go when the macros are drawn.
 
 ### Power-down and wake-up
 

@@ -331,3 +331,61 @@ The loop bench drives RAMP 12 ns past each threshold before it turns. With the 1
 falling loop took over 12 ns at slow_cold on the dither's shallowest slope, so CHGB reversed after RAMP had
 turned and the bench stopped on a window with two reversals. The overrun now follows the part (24 ns for 1 MHz,
 12 ns as before for the others).
+
+## Comparator delay on the extraction (open)
+
+The plan allows drawing to add 10% to a comparator's delay at its part's code-4 slope. The drawn comparators add
+far more, on every cell, corner and edge. The stage nodes of these comparators are small: y and z see the gates
+and drains of 1.5 um devices, a few fF in all, and x is mostly the gate of X5 and the pair's drains. On the
+extraction of cmp_h at typ, the delay grew about 1.3% for each fF of wiring on x, y and z together, so the
+budget needs about 5 fF on the three nodes, and a run with the wiring on x, y and z removed from the extraction
+gave 5.92 / 6.02 ns against the schematic's 5.83 / 5.86 ns. Five layouts were tried (cmp_delay, extraction
+against the schematic, tdh / tdl at typ):
+
+| Attempt | Layout | 2 MHz | 4 MHz | 1 MHz |
+|---|---|---|---|---|
+| 1 | every net in one track bank over the rows, the bias copies of the later stages in the tail row | +36% / +51% | +49% / +54% | not drawn |
+| 2 | the later stages as a cluster with its own bank beside their mirror | +30% / +47% | +41% / +74% | +36% / +46% |
+| 3 | the same, with each signal drain contacted only at the bank end (x of cmp_l 21.8 to 14.9 fF) | +27% / +37% | +39% / +71% | +33% / +37% |
+| 4 | the same, with signal nets allowed on neighbouring tracks of the cluster's bank, so it needs fewer tracks | +26% / +39% | +39% / +73% | +31% / +38% |
+| 5 | the later stages chained along the signal path, each stage node one shared diffusion with one stub to the bank | +22% / +34% | +30% / +68% | +26% / +33% |
+
+Attempt 5 stands (x, y and z carry 15.7 fF of wiring in cmp_h, 22.1 fF in cmp_l, 18.5 fF in cmp_h_4m and 25.0
+fF in cmp_l_4m). The trip points move by less than 1 mV, as the plan allows. The figure stays open. What is left
+is a floorplan in which y and z never leave the cluster's two rows (the PMOS row over the NMOS row, facing
+drains joined by short straps), and x comes from the mirror row on one strap; cmp_l's x also couples 4.1 fF to
+the tail and 3.6 fF to RAMP where the pair's drain stubs cross the input tracks, which is the first stage's track
+order. Sizing the comparators for their drawn wiring (more current in the later stages, whose nodes are the
+smallest) is the other route; it spends power that the 4 MHz part does not have (230 uW of 250 at typ).
+
+On attempt 3 the rows that were run held on the drawn leaves (the osc bench of each part at the three corners,
+and the 4 MHz part's trim bench at slow_cold and osc bench over 20 samples at typ), but the 4 MHz margins shrank:
+the swing's mean plus three sigma was 0.658 V against 0.66 V, and the frequency error at the best code 2.82%
+against 3% at slow_cold. The 2 MHz loop is over the dither's ceiling (E2), as the README's loop row shows.
+
+## Drawing slips in the comparators
+
+Three slips of the comparator script were caught by DRC and LVS. Where the cluster's bank met the first stage's,
+tracks ending and starting at neighbouring jogs broke met2 spacing (met2.2); the cluster's tracks now keep the
+first stage's grid, the jogs stand 0.5 um apart, and a jog between two close tracks of one net is a met2 patch
+(via.2 otherwise). The end of the cluster on an odd 0.005 um put the centred tap contacts off the manufacturing
+grid (ct.1_b on cmp_h_4m); the end is now rounded to 0.01 um. In cmp_l_4m the chaining turned a device so that
+its first strip lay under a stub to VDD, which LVS found as a short; a row's first island now starts on a rail
+strip, and the stub-clash check counts strapped pins too.
+
+## cmp_delay probing a device by name
+
+The cmp_delay bench read the tail device's saturation voltage from its instance, which the extraction renumbers,
+so the bench could not run on a drawn comparator. It now reads it from the bench's own bias diode, which has the
+tail unit's size and VGS; the schematic figure moved by 1 uV (90.5243 to 90.5232 mV).
+
+## Bias mirrors read on a capacitance-only extraction
+
+The first drawn bias gave the arrays' code-4 current within 0.01% of the schematic's, because the default
+extraction carries no wire resistance. With resistance extracted the currents were 2.3 to 3.7% high. IBIAS's
+10 uA ran along the VBN gate track and the PMOS reference's current along VBP's, so the input stacks' gates sat
+about 2 mV from the points the core copies. Each resistor head now lands on its net's bank track, so the gate
+tracks carry no DC current (1.1 to 1.3% high). The rest came from the plain met1 rails, on which the stacks'
+sources sat about 0.6 mV off; met2 and met3 now run along both rails with two rows of vias every 0.5 um, and the
+currents are within 0.22% at the three corners. The bias's own configuration extracts wire resistance for this
+reason; the part configurations simulate its capacitance-only extraction.
