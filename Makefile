@@ -34,12 +34,15 @@ signoff: gds
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-# block runs that no row reads: each part's reversal step on RAMP, the comparators' delays, and the
-# variants' loop delays and steps from the period model's block runs
-blocks:
+# block runs that no row reads: each part's reversal step on RAMP, the comparators' delays on their drawn
+# layouts and on their schematics, and the variants' loop delays and steps from the period model's block runs
+blocks: gds
 	signoff sim $(CONFIG) core cmp_delay --corner typ,slow_cold,fast_hot --out build/signoff/blocks
 	signoff sim signoff/redramp_1m.toml core cmp_delay loop --corner typ,slow_cold,fast_hot --out build/signoff/blocks_1m
 	signoff sim signoff/redramp_4m.toml core cmp_delay loop --corner typ,slow_cold,fast_hot --out build/signoff/blocks_4m
+	signoff sim $(CONFIG) cmp_delay --schematic --corner typ,slow_cold,fast_hot --out build/signoff/blocks_schematic
+	signoff sim signoff/redramp_1m.toml cmp_delay --schematic --corner typ,slow_cold,fast_hot --out build/signoff/blocks_schematic_1m
+	signoff sim signoff/redramp_4m.toml cmp_delay --schematic --corner typ,slow_cold,fast_hot --out build/signoff/blocks_schematic_4m
 
 # the comparators' delays and random offsets over 20 mismatch samples at the three corners, PART=2m, 1m or 4m
 offsets:

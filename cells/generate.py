@@ -104,7 +104,7 @@ XHLD RAMP HOLD VL VSS {NFET} W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: 
 # timing capacitor of each part: plate count and plate side in um, all plates equal
 TIMING = {
     "redramp_core": (4, 21.05),
-    "redramp_core_1m": (8, 22.05),
+    "redramp_core_1m": (8, 21.75),
     "redramp_core_4m": (4, 13.7),
 }
 # largest plate side that the kit's MIM generator draws

@@ -389,3 +389,13 @@ tracks carry no DC current (1.1 to 1.3% high). The rest came from the plain met1
 sources sat about 0.6 mV off; met2 and met3 now run along both rails with two rows of vias every 0.5 um, and the
 currents are within 0.22% at the three corners. The bias's own configuration extracts wire resistance for this
 reason; the part configurations simulate its capacitance-only extraction.
+
+## 1 MHz trim window moved by its drawn comparators
+
+The first CI run on the drawn leaves (commit a34a0c5) failed freq_trimmed of the 1 MHz part at slow_cold: code 7
+gave 0.9651 MHz, 3.49% under the target, where the part had been within 0.54% on the 2 MHz comparators. Its own
+comparators were made slower on purpose, and drawing slowed them by another 26 to 34%, so each reversal lost about
+5 ns and each peak overshot about 7 mV further; the longer loop and the larger swing each lengthen the period,
+by about 1% and 2% at slow_cold. The trim's range was centred for the old loop. The timing plates of the 1 MHz
+core went from 22.05 to 21.75 um a side, which takes about 2.5% off the capacitance on RAMP and recentres the
+range (fast_hot's lowest code had been 2.2% under the target, so there was room above).
