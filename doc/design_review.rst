@@ -308,3 +308,46 @@ later, so several cases are covered only once those are built.
      - serious
      - one step every 12 CLK edges in every part, so the modulation runs at f/96
      - a later issue builds it (the dither bench's spread row of each part)
+
+Review of the variants
+----------------------
+
+The landing of the 1 and 4 MHz parts was reviewed on a clean clone, and the waveforms were read at the two ends
+of the overshoot budget. Cases E1 to E3 came from that reading; this issue answers E1 and E2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - the 1 MHz part sat at the floor of its overshoot budget: swing 0.616 V at slow_cold, 0.604 V at the mean
+       less three sigma, and a falling loop of 8.2 ns at slow_cold under the 8.7 ns that the dither's lower end
+       needs
+     - serious
+     - the 1 MHz part's own comparators, redramp_cmp_h_1m and redramp_cmp_l_1m: the 2 MHz circuits with about
+       half the tail current and half-width copies in the later stages, on the 2 MHz mirrors for their
+       matching (Design failures, "The 1 MHz comparators' first sizing")
+     - swing_mismatch_min and swing_mismatch_max of the 1 MHz configuration (0.619 and 0.645 V on the drawn
+       leaves, run E); the loop bench of the 1 MHz part on the drawn leaves (16.51 / 16.21 ns at slow_cold at
+       the slope of code 0 two units down, run L); the active power falls from 203 to 140 uW at typ (run E)
+   * - E2
+     - the 2 MHz loop left 0.5 ns under the dither's 8.9 ns ceiling at slow_cold, and drawing may add 10% to a
+       comparator's delay
+     - minor
+     - the drawn 2 MHz comparators were to keep the loop within 8.9 ns
+     - open: the drawn comparators add 22 to 35% to their delay, and the model bench on the drawn leaves gives
+       9.29 / 10.06 ns (tdH / tdL) at slow_cold and 6.74 / 8.48 ns at fast_hot (against 7.0 ns) at the slope
+       of code 7 two units up (run E); both stand in the pending list after five layouts (Design failures,
+       "Comparator delay on the extraction")
+   * - E3
+     - the 4 MHz top reversal step is five times its budget at fast_hot, code 7
+     - minor
+     - kept on the open list with the 2 MHz step
+     - Design failures, "Reversal step larger than its budget"; on the drawn leaves the loop bench gives
+       -13.7 mV at fast_hot and code 7 (run L); the swing rows at the dither's ends will judge it when the
+       dither is built

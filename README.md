@@ -15,12 +15,12 @@ shallower ramp.
 
 | Part | Top level | Drawn core | Timing capacitor | Comparators and latch |
 |---|---|---|---|---|
-| 2.00 MHz | `redramp` | `redramp_core`, four 21.05 um MIM plates | 4.03 pF on RAMP at typ | `redramp_cmp_h`, `redramp_cmp_l`, `redramp_latch` |
-| 1.00 MHz | `redramp_1m` | `redramp_core_1m`, eight 22.05 um plates | 8.34 pF | `redramp_cmp_h_1m`, `redramp_cmp_l_1m`, `redramp_latch` |
-| 4.00 MHz | `redramp_4m` | `redramp_core_4m`, four 13.7 um plates | 2.02 pF | `redramp_cmp_h_4m`, `redramp_cmp_l_4m`, `redramp_latch_4m` |
+| 2.00 MHz | `redramp` | `redramp_core`, four 21.05 um MIM plates | 4.06 pF on RAMP at typ | `redramp_cmp_h`, `redramp_cmp_l`, `redramp_latch` |
+| 1.00 MHz | `redramp_1m` | `redramp_core_1m`, eight 21.75 um plates | 8.15 pF | `redramp_cmp_h_1m`, `redramp_cmp_l_1m`, `redramp_latch` |
+| 4.00 MHz | `redramp_4m` | `redramp_core_4m`, four 13.7 um plates | 2.05 pF | `redramp_cmp_h_4m`, `redramp_cmp_l_4m`, `redramp_latch_4m` |
 
 The capacitance on RAMP counts the plates, the comparators' inputs, the 200 fF load and the wires; it is the
-trim bench's figure at typ on each part's extracted core (run C).
+trim bench's figure at typ on each part's drawn leaves (run E).
 
 ```
  VREF ──┬─[ladder]──┬── VH ─────────────────────────▶ [cmp_h] ── HIB ──┐
@@ -36,45 +36,51 @@ trim bench's figure at typ on each part's extracted core (run C).
 
 ## Results
 
-Every whole-circuit figure below comes from the circuit with the part's drawn core as its C-only extraction
-and the other blocks as schematics, with estimated wire loads between them. The runs:
+Every whole-circuit figure below comes from the circuit with the part's drawn leaves (its core, the ladder, the
+bias and its comparators) as their C-only extractions, the control and the latch as schematics, and estimated
+wire loads between the blocks. The runs:
 
-- Run C is the clean-clone CI run of commit fdc2c4d (`.ci/run` with an empty HOME, which runs `make test`:
-  `signoff run` whole on all six configurations). All six ended SIGNOFF PASS, every planted fault caught.
-- Run D is the same CI run of commit c353ef6, whose trim engine bench trims all three parts and whose cells are
-  those of run C. All six ended SIGNOFF PASS, every planted fault caught, and each configuration's figures
-  (signoff's values.csv) are the same as run C's to the last digit.
-- Run B is the block runs that no row reads (`make blocks`) on commit 5d981b9, with the 1 MHz loop bench on
-  commit c066d3d; the circuits are those of run C.
-- Run O is `make offsets PART=4m` on the cells and bench of commit 5d981b9: cmp_delay over 20 mismatch
-  samples at each corner.
-- Run M is `make mismatch PART=...` (the trim bench over 30 mismatch samples at typ, doc/mismatch.md) and run
-  X is `make crossings` (block benches at six corner crossings, doc/crossings.md), both on the circuits of run
-  C. Run Y is `make yield` (the trim procedure on model draws of the 2 MHz part, doc/yield.md), also on the
-  circuits of run C.
+- Run E is the clean-clone CI run of commit 585c83e (`.ci/run` with an empty HOME, which runs `make test`:
+  `signoff run` whole on all fourteen configurations). Every configuration ended SIGNOFF PASS and every planted
+  fault was caught, with the items of signoff/pending printed after them.
+- Run L is the block runs on the drawn leaves of commit a34a0c5, whose cells and layouts are those of run E
+  except the 1 MHz core's plates: cmp_delay of each part at the three corners on its drawn comparators and with
+  `--schematic` (`make blocks`), the 2 MHz model bench at slow_cold, and the loop benches of the 1 and 4 MHz
+  parts at the three corners (on commit 585c83e).
+- Run K is the bias configuration's arrays bench at the three corners on the drawn bias with wire resistance
+  and with `--schematic`, on the bias of run E.
+- Run S is the sizing runs of the 1 MHz comparators on commit aa0523b, on their schematics: cmp_delay over 20
+  mismatch samples at each corner, and the osc bench over 20 samples at typ.
+- Runs B, O, M, X and Y come from before the leaves were drawn, on the circuits of the earlier CI runs C and D
+  (commits fdc2c4d and c353ef6), whose leaves but the cores were schematics and whose 1 MHz part used the 2 MHz
+  comparators. Run B is the block runs that no row reads (`make blocks`) on commit 5d981b9, run O `make offsets
+  PART=4m` (cmp_delay over 20 mismatch samples at each corner), run M `make mismatch PART=...` (the trim bench
+  over 30 mismatch samples at typ, doc/mismatch.md), run X `make crossings` (block benches at six corner
+  crossings, doc/crossings.md) and run Y `make yield` (the trim procedure on model draws of the 2 MHz part,
+  doc/yield.md). They have not been run again on the drawn leaves.
 
-### The whole circuit, each part at the three corners (run C)
+### The whole circuit, each part at the three corners (run E)
 
 | Row | 2 MHz (typ / slow_cold / fast_hot) | 1 MHz (typ / slow_cold / fast_hot) | 4 MHz (typ / slow_cold / fast_hot) |
 |---|---|---|---|
-| untrimmed frequency, code 4, MHz | 2.047 | 1.021 | 4.095 |
-| frequency error at the best code, % | 0.86 / 0.20 / 0.31 | 1.25 / 0.54 / 0.32 | 0.84 / 0.77 / 1.28 |
-| smallest code step, % | 2.94 / 2.94 / 2.98 | 3.10 / 3.11 / 3.04 | 2.94 / 2.91 / 2.95 |
-| largest code step, % | 3.67 / 3.71 / 3.62 | 3.82 / 3.65 / 3.85 | 3.65 / 3.72 / 3.71 |
+| untrimmed frequency, code 4, MHz | 2.003 | 1.018 | 3.966 |
+| frequency error at the best code, % | 0.10 / 1.91 / 1.66 | 1.31 / 1.06 / 0.20 | 0.96 / 2.54 / 0.98 |
+| smallest code step, % | 2.91 / 2.90 / 2.95 | 2.98 / 2.93 / 2.91 | 2.88 / 2.79 / 2.78 |
+| largest code step, % | 3.62 / 3.73 / 3.71 | 3.70 / 3.67 / 3.74 | 3.58 / 3.57 / 3.63 |
 | codes monotonic | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
-| smallest RAMP peak-to-peak, eight codes, V | 0.630 / 0.630 / 0.628 | 0.612 / 0.614 / 0.612 | 0.627 / 0.632 / 0.625 |
-| largest RAMP peak-to-peak, eight codes, V | 0.639 / 0.639 / 0.637 | 0.618 / 0.620 / 0.616 | 0.635 / 0.639 / 0.631 |
-| rising fraction, code 4, % | 49.8 / 49.8 / 49.7 | 49.9 / 49.9 / 49.7 | 49.5 / 49.5 / 49.5 |
-| rising fraction, 20 samples at typ, % | 49.5 to 50.0 | 49.6 to 50.1 | 49.3 to 49.8 |
-| RAMP peak-to-peak, 20 samples, mean less 3 sigma, V | 0.625 | 0.604 | 0.620 |
-| RAMP peak-to-peak, 20 samples, mean plus 3 sigma, V | 0.646 | 0.623 | 0.644 |
+| smallest RAMP peak-to-peak, eight codes, V | 0.638 / 0.637 / 0.637 | 0.626 / 0.629 / 0.626 | 0.640 / 0.644 / 0.637 |
+| largest RAMP peak-to-peak, eight codes, V | 0.647 / 0.646 / 0.646 | 0.634 / 0.637 / 0.634 | 0.650 / 0.653 / 0.646 |
+| rising fraction, code 4, % | 49.8 / 49.8 / 49.7 | 49.9 / 49.9 / 49.8 | 49.5 / 49.5 / 49.5 |
+| rising fraction, 20 samples at typ, % | 49.6 to 50.0 | 49.6 to 50.1 | 49.3 to 49.8 |
+| RAMP peak-to-peak, 20 samples, mean less 3 sigma, V | 0.633 | 0.619 | 0.636 |
+| RAMP peak-to-peak, 20 samples, mean plus 3 sigma, V | 0.653 | 0.645 | 0.657 |
 | headroom, low knee, V | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 |
 | headroom, high knee, V | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 |
-| wake-up, us | 0.86 / 0.93 / 0.80 | 1.35 / 1.49 / 1.23 | 0.62 / 0.66 / 0.59 |
-| first period against the final one, % | -1.29 / -1.17 / -1.61 | -0.39 / -0.49 / -0.79 | -1.07 / -1.27 / -1.28 |
-| restart after a one-period PD pulse, mV | -3.2 / -4.1 / -2.6 | -1.9 / -2.8 / -1.6 | -3.3 / -4.0 / -2.7 |
+| wake-up, us | 0.83 / 0.93 / 0.75 | 1.31 / 1.48 / 1.17 | 0.59 / 0.66 / 0.54 |
+| first period against the final one, % | -1.73 / -1.43 / -2.07 | -1.52 / -1.36 / -1.58 | -1.91 / -1.85 / -2.28 |
+| restart after a one-period PD pulse, mV | -3.92 / -4.77 / -3.20 | -2.94 / -4.87 / -2.78 | -4.36 / -4.96 / -3.54 |
 | power-down current, uA | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.65 |
-| active power, code 4, uW | 204 | 203 | 230 |
+| active power, code 4, uW | 204 | 140 | 230 |
 | CLK swing, % of VDD | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 |
 
 Limits, the same for the three parts unless the row says: frequency error at the best code 3% at most; code
@@ -85,14 +91,14 @@ most 0.37 V and high knee at least 1.03 V; wake-up 2 us at most; first period wi
 most; active power 250 uW at most at typ; CLK swing 90% of VDD at least; untrimmed frequency at typ 1.90 to
 2.10, 0.95 to 1.05 and 3.80 to 4.20 MHz.
 
-### Rows judged once, on the 2 MHz configuration (run C)
+### Rows judged once, on the 2 MHz configuration (run E)
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| model against the whole circuit, eight codes | 1% at most | 0.060% | 0.256% | 0.268% | model |
-| drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.44% | 0.47% | 0.58% | model |
-| cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 96 ps | 111 ps | 160 ps | transistors, schematic comparators and ladder |
-| trim engine bench failures, each part at its own target (run D) | 0 | 0 |  |  | Icarus |
+| model against the whole circuit, eight codes | 1% at most | 0.058% | 0.273% | 0.063% | model |
+| drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.43% | 0.44% | 0.55% | model |
+| cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 85 ps | 98 ps | 140 ps | transistors, drawn comparators and ladder |
+| trim engine bench failures, each part at its own target | 0 | 0 |  |  | Icarus |
 | trim engine unknown outputs after reset | 0 | 0 |  |  | Icarus |
 | trim engine setup slack | 0 ns at least | 6.816 ns |  |  | ORFS sky130hd, slow and fast libraries, 5% derate |
 | trim engine hold slack | 0 ns at least | 0.111 ns |  |  | ORFS sky130hd |
@@ -106,12 +112,30 @@ most; active power 250 uW at most at typ; CLK swing 90% of VDD at least; untrimm
 | | 2 MHz | -3.8 / -1.1 | -2.2 / -1.3 | -4.7 / -1.0 | B, extracted core |
 | | 1 MHz | -2.1 / -0.7 | -1.0 / -0.6 | -2.8 / -0.8 | B, extracted core |
 | | 4 MHz | -6.3 / +2.0 | -7.5 / -0.7 | -10.5 / +3.4 | B, extracted core |
-| loop delay, threshold crossing to CHGB, codes 0 and 7, tdH / tdL, ns | 1 MHz | 8.1 to 8.6 / 7.5 to 7.9 | 9.5 to 10.1 / 8.2 to 8.3 | 6.1 to 6.4 / 7.2 to 7.4 | B (loop bench), schematic blocks, extracted core |
-| | 4 MHz | 3.1 to 3.4 / 2.9 | 3.8 to 3.9 / 3.9 | 2.3 to 2.4 / 2.4 to 2.6 | B (loop bench), schematic blocks, extracted core |
-| | 2 MHz | 7.0 to 7.3 / 7.0 to 7.3 | 7.9 to 8.4 / 7.7 to 7.8 | 5.5 to 5.8 / 6.2 to 6.6 | C (model bench), schematic blocks, extracted core |
-| comparator delay, cmp_h / cmp_l, at the part's code-4 slope, ns | 2 MHz, 2.5 mV/ns | 5.83 / 5.85 | 5.84 / 5.93 | 4.84 / 5.79 | B, schematic |
-| | 4 MHz, 5 mV/ns | 2.61 / 2.82 | 3.10 / 3.29 | 2.06 / 2.47 | B, schematic |
-| comparator random offset, cmp_h / cmp_l, sigma of 20 samples, mV (plan budget 2 mV) | 4 MHz | 1.74 / 1.80 | 1.72 / 1.81 | 1.77 / 1.79 | O, schematic |
+| loop delay, threshold crossing to CHGB, codes 0 and 7, tdH / tdL, ns | 2 MHz | 8.29 to 8.83 / 9.17 to 9.32 | 9.28 to 9.86 / 9.78 to 10.10 | 6.90 to 7.16 / 8.51 to 8.79 | E (model bench), drawn leaves |
+| | 1 MHz | 12.76 to 13.39 / 14.76 to 15.19 | 15.72 to 16.27 / 15.72 to 16.02 | 10.30 to 10.76 / 13.88 to 14.59 | L (loop bench), drawn leaves |
+| | 4 MHz | 3.72 to 4.21 / 4.88 to 5.26 | 4.69 to 4.96 / 5.88 to 6.14 | 3.03 to 3.26 / 4.40 to 4.57 | L (loop bench), drawn leaves |
+| loop delay at the dither's ends, tdH / tdL, ns: code 0 two units down at slow_cold (plan: at least 8.7, 4.4, 2.2) | 1 / 2 / 4 MHz | | 16.51 / 16.21, 10.04 / 10.14, 5.09 / 6.30 | | L and E, drawn leaves |
+| code 7 two units up at slow_cold (plan: at most 17.8, 8.9, 4.5) | 1 / 2 / 4 MHz | | 15.59 / 15.75, 9.29 / 10.06, 4.58 / 5.78 | | L and E, drawn leaves |
+| code 7 two units up at fast_hot (plan: at most 14.1, 7.0, 3.5) | 1 / 2 / 4 MHz | | | 10.22 / 13.85, 6.74 / 8.48, 2.77 / 4.40 | L and E, drawn leaves |
+| loop delay, codes 0 and 7, before the leaves were drawn, ns | 1 MHz, 2 MHz comparators | 8.1 to 8.6 / 7.5 to 7.9 | 9.5 to 10.1 / 8.2 to 8.3 | 6.1 to 6.4 / 7.2 to 7.4 | B, schematic blocks, extracted core |
+| | 4 MHz | 3.1 to 3.4 / 2.9 | 3.8 to 3.9 / 3.9 | 2.3 to 2.4 / 2.4 to 2.6 | B |
+| | 2 MHz | 7.0 to 7.3 / 7.0 to 7.3 | 7.9 to 8.4 / 7.7 to 7.8 | 5.5 to 5.8 / 6.2 to 6.6 | C (model bench) |
+| comparator delay, cmp_h / cmp_l, at the part's code-4 slope, ns | 2 MHz, 2.5 mV/ns | 5.83 / 5.86 | 5.85 / 5.94 | 4.84 / 5.79 | L, schematic |
+| | | 7.13 / 7.84 | 7.14 / 7.97 | 6.06 / 7.83 | L, drawn comparators |
+| | | +22% / +34% | +22% / +34% | +25% / +35% | L, drawn against schematic (plan budget 10%) |
+| | 1 MHz, 1.25 mV/ns | 9.26 / 10.07 | 10.55 / 10.23 | 7.63 / 10.06 | L, schematic |
+| | | 11.68 / 13.44 | 13.54 / 13.66 | 9.82 / 13.49 | L, drawn comparators |
+| | | +26% / +33% | +28% / +34% | +29% / +34% | L, drawn against schematic |
+| | 4 MHz, 5 mV/ns | 2.61 / 2.82 | 3.10 / 3.29 | 2.06 / 2.47 | L, schematic |
+| | | 3.40 / 4.73 | 3.96 / 5.29 | 2.81 / 4.33 | L, drawn comparators |
+| | | +30% / +68% | +28% / +61% | +37% / +75% | L, drawn against schematic |
+| comparator trip point, drawn against schematic, cmp_h / cmp_l, mV (plan budget 1 mV) | 2 MHz | 0.000 / 0.000 | -0.002 / 0.000 | 0.000 / -0.004 | L |
+| | 1 MHz | 0.000 / 0.000 | -0.004 / 0.000 | 0.000 / -0.010 | L |
+| | 4 MHz | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.007 | L |
+| comparator random offset, cmp_h / cmp_l, sigma of 20 samples, mV (plan budget 2 mV) | 1 MHz | 1.49 / 2.06 | 1.48 / 2.09 | 1.54 / 2.24 | S, schematic |
+| | 4 MHz | 1.74 / 1.80 | 1.72 / 1.81 | 1.77 / 1.79 | O, schematic |
+| arrays' current at code 4 on the drawn bias, charge / discharge, against the schematic bias | all | +0.17% / +0.15% | +0.22% / +0.18% | +0.14% / +0.12% | K, drawn bias with wire resistance (plan budget 0.5%) |
 | trim over 30 mismatch samples at typ: best-code error, steps, swing | 2 MHz | 0.15 to 1.63%, 2.78 to 3.82%, 0.623 to 0.646 V | | | M (doc/mismatch.md), extracted core |
 | | 1 MHz | 0.05 to 1.59%, 2.87 to 3.88%, 0.608 to 0.623 V | | | M, extracted core |
 | | 4 MHz | 0.03 to 1.61%, 2.85 to 3.84%, 0.622 to 0.642 V | | | M, extracted core |
@@ -119,35 +143,56 @@ most; active power 250 uW at most at typ; CLK swing 90% of VDD at least; untrimm
 | | 1 MHz | 0.53 to 1.41%, 2.77 to 3.79% | | | X, extracted core |
 | | 4 MHz | 0.04 to 1.39%, 2.85 to 3.76% | | | X, extracted core |
 
-The 1 MHz part keeps the 2 MHz comparators: its slope is half as steep, so their 6 to 10 ns loop leaves about
-9.5 to 12 mV of overshoot a side (each code's slope times its delay, run B), inside the plan's 8 to 24 mV.
-The 4 MHz part's loop meets the plan's 2 to 3.75 ns at fast_hot and 4.6 ns at most at slow_cold at code 7. The reversal steps and the 2 MHz loop stay over the plan's
-budgets (Design failures, "Reversal step larger than its budget" and "Loop delay over the plan's budget"); the
-trim and swing rows hold with them, and the model carries both.
+The 1 MHz part's own comparators run at about half the 2 MHz current, so that its loop takes 13 to 16 ns and
+its swing sits near the middle of 0.60 to 0.66 V: 0.619 V at the mean less three sigma and 0.645 V at the mean
+plus three sigma (run E), where the 2 MHz comparators had left 0.604 V. Its loop keeps the dither's windows at
+both ends, with 0.25 ns to spare on the falling side at fast_hot. Drawing the comparators slowed every loop
+(the comparator rows above), so the 2 MHz loop is over the dither's ceiling at slow_cold and fast_hot, and the
+4 MHz loop over the plan's 3.75 ns at fast_hot and 4.6 ns at slow_cold at code 7. Every locked row holds with
+them (run E); both stand in the pending list with the comparators' delay budget (Design failures, "Comparator
+delay on the extraction"). The reversal steps stay over the plan's budgets (Design failures, "Reversal step
+larger than its budget"); the loop bench gives the 4 MHz top step at fast_hot and code 7 as -13.7 mV on the drawn
+leaves (run L), where the reversal-step row above gave -10.5 mV before they were drawn (run B).
 
-### The drawn cores (run C)
+### The drawn leaves (run E)
 
-| Core | Size | Area | DRC (KLayout and Magic), LVS | headroom_low, typ / slow_cold / fast_hot |
-|---|---|---|---|---|
-| redramp_core | 238.95 x 51.45 um | 12,294 um² | clean, match | 0.149 / 0.140 / 0.171 V |
-| redramp_core_1m | 238.95 x 52.45 um | 12,533 um² | clean, match | 0.149 / 0.140 / 0.171 V |
-| redramp_core_4m | 238.95 x 44.10 um | 10,538 um² | clean, match | 0.149 / 0.140 / 0.171 V |
+| Cell | Size | Area | DRC (KLayout and Magic), LVS | Wiring | Its own rows, worst of typ / slow_cold / fast_hot |
+|---|---|---|---|---|---|
+| redramp_core | 238.95 x 51.45 um | 12,294 um² | clean, match | 876 fF | headroom_low 0.171 V (at most 0.37) |
+| redramp_core_1m | 238.95 x 52.15 um | 12,461 um² | clean, match | 893 fF | headroom_low 0.171 V |
+| redramp_core_4m | 238.95 x 44.10 um | 10,538 um² | clean, match | 873 fF | headroom_low 0.171 V |
+| redramp_ladder | 43.61 x 68.80 um | 3,000 um² | clean, match | 21.5 fF | taps within 0.000% of 5/6 and 2/6 of VREF (tap_vh, tap_vl, 0.2% at most); jitter from its own noise 32.3 ps (jitter_ladder, 300 ps at most) |
+| redramp_bias | 401.68 x 27.20 um | 10,970 um² | clean, match | 1,773 fF | pd_current 0.351 uA (at most 2) |
+| redramp_cmp_h | 42.29 x 20.10 um | 850 um² | clean, match | 85.5 fF | pd_current 0.0093 uA (at most 2) |
+| redramp_cmp_l | 55.20 x 22.60 um | 1,248 um² | clean, match | 176.5 fF | pd_current 0.0003 uA |
+| redramp_cmp_h_4m | 51.59 x 20.10 um | 1,037 um² | clean, match | 89.0 fF | pd_current 0.0111 uA |
+| redramp_cmp_l_4m | 74.11 x 25.10 um | 1,860 um² | clean, match | 215.9 fF | pd_current 0.0003 uA |
+| redramp_cmp_h_1m | 37.95 x 20.10 um | 763 um² | clean, match | 75.3 fF | pd_current 0.0090 uA |
+| redramp_cmp_l_1m | 49.83 x 22.60 um | 1,126 um² | clean, match | 162.1 fF | pd_current 0.0003 uA |
 
-Each core's configuration (`signoff/redramp_core*.toml`) holds it to DRC, LVS and headroom_low on its own
-extraction; the sizes are read from the GDS that `make gds` writes. Before the repair the 2 MHz core was
+Each leaf's configuration (`signoff/redramp_core*.toml`, `redramp_ladder.toml`, `redramp_bias.toml`,
+`redramp_cmp_*.toml`) holds it to DRC, LVS and its own rows on its own extraction; the sizes are read from the
+GDS that `make gds` writes, the areas and wiring from signoff. The bias's configuration extracts wire resistance
+too. The ladder's locked jitter row is a stretch row that signoff does not measure on a bench without a supply,
+and a locked row takes no reason, so the project's row jitter_ladder holds the same bound and the locked row
+stands in the pending list with a reason that starts with 'tool:'. Before the repair the 2 MHz core was
 262.65 x 81.0 um (21,275 um²).
 
 ![the drawn 2 MHz core](doc/core_layout.png)
 
+![the drawn bias](doc/bias_layout.png)
+
+![the drawn high comparator of the 2 MHz part](doc/cmp_h_layout.png)
+
 ## Commands
 
     make          # the 2 MHz part at typ, code 4: frequency, duty, RAMP and CLK swing, power
-    make test     # the pytest tests, every core's GDS from source, then `signoff run` on all six
-                  # configurations side by side, then signoff/pending
+    make test     # the pytest tests, every drawn leaf's GDS from source, then `signoff run` on all
+                  # fourteen configurations side by side, then signoff/pending
 
-`make gds` draws the three cores, `make blocks` runs the block benches that no row reads (the reversal step, the
-comparators' delays and the variants' loop delays) at the three corners, `make offsets PART=4m` runs cmp_delay
-over 20 mismatch samples at each corner, `make model` runs the period model against the whole 2 MHz circuit at the
+`make gds` draws the eleven leaves, `make blocks` runs the block benches that no row reads (the reversal step,
+the comparators' delays on their drawn layouts and on their schematics, and the variants' loop delays) at the
+three corners, `make offsets PART=2m|1m|4m` runs cmp_delay over 20 mismatch samples at each corner, `make model` runs the period model against the whole 2 MHz circuit at the
 three corners, `make logic` runs the trim engine's Icarus benches and `make flow` takes the engine through the
 OpenROAD flow. `make mismatch PART=2m|1m|4m`, `make crossings`, `make supply-sweep` and `make yield` make the
 records in `doc/` (`make yield` also writes the trim engine bench's 2 MHz oscillator table, and `make
@@ -162,18 +207,22 @@ simulating again).
   every corner and holds each figure to the specification's limits in `signoff/redramp*.limits.toml`, exact
   copies of the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 - ngspice 45 and the sky130A kit under `$PDK_ROOT`.
-- Magic, netgen and KLayout, which `signoff` runs for the drawn cores' DRC, LVS and extraction.
+- Magic, netgen and KLayout, which `signoff` runs for the drawn leaves' DRC, LVS and extraction.
 - Icarus Verilog for the trim engine's benches, and Yosys with its built-in slang reader, OpenROAD and
   OpenROAD-flow-scripts (in `$FLOW_HOME`, with the sky130hd platform) for its flow.
-- Python 3.11 with numpy, pytest and gdstk (the layout script); matplotlib for `make plots` and `make yield`
-  only, and `$PYTHON_EXE`'s klayout module for the layout plot.
+- Python 3.11 with numpy, pytest and gdstk (the layout scripts); matplotlib for `make plots` and `make yield`
+  only, and `$PYTHON_EXE`'s klayout module for the layout plots.
 
 CI (`.ci/run`) installs what is missing, checks that the tools above are there, runs `make test` and fails when
-any configuration does not end SIGNOFF PASS. In a fresh clone with an empty HOME on 8 cores, run D took about
-2180 s from start to end, 2175 s of it in `make test`, within CI's 40 minutes (run C 2285 s). The six
-configurations run side by side; the longest are the 2 MHz part (its rows 1280 s, its two planted faults
-891 s), the 1 MHz part (1463 s and 56 s) and the 4 MHz part (1595 s and 477 s), on 4, 2 and 2 cores. The trim
-and model benches set the time.
+any configuration does not end SIGNOFF PASS. In a fresh clone with an empty HOME on 8 cores, run E took 2989 s
+from start to end, 2987 s of it in `make test`, within CI's 60 minutes. The fourteen configurations run side by
+side; the longest are the 2 MHz part (its rows 1793 s, its two planted faults 1181 s), the 1 MHz part (2046 s
+and 73 s) and the 4 MHz part (2137 s and 659 s), on 4, 2 and 2 cores, and the eleven leaf configurations take
+22 to 443 s each (the bias, whose extraction carries wire resistance, is the longest). The trim and model
+benches set the time. Before the configurations were laid out, one whole-circuit transient on the drawn core,
+ladder and bias (the 2 MHz osc bench at typ) took 124 s on one core. The first CI run on the drawn leaves, of
+commit a34a0c5, took 3152 s with other runs beside it and failed the 1 MHz part's freq_trimmed (Design failures,
+"1 MHz trim window moved by its drawn comparators").
 
 ## Architecture
 
@@ -271,9 +320,11 @@ extraction").
 input devices stand in the order ABBA with a dummy at each end; the mirror row in the other band lies over the
 pair row's end, its diode and output units interdigitated. The first stage's nets run in a met2 bank between the
 bands, where the two inputs take tracks alike between two rail shields, so that RAMP and the threshold see the
-same wire capacitance (within 0.05 fF on every cell). The later stages form one cluster at the east end, their
+same wire capacitance (within 0.08 fF on every cell, against the plan's 0.5 fF). The later stages form one cluster at the east end, their
 devices chained along the signal path so that each stage node is one shared diffusion, with a bank of its own.
-VDD and VSS are met1 rails and every signal port is a met2 label at the west or east edge.
+VDD and VSS are met1 rails and every signal port is a met2 label at the west or east edge. HIB and LOB carry
+1.1 to 3.7 fF of wiring inside the cells, under the plan's 5 fF. What the wiring of x, y and z costs in delay is
+in the block runs above and in Design failures, "Comparator delay on the extraction".
 
 In each part's configuration every whole-circuit bench simulates the drawn leaves as their C-only extractions.
 The estimated wire loads in the top levels all stand for wiring between blocks, so none of them left with the
@@ -290,7 +341,7 @@ When PD falls, PARK falls at once and the bias, the arrays and the comparators w
 the bias raises READY. READY comes from a replica charge unit that fills an 8 um MIM plate, so it rises only
 once VBP and VCP carry the arrays' current, about 0.4 us after PD falls. Until then RAMP stays at VL, CLK stays
 low and the charge array runs into its dump. When HOLD falls, CLK rises and the first charge starts from VL at
-full current, so the first period is within 1.7% of the final one in every part. A PD pulse shorter than the
+full current, so the first period is within 2.3% of the final one in every part (run E). A PD pulse shorter than the
 discharge simply ends the forced discharge, and the next cycle starts from VL as usual.
 
 One unit of the NMOS copy (0.35 uA) stays on in power-down, so VBP rests close to its working level. This unit
@@ -358,7 +409,11 @@ the farther code (logic_bench) and RAMP coupled to CLK in the 2 MHz top level (m
 drawn discharge row wired to the wrong branch (LVS) and the bias's cascode-drop resistor three times too long
 (headroom_low) in the 2 MHz core; the 1 MHz top level wired to the 2 MHz core (main_typical, 2.06 MHz at typ
 against 0.95 to 1.05); and the 4 MHz top level wired to the 2 MHz comparators (swing_mismatch_max, 0.672 V at
-three sigma against 0.66). The patches are in `tests/faults/`.
+three sigma against 0.66). The drawn leaves carry their own: one ladder segment drawn 0.5 um long, which LVS
+passes as a series sum (tap_vl), one unit of the bias's copy into the PMOS stack wired to the VBPC copy's lines
+(LVS), and the comparators' input pair drawn AABB in place of ABBA, which LVS cannot see and the layout test of
+the common centroid catches (in the configurations of redramp_cmp_h and redramp_cmp_h_1m). The patches are in
+`tests/faults/`.
 
 ## Repository
 
@@ -371,7 +426,7 @@ three sigma against 0.66). The patches are in `tests/faults/`.
 | tb/ | the trim engine's self-checking bench, its reset test and the behavioural oscillator |
 | flow/ | the trim engine's ORFS configuration, constraints and run script |
 | sizing/ | sweep decks, their generators and the generated tables |
-| signoff/ | the six configurations, the copies of the locked limits and the pending list |
+| signoff/ | the fourteen configurations (three parts, three cores, the ladder, the bias and six comparators), the copies of the twenty locked limits and the pending list |
 | tests/ | pytest tests, with the inputs that the project writes in tests/cases/ and the planted faults in tests/faults/ |
-| layout/ | the cores' gdstk script and its plot |
+| layout/ | the shared drawing primitives, one gdstk script for each kind of leaf (the cores, the ladder, the bias and the comparators) and the layout plot |
 | doc/ | datasheet, design review, design failures, crossings, mismatch and yield records, plots and their script |

@@ -51,40 +51,39 @@ it counts CLK against a 50 MHz system clock, picks the code nearest the target a
 
 Every figure is the worst at its corner: typ is tt, 1.8 V, 27 C; slow_cold is ss, 1.62 V, -40 C with high
 R and C; fast_hot is ff, 1.98 V, 105 C with low R and C. Whole-circuit figures come from transistors: the
-whole circuit with the part's drawn core as its C-only extraction and the other blocks as schematics with
-estimated wire loads.
+whole circuit with the part's drawn leaves (its core, the ladder, the bias and its comparators) as their C-only
+extractions, the control and the latch as schematics, and estimated wire loads between the blocks.
 
-- Run C is the clean-clone CI run of commit fdc2c4d (`make test`: `signoff run` on all six configurations).
-- Run D is the same CI run of commit c353ef6, on the same cells, with the trim engine bench trimming all three
-  parts. Every other figure is the same as in run C.
-- Run B is the block runs that no row reads (`make blocks`) on commit 5d981b9, with the 1 MHz loop bench on
-  commit c066d3d; the circuits are those of run C.
-- Run M is `make mismatch PART=...`, the trim bench over 30 mismatch samples at typ (doc/mismatch.md).
-- Run Y is `make yield`, the model's mismatch draws of the 2 MHz part (doc/yield.md), on the circuits of
-  run C.
+- Run E is the clean-clone CI run of commit 585c83e (`make test`: `signoff run` on all fourteen configurations).
+- Run L is the block runs on the drawn leaves: each part's cmp_delay on its drawn comparators and on their
+  schematics, and the loop benches of the 1 and 4 MHz parts.
+- Runs C and D are the earlier CI runs of commits fdc2c4d and c353ef6, before the leaves but the cores were
+  drawn, and on the 2 MHz comparators in the 1 MHz part. Runs M and Y (`make mismatch PART=...`, the trim bench
+  over 30 mismatch samples at typ, doc/mismatch.md; `make yield`, the model's mismatch draws of the 2 MHz part,
+  doc/yield.md) were made on the circuits of run C and have not been run again.
 
-### Each part at the three corners (run C, transistors)
+### Each part at the three corners (run E, transistors)
 
 | Row | 2 MHz (typ / slow_cold / fast_hot) | 1 MHz (typ / slow_cold / fast_hot) | 4 MHz (typ / slow_cold / fast_hot) |
 |---|---|---|---|
-| untrimmed frequency, code 4, MHz | 2.047 | 1.021 | 4.095 |
-| frequency error at the best code, % | 0.86 / 0.20 / 0.31 | 1.25 / 0.54 / 0.32 | 0.84 / 0.77 / 1.28 |
-| smallest code step, % | 2.94 / 2.94 / 2.98 | 3.10 / 3.11 / 3.04 | 2.94 / 2.91 / 2.95 |
-| largest code step, % | 3.67 / 3.71 / 3.62 | 3.82 / 3.65 / 3.85 | 3.65 / 3.72 / 3.71 |
+| untrimmed frequency, code 4, MHz | 2.003 | 1.018 | 3.966 |
+| frequency error at the best code, % | 0.10 / 1.91 / 1.66 | 1.31 / 1.06 / 0.20 | 0.96 / 2.54 / 0.98 |
+| smallest code step, % | 2.91 / 2.90 / 2.95 | 2.98 / 2.93 / 2.91 | 2.88 / 2.79 / 2.78 |
+| largest code step, % | 3.62 / 3.73 / 3.71 | 3.70 / 3.67 / 3.74 | 3.58 / 3.57 / 3.63 |
 | codes monotonic | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
-| smallest RAMP peak-to-peak, eight codes, V | 0.630 / 0.630 / 0.628 | 0.612 / 0.614 / 0.612 | 0.627 / 0.632 / 0.625 |
-| largest RAMP peak-to-peak, eight codes, V | 0.639 / 0.639 / 0.637 | 0.618 / 0.620 / 0.616 | 0.635 / 0.639 / 0.631 |
-| rising fraction, code 4, % | 49.8 / 49.8 / 49.7 | 49.9 / 49.9 / 49.7 | 49.5 / 49.5 / 49.5 |
-| rising fraction, 20 samples at typ, % | 49.5 to 50.0 | 49.6 to 50.1 | 49.3 to 49.8 |
-| RAMP peak-to-peak, 20 samples, mean less 3 sigma, V | 0.625 | 0.604 | 0.620 |
-| RAMP peak-to-peak, 20 samples, mean plus 3 sigma, V | 0.646 | 0.623 | 0.644 |
+| smallest RAMP peak-to-peak, eight codes, V | 0.638 / 0.637 / 0.637 | 0.626 / 0.629 / 0.626 | 0.640 / 0.644 / 0.637 |
+| largest RAMP peak-to-peak, eight codes, V | 0.647 / 0.646 / 0.646 | 0.634 / 0.637 / 0.634 | 0.650 / 0.653 / 0.646 |
+| rising fraction, code 4, % | 49.8 / 49.8 / 49.7 | 49.9 / 49.9 / 49.8 | 49.5 / 49.5 / 49.5 |
+| rising fraction, 20 samples at typ, % | 49.6 to 50.0 | 49.6 to 50.1 | 49.3 to 49.8 |
+| RAMP peak-to-peak, 20 samples, mean less 3 sigma, V | 0.633 | 0.619 | 0.636 |
+| RAMP peak-to-peak, 20 samples, mean plus 3 sigma, V | 0.653 | 0.645 | 0.657 |
 | headroom, low knee, V | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 |
 | headroom, high knee, V | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 |
-| wake-up, us | 0.86 / 0.93 / 0.80 | 1.35 / 1.49 / 1.23 | 0.62 / 0.66 / 0.59 |
-| first period against the final one, % | -1.29 / -1.17 / -1.61 | -0.39 / -0.49 / -0.79 | -1.07 / -1.27 / -1.28 |
-| restart after a one-period PD pulse, mV | -3.2 / -4.1 / -2.6 | -1.9 / -2.8 / -1.6 | -3.3 / -4.0 / -2.7 |
+| wake-up, us | 0.83 / 0.93 / 0.75 | 1.31 / 1.48 / 1.17 | 0.59 / 0.66 / 0.54 |
+| first period against the final one, % | -1.73 / -1.43 / -2.07 | -1.52 / -1.36 / -1.58 | -1.91 / -1.85 / -2.28 |
+| restart after a one-period PD pulse, mV | -3.92 / -4.77 / -3.20 | -2.94 / -4.87 / -2.78 | -4.36 / -4.96 / -3.54 |
 | power-down current, uA | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.65 |
-| active power, code 4, uW | 204 | 203 | 230 |
+| active power, code 4, uW | 204 | 140 | 230 |
 | CLK swing, % of VDD | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 |
 
 The limits are the same for the three parts: frequency error at the best code 3% at most; steps 2 to 4%;
@@ -94,19 +93,19 @@ within 3%; restart within 5 mV of VL; power-down current 2 uA at most; active po
 swing 90% of VDD at least. The untrimmed frequency at typ is held to 1.90 to 2.10, 0.95 to 1.05 and 3.80 to
 4.20 MHz.
 
-Over the 30 mismatch samples of run M every part meets the trim rows at typ: the 2 MHz part (best code 3 or 4,
+Over the 30 mismatch samples of run M, on the circuits of run C, every part met the trim rows at typ: the 2 MHz part (best code 3 or 4,
 error 0.15 to 1.63%, steps 2.78 to 3.82%, swing 0.623 to 0.646 V), the 1 MHz part (best code 3 or 4, error 0.05
 to 1.59%, steps 2.87 to 3.88%, swing 0.608 to 0.623 V) and the 4 MHz part (best code 3 or 4, error 0.03 to
 1.61%, steps 2.85 to 3.84%, swing 0.622 to 0.642 V).
 
-### Judged in the 2 MHz configuration only (run C)
+### Judged in the 2 MHz configuration only (run E)
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| model against the whole circuit, eight codes | 1% at most | 0.060% | 0.256% | 0.268% | model |
-| drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.44% | 0.47% | 0.58% | model |
-| cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 96 ps | 111 ps | 160 ps | transistors, schematic comparators and ladder |
-| trim engine bench failures, each part at its own target (run D) | 0 | 0 |  |  | Icarus |
+| model against the whole circuit, eight codes | 1% at most | 0.058% | 0.273% | 0.063% | model |
+| drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.43% | 0.44% | 0.55% | model |
+| cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 85 ps | 98 ps | 140 ps | transistors, drawn comparators and ladder |
+| trim engine bench failures, each part at its own target | 0 | 0 |  |  | Icarus |
 | trim engine unknown outputs after reset | 0 | 0 |  |  | Icarus |
 | trim engine setup slack | 0 ns at least | 6.816 ns |  |  | ORFS sky130hd, slow and fast libraries, 5% derate |
 | trim engine hold slack | 0 ns at least | 0.111 ns |  |  | ORFS sky130hd |
@@ -127,9 +126,9 @@ and keep the measured code nearest it. Run Y applies it to model draws of the 2 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | f(code)/f(4), typ, in 1/1024, model of the 2 MHz part (run Y; the engine's table) | 893 | 926 | 959 | 991 | 1024 | 1056 | 1089 | 1121 |
-| f(code)/f(4), typ, in 1/1024, trim bench of the 1 MHz part (run C) | 891 | 925 | 957 | 990 | 1024 | 1057 | 1090 | 1124 |
-| f(code)/f(4), typ, in 1/1024, trim bench of the 2 MHz part (run C) | 894 | 927 | 960 | 992 | 1024 | 1057 | 1089 | 1121 |
-| f(code)/f(4), typ, in 1/1024, trim bench of the 4 MHz part (run C) | 893 | 925 | 958 | 991 | 1024 | 1056 | 1089 | 1121 |
+| f(code)/f(4), typ, in 1/1024, trim bench of the 1 MHz part (run E) | 893 | 926 | 958 | 992 | 1024 | 1056 | 1089 | 1121 |
+| f(code)/f(4), typ, in 1/1024, trim bench of the 2 MHz part (run E) | 896 | 928 | 961 | 993 | 1024 | 1056 | 1088 | 1120 |
+| f(code)/f(4), typ, in 1/1024, trim bench of the 4 MHz part (run E) | 895 | 927 | 960 | 993 | 1024 | 1057 | 1089 | 1120 |
 
 ### Trim engine
 
@@ -156,12 +155,12 @@ Its self-checking bench runs each part's target against that part's frequencies 
 When PD rises, the latch forces a discharge and CLK goes low. Once RAMP is below VL the latch raises PARK,
 which turns off the arrays, the comparators and the bias copies, and HOLD, which ties RAMP to the VL tap. The
 ladder stays on, drawing from VREF only, and the supply current falls to about 0.35 uA (0.65 uA for the
-4 MHz part at fast_hot, run C, where the short PMOS that drives CHGB leaks 0.29 uA).
+4 MHz part at fast_hot, run E, where the short PMOS that drives CHGB leaks 0.29 uA).
 
 When PD falls, the bias and the arrays wake at once, but HOLD keeps RAMP at VL and CLK low until the bias
-raises READY, 0.37 to 0.39 us later in every part. CLK then rises and the first charge starts from VL at full
-current, so the first period is within 1.7% of the final one at every corner, and the frequency is within 3%
-of its final value 0.59 to 1.49 us after PD falls. After a PD pulse of one period the first ramp starts within
+raises READY, 0.37 to 0.39 us later in every part (run C). CLK then rises and the first charge starts from VL at
+full current, so the first period is within 2.3% of the final one at every corner, and the frequency is within
+3% of its final value 0.54 to 1.48 us after PD falls (run E). After a PD pulse of one period the first ramp starts within
 5 mV of VL.
 
 | Event | Part | typ | slow_cold | fast_hot |
@@ -172,19 +171,19 @@ of its final value 0.59 to 1.49 us after PD falls. After a PD pulse of one perio
 | PD falls to the first CLK rising edge | 2 MHz | 0.376 us | 0.390 us | 0.368 us |
 | PD falls to the first CLK rising edge | 1 MHz | 0.376 us | 0.390 us | 0.368 us |
 | PD falls to the first CLK rising edge | 4 MHz | 0.376 us | 0.390 us | 0.368 us |
-| first period against the final one | 2 MHz | -1.29% | -1.17% | -1.61% |
-| first period against the final one | 1 MHz | -0.39% | -0.49% | -0.79% |
-| first period against the final one | 4 MHz | -1.07% | -1.27% | -1.28% |
-| PD falls to the frequency within 3% of its final value | 2 MHz | 0.86 us | 0.93 us | 0.80 us |
-| PD falls to the frequency within 3% of its final value | 1 MHz | 1.35 us | 1.49 us | 1.23 us |
-| PD falls to the frequency within 3% of its final value | 4 MHz | 0.62 us | 0.66 us | 0.59 us |
-| first ramp's start after a one-period PD pulse, less the VL tap | 2 MHz | -3.2 mV | -4.1 mV | -2.6 mV |
-| first ramp's start after a one-period PD pulse, less the VL tap | 1 MHz | -1.9 mV | -2.8 mV | -1.6 mV |
-| first ramp's start after a one-period PD pulse, less the VL tap | 4 MHz | -3.3 mV | -4.0 mV | -2.7 mV |
+| first period against the final one | 2 MHz | -1.73% | -1.43% | -2.07% |
+| first period against the final one | 1 MHz | -1.52% | -1.36% | -1.58% |
+| first period against the final one | 4 MHz | -1.91% | -1.85% | -2.28% |
+| PD falls to the frequency within 3% of its final value | 2 MHz | 0.83 us | 0.93 us | 0.75 us |
+| PD falls to the frequency within 3% of its final value | 1 MHz | 1.31 us | 1.48 us | 1.17 us |
+| PD falls to the frequency within 3% of its final value | 4 MHz | 0.59 us | 0.66 us | 0.54 us |
+| first ramp's start after a one-period PD pulse, less the VL tap | 2 MHz | -3.92 mV | -4.77 mV | -3.20 mV |
+| first ramp's start after a one-period PD pulse, less the VL tap | 1 MHz | -2.94 mV | -4.87 mV | -2.78 mV |
+| first ramp's start after a one-period PD pulse, less the VL tap | 4 MHz | -4.36 mV | -4.96 mV | -3.54 mV |
 
 The times from PD falling (at its 1 ns edge's midpoint, 0.2005 us) to READY and to the first CLK rising edge
-are read from run C's wake runs (wake1.raw, at half the supply); the other rows are the wake bench's own
-figures in run C.
+are read from run C's wake runs (wake1.raw, at half the supply), before the leaves were drawn, and have not been
+read again; the other rows are the wake bench's own figures in run E.
 
 When PD rises, the latch forces a discharge, so CLK goes low, and PARK follows once RAMP has reached VL, at
 most one falling ramp later (about half a period: 0.25 us for the 2 MHz part at typ and code 4).
@@ -226,21 +225,22 @@ Frequency error after the trim procedure over the model's mismatch draws at each
 
 The three parts share the pins, the operating conditions, the bias, the trim decode, the ladder and the current
 arrays, so the headroom, the power-down current of the shared blocks and the trim's step pattern carry over.
-Each has its own drawn core, which differs only in its timing capacitor, and the 4 MHz part has its own
-comparators and latch, for a loop twice as fast against a ramp twice as steep.
+Each has its own drawn core, which differs only in its timing capacitor. The 4 MHz part has its own
+comparators and latch, for a loop twice as fast against a ramp twice as steep, and the 1 MHz part its own
+comparators at about half the current, for a longer loop and so more overshoot on its shallower ramp.
 
 | | 1.00 MHz (`redramp_1m`) | 2.00 MHz (`redramp`) | 4.00 MHz (`redramp_4m`) |
 |---|---|---|---|
-| drawn core | `redramp_core_1m`, 238.95 x 52.45 um | `redramp_core`, 238.95 x 51.45 um | `redramp_core_4m`, 238.95 x 44.10 um |
-| MIM plates | eight of 22.05 um | four of 21.05 um | four of 13.7 um |
-| capacitance on RAMP, typ / slow_cold / fast_hot (trim bench, run C) | 8.34 / 9.31 / 7.42 pF | 4.03 / 4.47 / 3.62 pF | 2.02 / 2.21 / 1.85 pF |
-| comparators and latch | the 2 MHz part's | `redramp_cmp_h`, `redramp_cmp_l`, `redramp_latch` | `redramp_cmp_h_4m`, `redramp_cmp_l_4m`, `redramp_latch_4m` |
-| loop delay, threshold crossing to CHGB, codes 0 and 7, both sides: typ / slow_cold / fast_hot | 7.5 to 8.6 / 8.2 to 10.1 / 6.1 to 7.4 ns (run B) | 7.0 to 7.3 / 7.7 to 8.4 / 5.5 to 6.6 ns (run C) | 2.9 to 3.4 / 3.8 to 3.9 / 2.3 to 2.6 ns (run B) |
-| active power at typ, code 4 (run C) | 203 uW | 204 uW | 230 uW |
-| untrimmed frequency at typ (run C) | 1.021 MHz | 2.047 MHz | 4.095 MHz |
+| drawn core | `redramp_core_1m`, 238.95 x 52.15 um | `redramp_core`, 238.95 x 51.45 um | `redramp_core_4m`, 238.95 x 44.10 um |
+| MIM plates | eight of 21.75 um | four of 21.05 um | four of 13.7 um |
+| capacitance on RAMP, typ / slow_cold / fast_hot (trim bench, run E) | 8.15 / 9.09 / 7.26 pF | 4.06 / 4.51 / 3.65 pF | 2.05 / 2.24 / 1.87 pF |
+| comparators and latch | `redramp_cmp_h_1m`, `redramp_cmp_l_1m`, `redramp_latch` | `redramp_cmp_h`, `redramp_cmp_l`, `redramp_latch` | `redramp_cmp_h_4m`, `redramp_cmp_l_4m`, `redramp_latch_4m` |
+| loop delay, threshold crossing to CHGB, codes 0 and 7, both sides: typ / slow_cold / fast_hot | 12.8 to 15.2 / 15.7 to 16.3 / 10.3 to 14.6 ns (run L) | 8.3 to 9.3 / 9.3 to 10.1 / 6.9 to 8.8 ns (run E) | 3.7 to 5.3 / 4.7 to 6.1 / 3.0 to 4.6 ns (run L) |
+| active power at typ, code 4 (run E) | 140 uW | 204 uW | 230 uW |
+| untrimmed frequency at typ (run E) | 1.018 MHz | 2.003 MHz | 3.966 MHz |
 | trim engine target, 2^14 cycles of 50 MHz | 328 | 655 | 1311 |
 
-The loop delays come from the period model's block runs at each corner, with RAMP crossing each threshold at
-the slopes of codes 0 and 7: the loop bench of each variant (run B) and the model bench of the 2 MHz part (run
-C). The trim engine takes each part's target at its target port, and its bench trims each part's frequencies
-at the three corners from run C's trim bench.
+The loop delays come from the period model's block runs at each corner on the drawn leaves, with RAMP crossing
+each threshold at the slopes of codes 0 and 7: the loop bench of each variant (run L) and the model bench of the
+2 MHz part (run E). The trim engine takes each part's target at its target port, and its bench trims the 1 and
+4 MHz parts' frequencies at the three corners from run C's trim bench.
