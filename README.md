@@ -307,8 +307,8 @@ length and direction, with a dummy segment at each end and one p+ implant over t
 straps of the same shape, and the VH plate stands above the row and the VL plate below it. VREF (met2) and VSS
 (met1) are at the west edge, VH and VL on met4 at the east edge.
 
-`layout/redramp_bias.py` draws each polarity as one row of unit devices, 72 NMOS and 44 PMOS, with a shorted
-dummy at each end. Inside a row the input stack and every copy whose ratio sets a current (the arrays' VBN and
+`layout/redramp_bias.py` draws each polarity as one row of units (a source under its cascode in one diffusion),
+with a shorted dummy at each end. Inside a row the input stack and every copy whose ratio sets a current (the arrays' VBN and
 VBP, the comparators' VBNC and VBPC) are interleaved, each group spread over the row so that its centroid lies
 within half a pitch of the row's middle. The gate lines and the middle nodes run over the source units as in
 the core, the resistors stand in a column at the west end with each head landing on its net's drain track, and
