@@ -1,26 +1,12 @@
-import importlib.util
-import pathlib
-
 import gdstk
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-
-
-def boxes(cell, layer):
-    return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from layout_scripts import boxes, load
 
 
 @pytest.fixture(scope="module")
 def script():
-    return load("redramp_bias_layout", ROOT / "layout" / "redramp_bias.py")
+    return load("redramp_bias")
 
 
 @pytest.fixture(scope="module")

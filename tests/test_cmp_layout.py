@@ -1,5 +1,4 @@
 import collections
-import importlib.util
 import itertools
 import pathlib
 import subprocess
@@ -7,22 +6,17 @@ import subprocess
 import gdstk
 import pytest
 
+from layout_scripts import load
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = ("redramp_cmp_h", "redramp_cmp_l", "redramp_cmp_h_4m", "redramp_cmp_l_4m", "redramp_cmp_h_1m",
          "redramp_cmp_l_1m")
 FEWER = ROOT / "tests" / "cases" / "cmp_fewer_units.spice"
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="module")
 def script():
-    return load("redramp_cmp_layout", ROOT / "layout" / "redramp_cmp.py")
+    return load("redramp_cmp")
 
 
 @pytest.fixture(scope="module", params=CELLS + ("cmp_fewer_units",))

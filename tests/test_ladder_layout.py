@@ -1,24 +1,15 @@
-import importlib.util
-import pathlib
-
 import gdstk
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from layout_scripts import boxes, load
+
 POLYRES = (66, 13)
 CAPM = (89, 44)
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 @pytest.fixture(scope="module")
 def script():
-    return load("redramp_ladder_layout", ROOT / "layout" / "redramp_ladder.py")
+    return load("redramp_ladder")
 
 
 @pytest.fixture(scope="module")
@@ -27,10 +18,6 @@ def drawn(script, tmp_path_factory):
     script.build(path)
     cell = gdstk.read_gds(str(path)).top_level()[0]
     return cell, script.Schematic()
-
-
-def boxes(cell, layer):
-    return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
 
 
 def test_cell_is_named_after_the_ladder(drawn):

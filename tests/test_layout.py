@@ -1,23 +1,14 @@
-import importlib.util
-import pathlib
-
 import gdstk
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+from layout_scripts import load
+
 CORES = ("redramp_core", "redramp_core_1m", "redramp_core_4m")
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")
 def script():
-    return load("redramp_core_layout", ROOT / "layout" / "redramp_core.py")
+    return load("redramp_core")
 
 
 @pytest.fixture(scope="module", params=CORES)

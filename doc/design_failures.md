@@ -399,3 +399,16 @@ comparators were made slower on purpose, and drawing slowed them by another 26 t
 by about 1% and 2% at slow_cold. The trim's range was centred for the old loop. The timing plates of the 1 MHz
 core went from 22.05 to 21.75 um a side, which takes about 2.5% off the capacitance on RAMP and recentres the
 range (fast_hot's lowest code had been 2.2% under the target, so there was room above).
+
+## Comparator inputs wired unlike
+
+The first drawn comparators put 1.5 fF more wire on one input than on the other, against the plan's 0.5 fF:
+VH's stubs crossed RAMP's track, and the two input tracks had different neighbours. Each input track now runs
+between two rail shields tied to the rail in the cell's margin, and every input stub runs past both input
+tracks, so the two differ by 0.08 fF at most.
+
+## Comparator leakage read as a missing unit prefix
+
+signoff refused the pd row of cmp_l, whose power-down current is 0.28 nA printed in uA, as a figure that seems to
+lack its unit's prefix. The comparators' pd benches now declare idd_ua as printed (`as_printed`), and the row
+keeps its 2 uA limit.
