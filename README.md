@@ -43,6 +43,9 @@ wire loads between the blocks. The runs:
 - Run E is the clean-clone CI run of commit 585c83e (`.ci/run` with an empty HOME, which runs `make test`:
   `signoff run` whole on all fourteen configurations). Every configuration ended SIGNOFF PASS and every planted
   fault was caught, with the items of signoff/pending printed after them.
+- Run F is the same CI run of commit 30cb320, whose layout tests share one helper module and whose pending list
+  keys the ladder's tool row anew. Every configuration ended SIGNOFF PASS, every planted fault was caught, and
+  each configuration's figures (signoff's values.csv) are the same as run E's to the last digit.
 - Run L is the block runs on the drawn leaves of commit a34a0c5, whose cells and layouts are those of run E
   except the 1 MHz core's plates: cmp_delay of each part at the three corners on its drawn comparators and with
   `--schematic` (`make blocks`), the 2 MHz model bench at slow_cold, and the loop benches of the 1 and 4 MHz
@@ -215,7 +218,8 @@ simulating again).
 
 CI (`.ci/run`) installs what is missing, checks that the tools above are there, runs `make test` and fails when
 any configuration does not end SIGNOFF PASS. In a fresh clone with an empty HOME on 8 cores, run E took 2989 s
-from start to end, 2987 s of it in `make test`, within CI's 60 minutes. The fourteen configurations run side by
+from start to end, 2987 s of it in `make test`, and run F 3237 s (3235 s in `make test`), both within CI's
+60 minutes. The fourteen configurations run side by
 side; the longest are the 2 MHz part (its rows 1793 s, its two planted faults 1181 s), the 1 MHz part (2046 s
 and 73 s) and the 4 MHz part (2137 s and 659 s), on 4, 2 and 2 cores, and the eleven leaf configurations take
 22 to 443 s each (the bias, whose extraction carries wire resistance, is the longest). The trim and model
