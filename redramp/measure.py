@@ -382,16 +382,19 @@ def knee(v, i, v_ref=0.70, tolerance=0.01, open_ended=False):
 
 # Whole oscillation
 
-def oscillation(t, ramp, clk, supply, vdd, start):
+def oscillation(t, ramp, clk, supply, vdd, start, stop=None):
     """Frequency, duty, CLK swing, power and RAMP swing over the four periods after start.
 
     The periods run between CLK rising edges through vdd / 2; supply is the current
     into the IP's VDD pin. RAMP's swing is taken per period, as its smallest and largest.
+    With stop, every edge must come before it, and the data may run on past it to hold
+    the quarter period that the RAMP figures look beyond the last edge.
     """
     edges = rising_edges(t, clk, vdd / 2)
-    edges = edges[edges >= start][:5]
+    edges = edges[(edges >= start) & (edges <= (np.inf if stop is None else stop))][:5]
     if len(edges) < 5:
-        raise MeasureError(f"{max(len(edges) - 1, 0)} CLK periods after {start:.6g} s, 4 needed")
+        within = f"in [{start:.6g}, {stop:.6g}] s" if stop is not None else f"after {start:.6g} s"
+        raise MeasureError(f"{max(len(edges) - 1, 0)} CLK periods {within}, 4 needed")
     period = (edges[-1] - edges[0]) / 4
     inside = (t >= edges[0]) & (t <= edges[-1])
     swings = swing(t, ramp, edges[0] - period / 4, edges[-1] + period / 4)

@@ -720,6 +720,26 @@ def test_oscillation_too_few_periods():
         measure.oscillation(t, triangle(t), clk, np.full_like(t, 50e-6), VDD, 2.2e-6)
 
 
+def test_oscillation_edges_before_stop():
+    t = time_axis()
+    # 500 ns periods up to 4.037 us, then 400 ns ones
+    edges = np.concatenate([np.arange(37e-9, 4.1e-6, PERIOD), 4.037e-6 + 400e-9 * np.arange(1, 3)])
+    clk = clock(t, edges, high_time=100e-9)
+    supply = np.full_like(t, 50e-6)
+    ramp = triangle(t, noise=0.0, reversal_step=0.0)
+
+    # the last edge is 63 ns before stop, and the swing's quarter period after it runs past stop
+    figures = measure.oscillation(t, ramp, clk, supply, VDD, 2.0e-6, stop=4.1e-6)
+    assert figures["freq_mhz"] == pytest.approx(2.0, rel=1e-6)
+    assert figures["swing_max_v"] == pytest.approx(HIGH - LOW, abs=1e-3)
+
+    # without stop the fifth edge after 2.3 us is a 400 ns one
+    assert measure.oscillation(t, ramp, clk, supply, VDD, 2.3e-6)["freq_mhz"] == pytest.approx(
+        1e-6 / 475e-9, rel=1e-6)
+    with pytest.raises(MeasureError, match=r"3 CLK periods in \[2\.3e-06, 4\.1e-06\] s, 4 needed"):
+        measure.oscillation(t, ramp, clk, supply, VDD, 2.3e-6, stop=4.1e-6)
+
+
 def test_ramp_slopes_known():
     t = time_axis()
     ramp = triangle(t, noise=0.0, reversal_step=0.0)

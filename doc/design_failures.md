@@ -412,3 +412,12 @@ tracks, so the two differ by 0.08 fF at most.
 signoff refused the pd row of cmp_l, whose power-down current is 0.28 nA printed in uA, as a figure that seems to
 lack its unit's prefix. The comparators' pd benches now declare idd_ua as printed (`as_printed`), and the row
 keeps its 2 uA limit.
+
+## Trim bench window at the slow end
+
+The first run of the trim bench with exactly 10 uA into IBIAS failed at slow_cold on the 2 MHz part: at code 1
+(1.61 MHz) the fifth CLK edge of the window came 0.14 us before TRIM stepped, and RAMP's figures look a quarter
+period past it, into data that the bench had cut at the step. Four periods and that quarter fit into the 6.4
+target periods of a code's window only above about 0.82 of the target, and slow_cold's codes 0 and 1 run at
+0.78 and 0.80, so the bench had passed on where each window's first edge fell. Each code's data now runs on into
+the next code's settling, and the oscillation measurement takes only edges before the step.
