@@ -101,11 +101,13 @@ XHLD RAMP HOLD VL VSS {NFET} W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/0.5: 
 
 """
 
-# timing capacitor of each part: plate count and plate side in um, all plates equal
+# Timing capacitor of each part: plate count and plate side in um, all plates equal. The 2 and 4 MHz sides centre
+# the trim range between code 7 at ss, 1.62 V, 105 C with exactly 10 uA into IBIAS and code 0 at ff, 1.98 V,
+# -40 C; the 1 MHz side centres it between slow_cold and fast_hot.
 TIMING = {
-    "redramp_core": (4, 21.05),
+    "redramp_core": (4, 20.75),
     "redramp_core_1m": (8, 21.75),
-    "redramp_core_4m": (4, 13.7),
+    "redramp_core_4m": (4, 13.34),
 }
 # largest plate side that the kit's MIM generator draws
 MIM_LIMIT = 30
@@ -136,7 +138,7 @@ def core(name="redramp_core"):
                  "top plates on RAMP")
     for index in range(count):
         line = f"XCT{index} RAMP VSS sky130_fd_pr__cap_mim_m3_1 W={side:g} L={side:g}"
-        lines.append(f"{line} $ {side:g} um square" if index == 0 else line)
+        lines.append(f"{line} $ {side:g} um square, the side that centres the trim range" if index == 0 else line)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

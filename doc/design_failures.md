@@ -421,3 +421,19 @@ period past it, into data that the bench had cut at the step. Four periods and t
 target periods of a code's window only above about 0.82 of the target, and slow_cold's codes 0 and 1 run at
 0.78 and 0.80, so the bench had passed on where each window's first edge fell. Each code's data now runs on into
 the next code's settling, and the oscillation measurement takes only edges before the step.
+
+## Trim range low at the slow end with the specified bias
+
+With exactly 10 uA into IBIAS and a stiff reference, code 7 ran 3.63% under 2.00 MHz at ss, 1.62 V, 105 C with
+high R and C, and the 4 MHz part's 3.83% under 4.00 MHz (freq_trimmed_exact). Every whole-circuit bench feeds
+IBIAS through the characterisation fixture's 10 MOhm, which adds 0.8 to 1.5% to the bias, so no run had
+measured the slow end without it. The range had been placed before the comparators were drawn, and drawing
+them lengthened the loop by about 1.5 ns at the top and 2 ns at the bottom at slow_cold, about 1.5% of the
+2 MHz period at code 7. The slowest crossing is ss at 105 C, because the comparators are slower hot.
+
+The fastest crossing, ff at 1.98 V and -40 C with low R and C, left room above: code 0 ran 0.98% under the
+target in the 2 MHz part and 3.24% under it in the 4 MHz part (best code 1 there). The timing plates went from
+21.05 to 20.75 um a side in the 2 MHz core and from 13.7 to 13.34 um in the 4 MHz core, which raises every
+frequency by about 2.4% and 3.6% and centres each range between those two crossings: code 7 now runs 1.31% and
+0.14% under the target at ss, 1.62 V, 105 C with the exact inputs, and code 0 1.43% and 0.20% over it at the
+fastest crossing (the trim bench on the drawn leaves).
