@@ -18,6 +18,7 @@ CROSSINGS = (
     Crossing("ss_1v62_m40_rc_low", "ss", 1.62, -40, "low"),
     Crossing("ff_1v62_105_rc_low", "ff", 1.62, 105, "low"),
     Crossing("ff_1v98_m40_rc_high", "ff", 1.98, -40, "high"),
+    Crossing("ff_1v98_m40_rc_low", "ff", 1.98, -40, "low"),
     Crossing("ss_1v62_105_rc_high", "ss", 1.62, 105, "high"),
     Crossing("tt_1v8_m40", "tt", 1.8, -40, None),
     Crossing("tt_1v8_105", "tt", 1.8, 105, None),
@@ -57,9 +58,10 @@ INTRO = """# Corner crossings
 The three sign-off corners tie the process to one supply, one temperature and one side of the passives:
 slow_cold is ss at 1.62 V, -40 C with high R and C, and fast_hot is ff at 1.98 V, 105 C with low R and C.
 A figure can be worst where these pairings are broken, for example the comparators' delay with slow
-transistors at the hot end or the trim steps with the capacitor low and the current slow. We run each
-block's shortest bench once at six such crossings, without mismatch, with the drawn core's extraction
-and the other blocks as schematics.
+transistors at the hot end or the trim steps with the capacitor low and the current slow. The frequency is
+highest with fast transistors and low passives at 1.98 V and -40 C, where the comparators are fastest. We run
+each block's shortest bench once at seven such crossings, without mismatch, with the part's drawn leaves as
+their C-only extractions and the control and the latch as schematics.
 
 | crossing | process | VDD | temperature | R and C |
 |---|---|---|---|---|
@@ -125,8 +127,8 @@ def crossings_section(figures, command, module_command, description, part=PARTS[
             cells = [form.format(figures[(bench, name)][figure]) if (bench, name) in figures else ""
                      for name in names]
             lines.append(f"| {bench} | {label} | " + " | ".join(cells) + " |")
-    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}, and {part.core} is "
-              "simulated from the C-only extraction of its layout.", ""]
+    lines += ["", f"Made by `{module_command}`, which runs `{shlex.join(command)}`. {description}, and every other "
+              "leaf of the part is simulated from the C-only extraction of its layout.", ""]
     return "\n".join(lines)
 
 
