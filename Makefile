@@ -18,7 +18,7 @@ pytest:
 
 # Every configuration runs whole, side by side, each on the cores given after its name; each log is printed
 # once its run has ended, then the rows still open. A run that leaves no exit status fails.
-RUNS := redramp_core:1 redramp_core_1m:1 redramp_core_4m:1 redramp_ladder:1 redramp_bias:1 redramp_cmp_h:1 redramp_cmp_l:1 redramp_cmp_h_4m:1 redramp_cmp_l_4m:1 redramp_cmp_h_1m:1 redramp_cmp_l_1m:1 redramp:4 redramp_1m:2 redramp_4m:4
+RUNS := redramp_core:1 redramp_core_1m:1 redramp_core_4m:1 redramp_ladder:1 redramp_bias:1 redramp_cmp_h:1 redramp_cmp_l:1 redramp_cmp_h_4m:1 redramp_cmp_l_4m:1 redramp_cmp_h_1m:1 redramp_cmp_l_1m:1 redramp:6 redramp_1m:3 redramp_4m:4
 
 signoff: gds
 	@mkdir -p build/logs

@@ -12,6 +12,9 @@ Cbias vdd ibias 1p
 Vref vref_src 0 {vref}
 Rref vref_src vref 1k
 
+* KLU for the whole circuit's transients; the .noise decks keep Sparse, which KLU breaks
+.options klu
+
 * the user's PWM comparator on RAMP and its CLK load
 Cramp ramp 0 200f
 Cclk clk 0 50f

@@ -431,8 +431,8 @@ def block_parameters(folder, temperature):
     rise = [charge[code] / interpolate(capacitance_charge, code) for code in CODES]
     fall = [discharge[code] / interpolate(capacitance_discharge, code) for code in CODES]
 
-    # ngspice's 0.5 ns step leaves about 0.1 ns of scatter on each delay, so each code's delay is
-    # taken from a straight line through the eight codes' delays against their slopes
+    # Each code's delay is taken from a straight line through the eight codes' delays against their
+    # slopes; at trtol = 1 the delays scatter about it by 0.01 ns, at ngspice's default by 0.1 ns
     measured = delays(folder, temperature, high, low, {code: (rise[code], fall[code]) for code in CODES})
     delay_high, residual_high = straight_fit(rise, [measured[code]["delay_high"] for code in CODES])
     delay_low, residual_low = straight_fit(fall, [measured[code]["delay_low"] for code in CODES])
@@ -471,14 +471,15 @@ WHOLE_RUN = """alterparam t0 = {bit0}
 alterparam t1 = {bit1}
 alterparam t2 = {bit2}
 reset
-tran 0.4n {stop:.4e} 0 0.5n
+tran 0.4n {stop:.4e} 0 {step:.4e}
 write whole{code}.raw v(clk)
 """
 
 
 def whole_circuit(folder):
     """Mean CLK frequency of each code over the full periods between WHOLE_START and WHOLE_STOP."""
-    runs = "".join(WHOLE_RUN.format(code=code, bit0=b0, bit1=b1, bit2=b2, stop=WHOLE_STOP)
+    step = 1 / (500 * spice.corner_value("fclk"))
+    runs = "".join(WHOLE_RUN.format(code=code, bit0=b0, bit1=b1, bit2=b2, stop=WHOLE_STOP, step=step)
                    for code in CODES for b0, b1, b2 in [bits(code)])
     spice.run(WHOLE.replace("{runs}", runs), "whole", folder)
     vdd = spice.corner_value("vdd")
@@ -513,7 +514,7 @@ def print_parameters(parameters, behind):
     print(f"tdh_fit_rms_ns = {1e9 * behind['residual_high']:.4f}")
     print(f"tdl_fit_rms_ns = {1e9 * behind['residual_low']:.4f}")
 
-    # measured, not fitted: about 0.1 ns of time-step scatter each
+    # measured, not fitted: about 0.01 ns of time-step scatter each
     for end, measured in behind["dither_ends"].items():
         print(f"tdh_{end}_ns = {1e9 * measured['delay_high']:.4f}")
         print(f"tdl_{end}_ns = {1e9 * measured['delay_low']:.4f}")

@@ -9,7 +9,7 @@ Rpd pd_src pd 500
 .include benches/code.spice
 
 .save v(ramp) v(clk) i(vddm)
-.tran 0.4n {0.2u + 10.4/fclk} 0 {1/(1000*fclk)}
+.tran 0.4n {0.2u + 10.4/fclk} 0 {1/(500*fclk)}
 .control
 run
 write osc.raw v(ramp) v(clk) i(vddm)

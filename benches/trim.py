@@ -111,7 +111,7 @@ def main():
     steps, code_windows = windows.trim(target)
     deck = OSCILLATION.format(part=part, fixture=fixture("benches/fixture.spice", exact),
                               code_sources=code_sources(steps, vdd), stop=code_windows[-1][1],
-                              step=1 / (1000 * target), vdd="{vdd}")
+                              step=1 / (500 * target), vdd="{vdd}")
     spice.run(deck, "trim", folder)
 
     data = spice.load(folder, "trim.raw")

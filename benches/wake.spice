@@ -3,7 +3,7 @@
 * the second looks for the turn at VH from the final window's first period on and pulses PD for
 * one target period there.
 .param t0=0 t1=0 t2=1
-.param final_end={2.5u + 9/fclk} pulse={1/fclk} tmax={1/(1000*fclk)}
+.param final_end={2.5u + 9/fclk} pulse={1/fclk} tmax={1/(500*fclk)}
 .csparam final_end={final_end}
 .csparam search={2.5u + 5/fclk}
 .csparam restart_end={2.5u + 11.4/fclk}

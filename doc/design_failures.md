@@ -437,3 +437,16 @@ target in the 2 MHz part and 3.24% under it in the 4 MHz part (best code 1 there
 frequency by about 2.4% and 3.6% and centres each range between those two crossings: code 7 now runs 1.31% and
 0.14% under the target at ss, 1.62 V, 105 C with the exact inputs, and code 0 1.43% and 0.20% over it at the
 fastest crossing (the trim bench on the drawn leaves).
+
+## CI past its hour, and the time step at its cap
+
+The clean-clone CI of the repaired trim range (commit d883d06) ran for over two hours on this machine, where
+eight simulations side by side each run at about 0.6 of the speed of one alone, and the 2 MHz part's model bench
+timed out at 30 minutes. The benches had left ngspice's trtol at its default of 7, so the step sat at its cap,
+1/(1000 fclk), almost everywhere, and the periods of a 2 MHz run still scattered by about 0.4 ns. With trtol = 1
+the truncation error sets the step and the cap can open to 1/(500 fclk): the periods then agree within 0.01 ns
+whether the cap is 0.5 or 1 ns, and the 1 MHz osc bench gives the same figures at a cap of 0.5, 1 and 2 ns. The
+default had read the 1 MHz part 0.4% fast and its swing 2 to 3 mV low, and the 4 MHz swing about 1 mV low. KLU,
+in the whole circuit's transients only (it breaks .noise), takes off another third. A whole-circuit run is now
+about twice as fast, the model bench and the flow get an hour and half an hour, and make test runs the parts on
+6, 3 and 4 cores.
