@@ -16,9 +16,10 @@ test: pytest gds signoff
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# Every configuration runs whole, side by side, each on the cores given after its name; each log is printed
-# once its run has ended, then the rows still open. A run that leaves no exit status fails.
-RUNS := redramp_core:1 redramp_core_1m:1 redramp_core_4m:1 redramp_ladder:1 redramp_bias:1 redramp_cmp_h:1 redramp_cmp_l:1 redramp_cmp_h_4m:1 redramp_cmp_l_4m:1 redramp_cmp_h_1m:1 redramp_cmp_l_1m:1 redramp:6 redramp_1m:3 redramp_4m:4
+# Every configuration runs whole, side by side, each with as many simulations at once as the number after its
+# name (a 2 MHz model bench runs up to four ngspice processes at once); each log is printed once its run has
+# ended, then the rows still open. A run that leaves no exit status fails.
+RUNS := redramp_core:1 redramp_core_1m:1 redramp_core_4m:1 redramp_ladder:1 redramp_bias:1 redramp_cmp_h:1 redramp_cmp_l:1 redramp_cmp_h_4m:1 redramp_cmp_l_4m:1 redramp_cmp_h_1m:1 redramp_cmp_l_1m:1 redramp:8 redramp_1m:3 redramp_4m:4
 
 signoff: gds
 	@mkdir -p build/logs

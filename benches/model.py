@@ -6,6 +6,7 @@ import pathlib
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -28,6 +29,11 @@ MOST_CAPACITANCE = PART_MOST_CAPACITANCE["2m"]
 WHOLE_START = 1.5e-6
 WHOLE_STOP = 4.2e-6
 WHOLE_PERIODS = 3
+
+# The block runs at each temperature and the whole circuit's two halves of the codes are independent: each
+# runs as its own ngspice process in its own folder, WORKERS at a time
+WORKERS = 4
+WHOLE_HALVES = (CODES[:4], CODES[4:])
 
 # delay run: RAMP travels fast to APPROACH short of each threshold, then crosses it at the code's
 # slope and turns OVERRUN after the crossing, which must outlast the loop's delay (the 1 MHz part's own
@@ -98,8 +104,9 @@ def temperature_line(temperature):
 
 # Block fixtures
 
-# bench inputs as in the whole-circuit fixture, and the blocks that every block run holds
-INPUTS = """VDD vdd 0 {vdd}
+# bench inputs and solver as in the whole-circuit fixture, and the blocks that every block run holds
+INPUTS = """.options klu
+VDD vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 Rbias vdd ibias 10Meg
 Cbias vdd ibias 1p
@@ -476,15 +483,15 @@ write whole{code}.raw v(clk)
 """
 
 
-def whole_circuit(folder):
-    """Mean CLK frequency of each code over the full periods between WHOLE_START and WHOLE_STOP."""
+def whole_circuit(folder, codes):
+    """Mean CLK frequency of each code given over the full periods between WHOLE_START and WHOLE_STOP."""
     step = 1 / (500 * spice.corner_value("fclk"))
     runs = "".join(WHOLE_RUN.format(code=code, bit0=b0, bit1=b1, bit2=b2, stop=WHOLE_STOP, step=step)
-                   for code in CODES for b0, b1, b2 in [bits(code)])
+                   for code in codes for b0, b1, b2 in [bits(code)])
     spice.run(WHOLE.replace("{runs}", runs), "whole", folder)
     vdd = spice.corner_value("vdd")
     found = []
-    for code in CODES:
+    for code in codes:
         data = spice.load(folder, f"whole{code}.raw")
         periods = measure.clock_periods(data["time"], data["v(clk)"], vdd / 2, WHOLE_START, WHOLE_STOP)
         if len(periods) < WHOLE_PERIODS:
@@ -492,6 +499,12 @@ def whole_circuit(folder):
                                        f"{WHOLE_START:.3g} and {WHOLE_STOP:.3g} s, {WHOLE_PERIODS} needed")
         found.append(1 / float(np.mean(periods)))
     return found
+
+
+def timed(work, *arguments):
+    """The work's result and the seconds that it took."""
+    began = time.monotonic()
+    return work(*arguments), time.monotonic() - began
 
 
 # Report
@@ -602,14 +615,17 @@ def main():
     temperatures = sorted(set(TEMPERATURES) | {corner_temperature})
 
     began = time.monotonic()
-    parameters, behind = {}, {}
-    for temperature in temperatures:
-        parameters[temperature], behind[temperature] = block_parameters(folder, temperature)
-    block_seconds = time.monotonic() - began
-
-    began = time.monotonic()
-    circuit = whole_circuit(folder)
-    whole_seconds = time.monotonic() - began
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        halves = [pool.submit(timed, whole_circuit, folder / f"whole_{index}", codes)
+                  for index, codes in enumerate(WHOLE_HALVES)]
+        blocks = {temperature: pool.submit(timed, block_parameters, folder / f"blocks_{tag(temperature)}",
+                                           temperature) for temperature in temperatures}
+        circuit = [frequency for half in halves for frequency in half.result()[0]]
+        parameters = {temperature: run.result()[0][0] for temperature, run in blocks.items()}
+        behind = {temperature: run.result()[0][1] for temperature, run in blocks.items()}
+        block_seconds = {temperature: run.result()[1] for temperature, run in blocks.items()}
+        whole_seconds = [half.result()[1] for half in halves]
+    wall_seconds = time.monotonic() - began
 
     predicted = model.frequencies(parameters[corner_temperature])
     errors = [100 * (f_model - f_circuit) / f_circuit for f_model, f_circuit in zip(predicted, circuit)]
@@ -633,8 +649,11 @@ def main():
     for temperature in temperatures:
         print(f"freq_trimmed_{tag(temperature)}c_mhz = {at_code[temperature] / 1e6:.6f}")
         print(f"drift_{tag(temperature)}c_pct = {drift[temperature]:+.4f}")
-    print(f"block_runs_s = {block_seconds:.0f}")
-    print(f"whole_runs_s = {whole_seconds:.0f}")
+    for temperature in temperatures:
+        print(f"block_runs_{tag(temperature)}c_s = {block_seconds[temperature]:.0f}")
+    for index, seconds in enumerate(whole_seconds):
+        print(f"whole_runs_{index}_s = {seconds:.0f}")
+    print(f"runs_wall_s = {wall_seconds:.0f}")
 
 
 if __name__ == "__main__":

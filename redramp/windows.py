@@ -50,8 +50,9 @@ def core_slopes(fclk):
 def trim(fclk, codes=8):
     """The trim bench's one transient: for each code, the time that TRIM steps to it and its window.
 
-    The first code settles like the osc bench; each later code gets two target periods to settle
-    after TRIM steps, then 6.4 periods of measurement.
+    The first code settles like the osc bench; each later code gets one target period to settle
+    after TRIM steps, then 6.4 periods of measurement. On the 2 MHz trim at typ and the 4 MHz trim at
+    slow_cold, a code's frequency measured from one period on came within 0.03% of that from two on.
     """
     steps, windows_ = [0.0], []
     start = osc(fclk)[0]
@@ -60,5 +61,5 @@ def trim(fclk, codes=8):
         windows_.append((start, stop))
         if code < codes - 1:
             steps.append(stop)
-            start = stop + 2 / fclk
+            start = stop + 1 / fclk
     return steps, windows_

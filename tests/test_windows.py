@@ -36,7 +36,7 @@ def test_trim_codes_follow_each_other():
     assert code_windows[0] == pytest.approx(windows.osc(2e6))
     for code in range(1, 8):
         assert steps[code] == pytest.approx(code_windows[code - 1][1])
-        assert code_windows[code][0] - steps[code] == pytest.approx(1e-6)
+        assert code_windows[code][0] - steps[code] == pytest.approx(0.5e-6)
         assert code_windows[code][1] - code_windows[code][0] == pytest.approx(3.2e-6)
 
 
