@@ -111,8 +111,10 @@ TIMING = {
 }
 # largest plate side that the kit's MIM generator draws
 MIM_LIMIT = 30
-# side of the READY delay's MIM plate
-READY_MIM = 8
+# the READY delay's MIM plate, W along the bias's rows and L across them: L is as much as the NMOS band under it
+# holds, and W = 12 um holds HOLD about 150 ns longer than a square 8 um plate did, for the restart after a
+# short PD pulse
+READY_MIM = (12, 8)
 
 
 def core(name="redramp_core"):
@@ -208,7 +210,7 @@ def bias(rn=19.14, rp=14.35):
     lines += stack("XRD", 1, "rd2", "VBP", "VCP", "rd1", "VDD", PFET, "one charge-array unit")
     lines.append(mos("XRDW", "det", "PD", "rd2", "VDD", PFET, 1, 0.35, "cut in power-down"))
     lines.append(mos("XRDR", "det", "PD", "VSS", "VSS", NFET, 1, 0.35, "empties the MIM in power-down"))
-    lines.append(f"XCRD det VSS sky130_fd_pr__cap_mim_m3_1 W={READY_MIM:g} L={READY_MIM:g} $ ready delay, "
+    lines.append(f"XCRD det VSS sky130_fd_pr__cap_mim_m3_1 W={READY_MIM[0]:g} L={READY_MIM[1]:g} $ ready delay, "
                  "0.35 uA into the plate and the inverter")
     lines.append(mos("XRIP", "detb", "det", "VDD", "VDD", PFET, 1, 0.35, "L 0.35 against leakage"))
     lines.append(mos("XRIN", "detb", "det", "VSS", "VSS", NFET, 0.42, 0.35, "L 0.35 against leakage"))

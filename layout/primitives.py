@@ -154,11 +154,12 @@ def tap(frame, x1, x2, centre, nmos):
         frame.rect("mcon", cx - 0.085, centre - 0.085, cx + 0.085, centre + 0.085)
 
 
-def mim_plate(frame, x, y, side, margin):
-    """cap_mim_m3_1 of side x side from (x, y): the capm top plate over a met3 bottom plate margin wider each way.
-    The top plate's via3 contacts and met4 are the caller's."""
-    frame.rect("capm", x, y, x + side, y + side)
-    frame.rect("met3", x - margin, y - margin, x + side + margin, y + side + margin)
+def mim_plate(frame, x, y, side, margin, length=None):
+    """cap_mim_m3_1 of side along x by length along local y (side again if not given) from (x, y): the capm top
+    plate over a met3 bottom plate margin wider each way. The top plate's via3 contacts and met4 are the caller's."""
+    length = side if length is None else length
+    frame.rect("capm", x, y, x + side, y + length)
+    frame.rect("met3", x - margin, y - margin, x + side + margin, y + length + margin)
 
 
 def poly_resistor(frame, x, y, length):

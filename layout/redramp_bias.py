@@ -95,9 +95,10 @@ class Schematic:
         if len(self.plates) != 1:
             raise SystemExit(f"{self.path}: one MIM plate expected, found {len(self.plates)}")
         (self.plate_top, self.plate_bottom, width, length), = self.plates.values()
-        if width != length or self.plate_bottom != "VSS":
-            raise SystemExit(f"{self.path}: the READY plate must be square with its bottom plate on VSS")
-        self.plate_side = width
+        if self.plate_bottom != "VSS":
+            raise SystemExit(f"{self.path}: the READY plate must have its bottom plate on VSS")
+        # W runs along the rows, L down into the NMOS band
+        self.plate_width, self.plate_length = width, length
 
     def stack(self, prefix, found):
         count = len(found) // 2
@@ -431,7 +432,7 @@ class Layout:
         input stacks' sources sat 0.55 mV off the ports on average, which moved the arrays' current by 1%.
         """
         low, high = -self.rail[1], -self.rail[0]
-        plate = (self.plate_x - 0.6, self.plate_x + self.schematic.plate_side + 0.6)
+        plate = (self.plate_x - 0.6, self.plate_x + self.schematic.plate_width + 0.6)
         for frame in frames:
             frame.rect("met2", 0, low, self.width, high)
             frame.rect("met3", 0, low, self.width, high)
@@ -447,19 +448,19 @@ class Layout:
 
     def plate(self, nframe, x, det_y):
         """The READY plate over the NMOS band, its bottom plate on the VSS rail, its top plate up to its track."""
-        side = self.schematic.plate_side
+        width, length = self.schematic.plate_width, self.schematic.plate_length
         capm_top = -MIM_INSET
-        mim_plate(nframe, x, capm_top - side, side, MIM_MARGIN)
-        nframe.rect("met3", x - MIM_MARGIN, -self.rail[1], x + side + MIM_MARGIN, capm_top - side)
+        mim_plate(nframe, x, capm_top - length, width, MIM_MARGIN, length)
+        nframe.rect("met3", x - MIM_MARGIN, -self.rail[1], x + width + MIM_MARGIN, capm_top - length)
 
         # bottom plate down to the rail
         rail = -(self.rail[0] + self.rail[1]) / 2
-        nframe.rect("met2", x, rail - 0.4, x + side, rail + 0.4)
-        for index in range(int(side)):
+        nframe.rect("met2", x, rail - 0.4, x + width, rail + 0.4)
+        for index in range(int(width)):
             via_stack(nframe, x + 0.5 + index, rail, "met1", "met3")
 
         # top plate contacted at its bank-side edge, up to the track
-        centre = x + side / 2
+        centre = x + width / 2
         for dx in (-0.3, 0.3):
             for dy in (-0.5, -1.1):
                 vx, vy = centre + dx, capm_top + dy
@@ -520,8 +521,7 @@ def place(layout, pmos_y0):
     layout.width = snap(switch_end - 0.6 + X0)
 
     # READY plate over the last NMOS switches
-    side = schematic.plate_side
-    layout.plate_x = snap(switch_end - 0.6 - MIM_MARGIN - side)
+    layout.plate_x = snap(switch_end - 0.6 - MIM_MARGIN - schematic.plate_width)
     if layout.plate_x - MIM_MARGIN < layout.switches_x0:
         raise SystemExit("the READY plate is wider than the switches under it")
 
@@ -557,7 +557,7 @@ def build(path, cell=CELL):
             if net in ends:
                 raise SystemExit(f"{net} would run to both a resistor head and the east edge")
             ends[net] = x
-        ends[schematic.plate_top] = layout.plate_x + schematic.plate_side / 2 + 0.14
+        ends[schematic.plate_top] = layout.plate_x + schematic.plate_width / 2 + 0.14
         return ends
 
     # The bank's height follows from the track count, so the first pass only counts tracks.

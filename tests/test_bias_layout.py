@@ -144,8 +144,8 @@ def test_ready_plate_follows_the_schematic(drawn):
     plates = boxes(cell, (89, 44))
     assert len(plates) == 1
     (x1, y1), (x2, y2) = plates[0]
-    side = layout.schematic.plate_side
-    assert x2 - x1 == pytest.approx(side) and y2 - y1 == pytest.approx(side)
+    assert x2 - x1 == pytest.approx(layout.schematic.plate_width)
+    assert y2 - y1 == pytest.approx(layout.schematic.plate_length)
 
 
 def test_resistor_bodies_follow_the_schematic(drawn):

@@ -88,8 +88,16 @@ from RAMP's 4.1 pF, and it recovers with 0.32 us, so 0.25 us after parking the s
 
 5. HOLD (see "First period twice as long after power-down") keeps RAMP on the tap for about 0.3 us more after PD
    falls, and the start is now taken where the first ramp really begins, at the first CLK rising edge. With a
-   4.4 um READY plate the start was -6.1 mV at slow_cold, with 6.2 um -5.1 mV, and with the 8 um plate that the
-   design keeps it is -2.7 mV at typ, -4.0 mV at slow_cold and -1.5 mV at fast_hot (wake bench, schematic).
+   4.4 um READY plate the start was -6.1 mV at slow_cold, with 6.2 um -5.1 mV, and with an 8 um plate -2.7 mV
+   at typ, -4.0 mV at slow_cold and -1.5 mV at fast_hot (wake bench, schematic).
+6. On the drawn leaves, run G read -5.05 mV at slow_cold in the 4 MHz part, where the benches' earlier step
+   setting had read -4.96 mV. With the restart's transient at a step cap of 1/(4000 fclk) it is -5.04 mV, and
+   -5.12 mV with the 4 MHz core's earlier 13.7 um plates (run V): the row was missed before the plates moved,
+   and the coarser setting hid it. When HOLD let go, RAMP still sat 3.7 mV low on the recovering tap, and the
+   steering's charge at the CLK edge took 1.4 mV more. Square READY plates of 9 and 10 um gave -4.1 and
+   -3.4 mV but reached the rail's via2 (DRC). The plate is now 12 um along the bias's rows by 8 um, which
+   holds HOLD about 150 ns longer: -3.50, -4.07 and -3.44 mV at slow_cold in the 4, 1 and 2 MHz parts (run V),
+   and the 1 MHz part's wake-up there takes 1.62 us against 2 us.
 
 ## Array units not the devices that would be drawn
 
@@ -415,7 +423,7 @@ keeps its 2 uA limit.
 
 ## Trim bench window at the slow end
 
-The first run of the trim bench with exactly 10 uA into IBIAS failed at slow_cold on the 2 MHz part: at code 1
+The first run of the trim bench with exactly 10 uA into IBIAS (run Q) failed at slow_cold on the 2 MHz part: at code 1
 (1.61 MHz) the fifth CLK edge of the window came 0.14 us before TRIM stepped, and RAMP's figures look a quarter
 period past it, into data that the bench had cut at the step. Four periods and that quarter fit into the 6.4
 target periods of a code's window only above about 0.82 of the target, and slow_cold's codes 0 and 1 run at
@@ -425,7 +433,7 @@ the next code's settling, and the oscillation measurement takes only edges befor
 ## Trim range low at the slow end with the specified bias
 
 With exactly 10 uA into IBIAS and a stiff reference, code 7 ran 3.63% under 2.00 MHz at ss, 1.62 V, 105 C with
-high R and C, and the 4 MHz part's 3.83% under 4.00 MHz (freq_trimmed_exact). Every whole-circuit bench feeds
+high R and C, and the 4 MHz part's 3.83% under 4.00 MHz (freq_trimmed_exact, run Q). Every whole-circuit bench feeds
 IBIAS through the characterisation fixture's 10 MOhm, which adds 0.8 to 1.5% to the bias, so no run had
 measured the slow end without it. The range had been placed before the comparators were drawn, and drawing
 them lengthened the loop by about 1.5 ns at the top and 2 ns at the bottom at slow_cold, about 1.5% of the
@@ -436,14 +444,14 @@ target in the 2 MHz part and 3.24% under it in the 4 MHz part (best code 1 there
 21.05 to 20.75 um a side in the 2 MHz core and from 13.7 to 13.34 um in the 4 MHz core, which raises every
 frequency by about 2.4% and 3.6% and centres each range between those two crossings: code 7 now runs 1.31% and
 0.14% under the target at ss, 1.62 V, 105 C with the exact inputs, and code 0 1.43% and 0.20% over it at the
-fastest crossing (the trim bench on the drawn leaves).
+fastest crossing (run R).
 
 ## CI past its hour, and the time step at its cap
 
-The clean-clone CI of the repaired trim range (commit d883d06) ran for over two hours on this machine, where
+The clean-clone CI of the repaired trim range (run P, commit d883d06) was stopped after 2 h 20 min on this machine, where
 eight simulations side by side each run at about 0.6 of the speed of one alone, and the 2 MHz part's model bench
 timed out at 30 minutes. The benches had left ngspice's trtol at its default of 7, so the step sat at its cap,
-1/(1000 fclk), almost everywhere, and the periods of a 2 MHz run still scattered by about 0.4 ns. With trtol = 1
+1/(1000 fclk), almost everywhere, and the periods of a 2 MHz run still scattered by about 0.4 ns (run N). With trtol = 1
 the truncation error sets the step and the cap can open to 1/(500 fclk): the periods then agree within 0.01 ns
 whether the cap is 0.5 or 1 ns, and the 1 MHz osc bench gives the same figures at a cap of 0.5, 1 and 2 ns. The
 default had read the 1 MHz part 0.4% fast and its swing 2 to 3 mV low, and the 4 MHz swing about 1 mV low. KLU,
