@@ -182,7 +182,7 @@ was run on the extraction and on edited copies of it. Cases D1 to D4 came from t
    * - D2
      - nearly half the drawn core (about 10,000 um²) was empty beside the 2 x 2 block of plates
      - serious (area)
-     - the plates in one row above the PMOS band; the 2 MHz core is 238.95 x 51.45 um (12,294 um², from
+     - the plates in one row above the PMOS band; the 2 MHz core is 238.95 x 51.15 um (12,222 um², from
        21,275), and the 1 MHz core's eight plates fit the same width
      - the cell's area printed by each core's configuration
    * - D3
@@ -313,7 +313,8 @@ Review of the variants
 ----------------------
 
 The landing of the 1 and 4 MHz parts was reviewed on a clean clone, and the waveforms were read at the two ends
-of the overshoot budget. Cases E1 to E3 came from that reading; this issue answers E1 and E2.
+of the overshoot budget. Cases E1 to E3 came from that reading; this issue answers E1 and E2. E4 came later,
+from the trim bench with the specified bias.
 
 .. list-table::
    :header-rows: 1
@@ -351,3 +352,9 @@ of the overshoot budget. Cases E1 to E3 came from that reading; this issue answe
      - Design failures, "Reversal step larger than its budget"; on the drawn leaves the loop bench gives
        -13.7 mV at fast_hot and code 7 (run L); the swing rows at the dither's ends will judge it when the
        dither is built
+   * - E4
+     - with exactly 10 uA into IBIAS and a stiff reference, code 7 ran 3.6% and 3.8% low at ss, 1.62 V,
+       105 C (run Q)
+     - serious
+     - timing plates of 20.75 um (2 MHz) and 13.34 um (4 MHz)
+     - freq_trimmed_exact

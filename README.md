@@ -15,12 +15,12 @@ shallower ramp.
 
 | Part | Top level | Drawn core | Timing capacitor | Comparators and latch |
 |---|---|---|---|---|
-| 2.00 MHz | `redramp` | `redramp_core`, four 21.05 um MIM plates | 4.06 pF on RAMP at typ | `redramp_cmp_h`, `redramp_cmp_l`, `redramp_latch` |
+| 2.00 MHz | `redramp` | `redramp_core`, four 20.75 um MIM plates | 3.96 pF on RAMP at typ | `redramp_cmp_h`, `redramp_cmp_l`, `redramp_latch` |
 | 1.00 MHz | `redramp_1m` | `redramp_core_1m`, eight 21.75 um plates | 8.15 pF | `redramp_cmp_h_1m`, `redramp_cmp_l_1m`, `redramp_latch` |
-| 4.00 MHz | `redramp_4m` | `redramp_core_4m`, four 13.7 um plates | 2.05 pF | `redramp_cmp_h_4m`, `redramp_cmp_l_4m`, `redramp_latch_4m` |
+| 4.00 MHz | `redramp_4m` | `redramp_core_4m`, four 13.34 um plates | 1.97 pF | `redramp_cmp_h_4m`, `redramp_cmp_l_4m`, `redramp_latch_4m` |
 
 The capacitance on RAMP counts the plates, the comparators' inputs, the 200 fF load and the wires; it is the
-trim bench's figure at typ on each part's drawn leaves (run E).
+trim bench's figure at typ on each part's drawn leaves (run H).
 
 ```
  VREF ──┬─[ladder]──┬── VH ─────────────────────────▶ [cmp_h] ── HIB ──┐
@@ -40,12 +40,24 @@ Every whole-circuit figure below comes from the circuit with the part's drawn le
 bias and its comparators) as their C-only extractions, the control and the latch as schematics, and estimated
 wire loads between the blocks. The runs:
 
-- Run E is the clean-clone CI run of commit 585c83e (`.ci/run` with an empty HOME, which runs `make test`:
+- Run H is the clean-clone CI run of commit 0eab08f (`.ci/run` with an empty HOME, which runs `make test`:
   `signoff run` whole on all fourteen configurations). Every configuration ended SIGNOFF PASS and every planted
   fault was caught, with the items of signoff/pending printed after them.
-- Run F is the same CI run of commit 30cb320, whose layout tests share one helper module and whose pending list
-  keys the ladder's tool row anew. Every configuration ended SIGNOFF PASS, every planted fault was caught, and
-  each configuration's figures (signoff's values.csv) are the same as run E's to the last digit.
+- Run G is the same CI run of commit 9fbd9e1, before the READY plate grew: it took 5583 s and failed one row,
+  the 4 MHz part's wake_restart at slow_cold (-5.048 mV against 5 mV); only the end of its log is kept. Run P,
+  of commit d883d06 under the benches' earlier time step, was stopped after 2 h 20 min.
+- Run Q is the trim bench with exactly 10 uA into IBIAS at slow_cold (-40 and 105 C), and the trim bench at the
+  fastest crossings, on commit be6c7a1, before the 2 and 4 MHz cores' plates moved; run R is the same on commit
+  b8a0856, after. Run N is the time-step study on commit d883d06 (5 us slices of the 2 and 4 MHz trim decks and
+  the 1 MHz osc bench at typ, at ngspice's default trtol and at 1, caps of 0.25 to 2 ns, with and without KLU).
+- Run V is the wake bench of the 4 MHz part at slow_cold on commit 9fbd9e1 with the restart's transient capped
+  at 1/(4000 fclk), on its plates and on the earlier 13.7 um ones, then with READY plates of 9, 10 and 12 x 8 um,
+  and the 1 and 2 MHz parts' with the 12 x 8 um plate.
+- Run W is `make crossings` (doc/crossings.md) on commit e775ce9, whose circuit differs from run H's only in the
+  READY plate, which sets when the first ramp starts after PD falls.
+- Run E is the clean-clone CI run of commit 585c83e and run F the same of commit 30cb320, on the drawn leaves
+  before the 2 and 4 MHz cores' plates moved; the block-run rows below that name them come from their model
+  benches.
 - Run L is the block runs on the drawn leaves of commit a34a0c5, whose cells and layouts are those of run E
   except the 1 MHz core's plates: cmp_delay of each part at the three corners on its drawn comparators and with
   `--schematic` (`make blocks`), the 2 MHz model bench at slow_cold, and the loop benches of the 1 and 4 MHz
@@ -54,52 +66,53 @@ wire loads between the blocks. The runs:
   and with `--schematic`, on the bias of run E.
 - Run S is the sizing runs of the 1 MHz comparators on commit aa0523b, on their schematics: cmp_delay over 20
   mismatch samples at each corner, and the osc bench over 20 samples at typ.
-- Runs B, O, M, X and Y come from before the leaves were drawn, on the circuits of the earlier CI runs C and D
+- Runs B, O, M and Y come from before the leaves were drawn, on the circuits of the earlier CI runs C and D
   (commits fdc2c4d and c353ef6), whose leaves but the cores were schematics and whose 1 MHz part used the 2 MHz
   comparators. Run B is the block runs that no row reads (`make blocks`) on commit 5d981b9, run O `make offsets
   PART=4m` (cmp_delay over 20 mismatch samples at each corner), run M `make mismatch PART=...` (the trim bench
-  over 30 mismatch samples at typ, doc/mismatch.md), run X `make crossings` (block benches at six corner
-  crossings, doc/crossings.md) and run Y `make yield` (the trim procedure on model draws of the 2 MHz part,
-  doc/yield.md). They have not been run again on the drawn leaves.
+  over 30 mismatch samples at typ, doc/mismatch.md) and run Y `make yield` (the trim procedure on model draws of
+  the 2 MHz part, doc/yield.md). They have not been run again on the drawn leaves.
 
-### The whole circuit, each part at the three corners (run E)
+### The whole circuit, each part at the three corners (run H)
 
 | Row | 2 MHz (typ / slow_cold / fast_hot) | 1 MHz (typ / slow_cold / fast_hot) | 4 MHz (typ / slow_cold / fast_hot) |
 |---|---|---|---|
-| untrimmed frequency, code 4, MHz | 2.003 | 1.018 | 3.966 |
-| frequency error at the best code, % | 0.10 / 1.91 / 1.66 | 1.31 / 1.06 / 0.20 | 0.96 / 2.54 / 0.98 |
-| smallest code step, % | 2.91 / 2.90 / 2.95 | 2.98 / 2.93 / 2.91 | 2.88 / 2.79 / 2.78 |
-| largest code step, % | 3.62 / 3.73 / 3.71 | 3.70 / 3.67 / 3.74 | 3.58 / 3.57 / 3.63 |
+| untrimmed frequency, code 4, MHz | 2.051 | 1.014 | 4.111 |
+| frequency error at the best code, % | 0.64 / 0.58 / 0.29 | 1.42 / 1.20 / 0.19 | 0.44 / 1.20 / 1.06 |
+| best code | 3 / 7 / 0 | 4 / 7 / 0 | 3 / 7 / 0 |
+| frequency error at the best code with exactly 10 uA into IBIAS and VREF through 1 Ohm, slow_cold at -40 / 105 C, % | 0.49 / 1.21 (code 7) | not run | 0.14 / 0.12 (code 7) |
+| smallest code step, % | 2.90 / 2.91 / 2.91 | 2.95 / 2.95 / 2.96 | 2.92 / 2.90 / 2.93 |
+| largest code step, % | 3.62 / 3.62 / 3.63 | 3.68 / 3.67 / 3.68 | 3.66 / 3.66 / 3.66 |
 | codes monotonic | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
-| smallest RAMP peak-to-peak, eight codes, V | 0.638 / 0.637 / 0.637 | 0.626 / 0.629 / 0.626 | 0.640 / 0.644 / 0.637 |
-| largest RAMP peak-to-peak, eight codes, V | 0.647 / 0.646 / 0.646 | 0.634 / 0.637 / 0.634 | 0.650 / 0.653 / 0.646 |
-| rising fraction, code 4, % | 49.8 / 49.8 / 49.7 | 49.9 / 49.9 / 49.8 | 49.5 / 49.5 / 49.5 |
-| rising fraction, 20 samples at typ, % | 49.6 to 50.0 | 49.6 to 50.1 | 49.3 to 49.8 |
-| RAMP peak-to-peak, 20 samples, mean less 3 sigma, V | 0.633 | 0.619 | 0.636 |
-| RAMP peak-to-peak, 20 samples, mean plus 3 sigma, V | 0.653 | 0.645 | 0.657 |
+| smallest RAMP peak-to-peak, eight codes, V | 0.639 / 0.638 / 0.639 | 0.629 / 0.630 / 0.630 | 0.643 / 0.646 / 0.640 |
+| largest RAMP peak-to-peak, eight codes, V | 0.648 / 0.647 / 0.648 | 0.636 / 0.637 / 0.637 | 0.651 / 0.655 / 0.648 |
+| rising fraction, code 4, % | 49.8 / 49.8 / 49.7 | 49.9 / 49.9 / 49.8 | 49.6 / 49.5 / 49.5 |
+| rising fraction, 20 samples at typ, % | 49.5 to 50.0 | 49.6 to 50.0 | 49.3 to 49.8 |
+| RAMP peak-to-peak, 20 samples, mean less 3 sigma, V | 0.6354 | 0.6227 | 0.6383 |
+| RAMP peak-to-peak, 20 samples, mean plus 3 sigma, V | 0.6538 | 0.6461 | 0.6585 |
 | headroom, low knee, V | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 |
 | headroom, high knee, V | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 |
-| wake-up, us | 0.83 / 0.93 / 0.75 | 1.31 / 1.48 / 1.17 | 0.59 / 0.66 / 0.54 |
-| first period against the final one, % | -1.73 / -1.43 / -2.07 | -1.52 / -1.36 / -1.58 | -1.91 / -1.85 / -2.28 |
-| restart after a one-period PD pulse, mV | -3.92 / -4.77 / -3.20 | -2.94 / -4.87 / -2.78 | -4.36 / -4.96 / -3.54 |
+| wake-up, us | 0.96 / 1.07 / 0.88 | 1.46 / 1.62 / 1.32 | 0.72 / 0.80 / 0.67 |
+| first period against the final one, % | -1.77 / -1.68 / -1.91 | -1.45 / -1.37 / -1.58 | -1.88 / -1.94 / -1.87 |
+| restart after a one-period PD pulse, mV | -2.91 / -3.44 / -2.40 | -3.28 / -4.07 / -2.44 | -3.23 / -3.50 / -2.99 |
 | power-down current, uA | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.65 |
 | active power, code 4, uW | 204 | 140 | 230 |
 | CLK swing, % of VDD | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 |
 
-Limits, the same for the three parts unless the row says: frequency error at the best code 3% at most; code
-steps 2 to 4%; codes monotonic; RAMP peak-to-peak 0.60 to 0.66 V (also at three sigma over 20 mismatch samples,
-the project's rows swing_mismatch_min and swing_mismatch_max); rising fraction 47 to 53%; the arrays' low knee at
-most 0.37 V and high knee at least 1.03 V; wake-up 2 us at most; first period within 3% of the final one
-(project row); restart within 5 mV of VL after a one-period PD pulse (project row); power-down current 2 uA at
-most; active power 250 uW at most at typ; CLK swing 90% of VDD at least; untrimmed frequency at typ 1.90 to
-2.10, 0.95 to 1.05 and 3.80 to 4.20 MHz.
+Limits, the same for the three parts unless the row says: frequency error at the best code 3% at most, also with
+exactly 10 uA into IBIAS (the project's row freq_trimmed_exact, 2 and 4 MHz parts); code steps 2 to 4%; codes
+monotonic; RAMP peak-to-peak 0.60 to 0.66 V (also at three sigma over 20 mismatch samples, the project's rows
+swing_mismatch_min and swing_mismatch_max); rising fraction 47 to 53%; the arrays' low knee at most 0.37 V and high
+knee at least 1.03 V; wake-up 2 us at most; first period within 3% of the final one (project row); restart within 5
+mV of VL after a one-period PD pulse (project row); power-down current 2 uA at most; active power 250 uW at most at
+typ; CLK swing 90% of VDD at least; untrimmed frequency at typ 1.90 to 2.10, 0.95 to 1.05 and 3.80 to 4.20 MHz.
 
-### Rows judged once, on the 2 MHz configuration (run E)
+### Rows judged once, on the 2 MHz configuration (run H)
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| model against the whole circuit, eight codes | 1% at most | 0.058% | 0.273% | 0.063% | model |
-| drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.43% | 0.44% | 0.55% | model |
+| model against the whole circuit, eight codes | 1% at most | 0.080% | 0.040% | 0.081% | model |
+| drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.43% | 0.48% | 0.43% | model |
 | cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 85 ps | 98 ps | 140 ps | transistors, drawn comparators and ladder |
 | trim engine bench failures, each part at its own target | 0 | 0 |  |  | Icarus |
 | trim engine unknown outputs after reset | 0 | 0 |  |  | Icarus |
@@ -115,12 +128,12 @@ most; active power 250 uW at most at typ; CLK swing 90% of VDD at least; untrimm
 | | 2 MHz | -3.8 / -1.1 | -2.2 / -1.3 | -4.7 / -1.0 | B, extracted core |
 | | 1 MHz | -2.1 / -0.7 | -1.0 / -0.6 | -2.8 / -0.8 | B, extracted core |
 | | 4 MHz | -6.3 / +2.0 | -7.5 / -0.7 | -10.5 / +3.4 | B, extracted core |
-| loop delay, threshold crossing to CHGB, codes 0 and 7, tdH / tdL, ns | 2 MHz | 8.29 to 8.83 / 9.17 to 9.32 | 9.28 to 9.86 / 9.78 to 10.10 | 6.90 to 7.16 / 8.51 to 8.79 | E (model bench), drawn leaves |
+| loop delay, threshold crossing to CHGB, codes 0 and 7, tdH / tdL, ns | 2 MHz | 8.26 to 8.66 / 9.07 to 9.25 | 9.09 to 9.61 / 9.81 to 9.91 | 6.82 to 7.09 / 8.63 to 8.92 | H (model bench), drawn leaves |
 | | 1 MHz | 12.76 to 13.39 / 14.76 to 15.19 | 15.72 to 16.27 / 15.72 to 16.02 | 10.30 to 10.76 / 13.88 to 14.59 | L (loop bench), drawn leaves |
 | | 4 MHz | 3.72 to 4.21 / 4.88 to 5.26 | 4.69 to 4.96 / 5.88 to 6.14 | 3.03 to 3.26 / 4.40 to 4.57 | L (loop bench), drawn leaves |
-| loop delay at the dither's ends, tdH / tdL, ns: code 0 two units down at slow_cold (plan: at least 8.7, 4.4, 2.2) | 1 / 2 / 4 MHz | | 16.51 / 16.21, 10.04 / 10.14, 5.09 / 6.30 | | L and E, drawn leaves |
-| code 7 two units up at slow_cold (plan: at most 17.8, 8.9, 4.5) | 1 / 2 / 4 MHz | | 15.59 / 15.75, 9.29 / 10.06, 4.58 / 5.78 | | L and E, drawn leaves |
-| code 7 two units up at fast_hot (plan: at most 14.1, 7.0, 3.5) | 1 / 2 / 4 MHz | | | 10.22 / 13.85, 6.74 / 8.48, 2.77 / 4.40 | L and E, drawn leaves |
+| loop delay at the dither's ends, tdH / tdL, ns: code 0 two units down at slow_cold (plan: at least 8.7, 4.4, 2.2) | 1 / 2 / 4 MHz | | 16.51 / 16.21, 9.80 / 9.99, 5.09 / 6.30 | | L and H, drawn leaves |
+| code 7 two units up at slow_cold (plan: at most 17.8, 8.9, 4.5) | 1 / 2 / 4 MHz | | 15.59 / 15.75, 9.01 / 9.79, 4.58 / 5.78 | | L and H, drawn leaves |
+| code 7 two units up at fast_hot (plan: at most 14.1, 7.0, 3.5) | 1 / 2 / 4 MHz | | | 10.22 / 13.85, 6.77 / 8.57, 2.77 / 4.40 | L and H, drawn leaves |
 | loop delay, codes 0 and 7, before the leaves were drawn, ns | 1 MHz, 2 MHz comparators | 8.1 to 8.6 / 7.5 to 7.9 | 9.5 to 10.1 / 8.2 to 8.3 | 6.1 to 6.4 / 7.2 to 7.4 | B, schematic blocks, extracted core |
 | | 4 MHz | 3.1 to 3.4 / 2.9 | 3.8 to 3.9 / 3.9 | 2.3 to 2.4 / 2.4 to 2.6 | B |
 | | 2 MHz | 7.0 to 7.3 / 7.0 to 7.3 | 7.9 to 8.4 / 7.7 to 7.8 | 5.5 to 5.8 / 6.2 to 6.6 | C (model bench) |
@@ -147,23 +160,23 @@ most; active power 250 uW at most at typ; CLK swing 90% of VDD at least; untrimm
 | | 4 MHz | 0.04 to 1.39%, 2.85 to 3.76% | | | X, extracted core |
 
 The 1 MHz part's own comparators run at about half the 2 MHz current, so that its loop takes 13 to 16 ns and
-its swing sits near the middle of 0.60 to 0.66 V: 0.619 V at the mean less three sigma and 0.645 V at the mean
-plus three sigma (run E), where the 2 MHz comparators had left 0.604 V. Its loop keeps the dither's windows at
+its swing sits near the middle of 0.60 to 0.66 V: 0.623 V at the mean less three sigma and 0.646 V at the mean
+plus three sigma (run H), where the 2 MHz comparators had left 0.604 V. Its loop keeps the dither's windows at
 both ends, with 0.25 ns to spare on the falling side at fast_hot. Drawing the comparators slowed every loop
 (the comparator rows above), so the 2 MHz loop is over the dither's ceiling at slow_cold and fast_hot, and the
 4 MHz loop over the plan's 3.75 ns at fast_hot and 4.6 ns at slow_cold at code 7. Every locked row holds with
-them (run E); both stand in the pending list with the comparators' delay budget (Design failures, "Comparator
+them (run H); both stand in the pending list with the comparators' delay budget (Design failures, "Comparator
 delay on the extraction"). The reversal steps stay over the plan's budgets (Design failures, "Reversal step
 larger than its budget"); the loop bench gives the 4 MHz top step at fast_hot and code 7 as -13.7 mV on the drawn
 leaves (run L), where the reversal-step row above gave -10.5 mV before they were drawn (run B).
 
-### The drawn leaves (run E)
+### The drawn leaves (run H)
 
 | Cell | Size | Area | DRC (KLayout and Magic), LVS | Wiring | Its own rows, worst of typ / slow_cold / fast_hot |
 |---|---|---|---|---|---|
-| redramp_core | 238.95 x 51.45 um | 12,294 um² | clean, match | 876 fF | headroom_low 0.171 V (at most 0.37) |
+| redramp_core | 238.95 x 51.15 um | 12,222 um² | clean, match | 876 fF | headroom_low 0.171 V (at most 0.37) |
 | redramp_core_1m | 238.95 x 52.15 um | 12,461 um² | clean, match | 893 fF | headroom_low 0.171 V |
-| redramp_core_4m | 238.95 x 44.10 um | 10,538 um² | clean, match | 873 fF | headroom_low 0.171 V |
+| redramp_core_4m | 238.95 x 43.74 um | 10,452 um² | clean, match | 872 fF | headroom_low 0.171 V |
 | redramp_ladder | 43.61 x 68.80 um | 3,000 um² | clean, match | 21.5 fF | taps within 0.000% of 5/6 and 2/6 of VREF (tap_vh, tap_vl, 0.2% at most); jitter from its own noise 32.3 ps (jitter_ladder, 300 ps at most) |
 | redramp_bias | 401.68 x 27.20 um | 10,970 um² | clean, match | 1,773 fF | pd_current 0.351 uA (at most 2) |
 | redramp_cmp_h | 42.29 x 20.10 um | 850 um² | clean, match | 85.5 fF | pd_current 0.0093 uA (at most 2) |
@@ -216,17 +229,17 @@ simulating again).
 - Python 3.11 with numpy, pytest and gdstk (the layout scripts); matplotlib for `make plots` and `make yield`
   only, and `$PYTHON_EXE`'s klayout module for the layout plots.
 
-CI (`.ci/run`) installs what is missing, checks that the tools above are there, runs `make test` and fails when
-any configuration does not end SIGNOFF PASS. In a fresh clone with an empty HOME on 8 cores, run E took 2989 s
-from start to end, 2987 s of it in `make test`, and run F 3237 s (3235 s in `make test`), both within CI's
-60 minutes. The fourteen configurations run side by
-side; the longest are the 2 MHz part (its rows 1793 s, its two planted faults 1181 s), the 1 MHz part (2046 s
-and 73 s) and the 4 MHz part (2137 s and 659 s), on 4, 2 and 2 cores, and the eleven leaf configurations take
-22 to 443 s each (the bias, whose extraction carries wire resistance, is the longest). The trim and model
-benches set the time. Before the configurations were laid out, one whole-circuit transient on the drawn core,
-ladder and bias (the 2 MHz osc bench at typ) took 124 s on one core. The first CI run on the drawn leaves, of
-commit a34a0c5, took 3152 s with other runs beside it and failed the 1 MHz part's freq_trimmed (Design failures,
-"1 MHz trim window moved by its drawn comparators").
+CI (`.ci/run`) installs what is missing, checks that the tools above are there, runs `make test` and fails when any
+configuration does not end SIGNOFF PASS. In a fresh clone with an empty HOME on this machine's 8 cores, run H took
+5794 s from start to end, 5791 s of it in `make test`: over CI's 60 minutes, and the row ci_time stands in
+signoff/pending. The fourteen configurations run side by side; the longest are the 1 MHz part (its rows 4743 s, its
+planted fault 380 s, three simulations at once), the 4 MHz part (4848 and 912 s, four at once) and the 2 MHz part
+(3457 and 1604 s, eight at once, each model bench up to four ngspice runs of its own), and the eleven leaf
+configurations take 57 to 1658 s each (the bias, whose extraction carries wire resistance, is the longest). Eight
+simulations side by side here each run at about 0.6 of the speed of one alone, the load stayed at 20 to 30
+processes, and `make crossings` (run W) ran beside run H at the lowest priority. The osc bench's 20 mismatch
+samples of each part, the trim benches and the period model set the time. Run G, of commit 9fbd9e1, took 5583 s on
+a machine of the same kind; runs E and F took 2989 and 3237 s on an earlier, faster one.
 
 ## Architecture
 
@@ -275,9 +288,22 @@ the body. `benches/parts.toml` names the shared benches by `$part` and holds the
 it beside the part's locked limits. The command benches read the part and `SIGNOFF_FCLK`, and fail without it
 (`redramp/windows.py`).
 
-The trim bench (`benches/trim.py PART`) runs the eight codes as one transient a corner, stepping TRIM after each
-code's two settling and measured periods. On the 2 MHz part it agrees with separate osc-bench runs at codes 0,
-4 and 7 within 0.1% at the three corners:
+The trim bench (`benches/trim.py PART`) runs the eight codes as one transient a corner: code 0 after the osc
+bench's four periods of settling, each later code one target period after TRIM steps to it, and 6.4 measured
+periods for each. With `--exact-inputs` it feeds IBIAS from 10 uA through 100 MOhm and VREF through 1 Ohm, in
+place of the fixture's 10 MOhm and 1 kOhm, so that 10.00 uA flows into IBIAS and the thresholds sit where the
+reference puts them; as the bench trim_exact, the 2 and 4 MHz configurations hold its best-code error to 3% at
+ss, 1.62 V with high R and C, at -40 and at 105 C (the project's row freq_trimmed_exact), the slowest crossings,
+where code 7 must reach the target without the fixture's extra bias.
+
+Every bench of the three parts runs at trtol = 1 (`[spice]` in `benches/parts.toml`), and the whole-circuit
+transients cap the time step at 1/(500 fclk) and solve with KLU (`benches/fixture.spice`, and the model bench's
+block decks). At ngspice's default trtol the step sat at its cap nearly everywhere and a 2 MHz run's periods
+scattered by 0.4 ns; at trtol = 1 they agree within 0.01 ns at caps of 0.5 and 1 ns (run N). The wake bench's
+restart figure moves by 0.013 mV when the restart's transient is capped at 1/(4000 fclk) instead (run V).
+
+Before the settling after a step was cut from two periods to one, the trim bench agreed on the 2 MHz part with
+separate osc-bench runs at codes 0, 4 and 7 within 0.1% at the three corners:
 
 | Code | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -342,10 +368,11 @@ rises: the array cascodes go to their rails, the comparators and the bias copies
 waits in its charge state. HOLD rises with PARK and ties RAMP to the VL tap.
 
 When PD falls, PARK falls at once and the bias, the arrays and the comparators wake, but HOLD stays high until
-the bias raises READY. READY comes from a replica charge unit that fills an 8 um MIM plate, so it rises only
-once VBP and VCP carry the arrays' current, about 0.4 us after PD falls. Until then RAMP stays at VL, CLK stays
+the bias raises READY. READY comes from a replica charge unit that fills a 12 x 8 um MIM plate, so it rises only
+once VBP and VCP carry the arrays' current, 0.45 to 0.53 us after PD falls (run H), by when the VL tap has
+recovered from the charge that parking took from RAMP. Until then RAMP stays at VL, CLK stays
 low and the charge array runs into its dump. When HOLD falls, CLK rises and the first charge starts from VL at
-full current, so the first period is within 2.3% of the final one in every part (run E). A PD pulse shorter than the
+full current, so the first period is within 2% of the final one in every part (run H). A PD pulse shorter than the
 discharge simply ends the forced discharge, and the next cycle starts from VL as usual.
 
 One unit of the NMOS copy (0.35 uA) stays on in power-down, so VBP rests close to its working level. This unit
@@ -363,7 +390,9 @@ model bench (`benches/model.py`) takes every parameter from block runs at its co
 VL to VH at each code, the capacitance on RAMP from the ramp times with the comparators and the load, the
 ladder's taps, each code's delays with RAMP at that code's own slopes, and the steps from a run of the core
 with the latch. For the 2 MHz part it then runs the whole circuit at the eight codes and prints the largest
-difference, and it repeats the block runs at -40, 27 and 105 C for the drift after one trim at 27 C. For the
+difference, and it repeats the block runs at -40, 27 and 105 C for the drift after one trim at 27 C. The block
+runs at each temperature and the whole circuit's two halves of the codes run as five ngspice processes, four at
+a time, each in its own folder. For the
 variants the same block runs are the loop bench (`benches/model.py --part 1m|4m --blocks`), which gives each
 part's loop delays and steps; the model is judged against the whole circuit on the 2 MHz part only.
 
@@ -408,15 +437,15 @@ the router's violations from its reports.
 
 ### Planted faults
 
-Each configuration carries faults that the sign-off plants in a copy and must catch: the trim engine keeping
-the farther code (logic_bench) and RAMP coupled to CLK in the 2 MHz top level (model_match); two units of the
-drawn discharge row wired to the wrong branch (LVS) and the bias's cascode-drop resistor three times too long
-(headroom_low) in the 2 MHz core; the 1 MHz top level wired to the 2 MHz core (main_typical, 2.06 MHz at typ
-against 0.95 to 1.05); and the 4 MHz top level wired to the 2 MHz comparators (swing_mismatch_max, 0.672 V at
-three sigma against 0.66). The drawn leaves carry their own: one ladder segment drawn 0.5 um long, which LVS
-passes as a series sum (tap_vl), one unit of the bias's copy into the PMOS stack wired to the VBPC copy's lines
-(LVS), and the comparators' input pair drawn AABB in place of ABBA, which LVS cannot see and the layout test of
-the common centroid catches (in the configurations of redramp_cmp_h and redramp_cmp_h_1m). The patches are in
+Each configuration carries faults that the sign-off plants in a copy and must catch: the trim engine keeping the
+farther code (logic_bench) and RAMP coupled to CLK in the 2 MHz top level (model_match); two units of the drawn
+discharge row wired to the wrong branch (LVS) and the bias's cascode-drop resistor three times too long
+(headroom_low) in the 2 MHz core; the 1 MHz top level wired to the 2 MHz core (main_typical, 1.99 MHz at typ
+against 0.95 to 1.05, run H); and the 4 MHz top level wired to the 2 MHz comparators (swing_mismatch_max, 0.688 V
+at three sigma against 0.66, run H). The drawn leaves carry their own: one ladder segment drawn 0.5 um long, which
+LVS passes as a series sum (tap_vl), one unit of the bias's copy into the PMOS stack wired to the VBPC copy's lines
+(LVS), and the comparators' input pair drawn AABB in place of ABBA, which LVS cannot see and the layout test of the
+common centroid catches (in the configurations of redramp_cmp_h and redramp_cmp_h_1m). The patches are in
 `tests/faults/`.
 
 ## Repository

@@ -41,7 +41,7 @@ it counts CLK against a 50 MHz system clock, picks the code nearest the target a
 |---|---|
 | supply VDD | 1.62 to 1.98 V |
 | junction temperature | -40 to 105 C |
-| IBIAS | 10 uA, characterised from a source with 10 MOhm and 1 pF to VDD, whose 10 MOhm adds about 1.2% at typ |
+| IBIAS | 10 uA, characterised from a source with 10 MOhm and 1 pF to VDD, whose 10 MOhm adds about 1.2% at typ; the trim holds with exactly 10.00 uA into IBIAS as well (10 uA through 100 MOhm, VREF through 1 Ohm, at the slowest crossings of the 2 and 4 MHz parts, run H) |
 | VREF | 1.2 V, characterised through 1 kOhm |
 | RAMP load | 200 fF |
 | CLK load | 50 fF |
@@ -54,56 +54,61 @@ R and C; fast_hot is ff, 1.98 V, 105 C with low R and C. Whole-circuit figures c
 whole circuit with the part's drawn leaves (its core, the ladder, the bias and its comparators) as their C-only
 extractions, the control and the latch as schematics, and estimated wire loads between the blocks.
 
-- Run E is the clean-clone CI run of commit 585c83e (`make test`: `signoff run` on all fourteen configurations).
+- Run H is the clean-clone CI run of commit 0eab08f (`make test`: `signoff run` on all fourteen configurations).
+- Run W is `make crossings` on commit e775ce9, whose circuit differs from run H's only in the READY plate
+  (doc/crossings.md).
 - Run L is the block runs on the drawn leaves: each part's cmp_delay on its drawn comparators and on their
-  schematics, and the loop benches of the 1 and 4 MHz parts.
+  schematics, and the loop benches of the 1 and 4 MHz parts. Run E is the earlier clean-clone CI run of commit
+  585c83e, before the 2 and 4 MHz cores' plates moved.
 - Runs C and D are the earlier CI runs of commits fdc2c4d and c353ef6, before the leaves but the cores were
   drawn, and on the 2 MHz comparators in the 1 MHz part. Runs M and Y (`make mismatch PART=...`, the trim bench
   over 30 mismatch samples at typ, doc/mismatch.md; `make yield`, the model's mismatch draws of the 2 MHz part,
   doc/yield.md) were made on the circuits of run C and have not been run again.
 
-### Each part at the three corners (run E, transistors)
+### Each part at the three corners (run H, transistors)
 
 | Row | 2 MHz (typ / slow_cold / fast_hot) | 1 MHz (typ / slow_cold / fast_hot) | 4 MHz (typ / slow_cold / fast_hot) |
 |---|---|---|---|
-| untrimmed frequency, code 4, MHz | 2.003 | 1.018 | 3.966 |
-| frequency error at the best code, % | 0.10 / 1.91 / 1.66 | 1.31 / 1.06 / 0.20 | 0.96 / 2.54 / 0.98 |
-| smallest code step, % | 2.91 / 2.90 / 2.95 | 2.98 / 2.93 / 2.91 | 2.88 / 2.79 / 2.78 |
-| largest code step, % | 3.62 / 3.73 / 3.71 | 3.70 / 3.67 / 3.74 | 3.58 / 3.57 / 3.63 |
+| untrimmed frequency, code 4, MHz | 2.051 | 1.014 | 4.111 |
+| frequency error at the best code, % | 0.64 / 0.58 / 0.29 | 1.42 / 1.20 / 0.19 | 0.44 / 1.20 / 1.06 |
+| best code | 3 / 7 / 0 | 4 / 7 / 0 | 3 / 7 / 0 |
+| frequency error at the best code with exactly 10 uA into IBIAS and VREF through 1 Ohm, slow_cold at -40 / 105 C, % | 0.49 / 1.21 (code 7) | not run | 0.14 / 0.12 (code 7) |
+| smallest code step, % | 2.90 / 2.91 / 2.91 | 2.95 / 2.95 / 2.96 | 2.92 / 2.90 / 2.93 |
+| largest code step, % | 3.62 / 3.62 / 3.63 | 3.68 / 3.67 / 3.68 | 3.66 / 3.66 / 3.66 |
 | codes monotonic | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
-| smallest RAMP peak-to-peak, eight codes, V | 0.638 / 0.637 / 0.637 | 0.626 / 0.629 / 0.626 | 0.640 / 0.644 / 0.637 |
-| largest RAMP peak-to-peak, eight codes, V | 0.647 / 0.646 / 0.646 | 0.634 / 0.637 / 0.634 | 0.650 / 0.653 / 0.646 |
-| rising fraction, code 4, % | 49.8 / 49.8 / 49.7 | 49.9 / 49.9 / 49.8 | 49.5 / 49.5 / 49.5 |
-| rising fraction, 20 samples at typ, % | 49.6 to 50.0 | 49.6 to 50.1 | 49.3 to 49.8 |
-| RAMP peak-to-peak, 20 samples, mean less 3 sigma, V | 0.633 | 0.619 | 0.636 |
-| RAMP peak-to-peak, 20 samples, mean plus 3 sigma, V | 0.653 | 0.645 | 0.657 |
+| smallest RAMP peak-to-peak, eight codes, V | 0.639 / 0.638 / 0.639 | 0.629 / 0.630 / 0.630 | 0.643 / 0.646 / 0.640 |
+| largest RAMP peak-to-peak, eight codes, V | 0.648 / 0.647 / 0.648 | 0.636 / 0.637 / 0.637 | 0.651 / 0.655 / 0.648 |
+| rising fraction, code 4, % | 49.8 / 49.8 / 49.7 | 49.9 / 49.9 / 49.8 | 49.6 / 49.5 / 49.5 |
+| rising fraction, 20 samples at typ, % | 49.5 to 50.0 | 49.6 to 50.0 | 49.3 to 49.8 |
+| RAMP peak-to-peak, 20 samples, mean less 3 sigma, V | 0.6354 | 0.6227 | 0.6383 |
+| RAMP peak-to-peak, 20 samples, mean plus 3 sigma, V | 0.6538 | 0.6461 | 0.6585 |
 | headroom, low knee, V | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 | 0.149 / 0.140 / 0.171 |
 | headroom, high knee, V | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 | 1.615 / 1.442 / 1.780 |
-| wake-up, us | 0.83 / 0.93 / 0.75 | 1.31 / 1.48 / 1.17 | 0.59 / 0.66 / 0.54 |
-| first period against the final one, % | -1.73 / -1.43 / -2.07 | -1.52 / -1.36 / -1.58 | -1.91 / -1.85 / -2.28 |
-| restart after a one-period PD pulse, mV | -3.92 / -4.77 / -3.20 | -2.94 / -4.87 / -2.78 | -4.36 / -4.96 / -3.54 |
+| wake-up, us | 0.96 / 1.07 / 0.88 | 1.46 / 1.62 / 1.32 | 0.72 / 0.80 / 0.67 |
+| first period against the final one, % | -1.77 / -1.68 / -1.91 | -1.45 / -1.37 / -1.58 | -1.88 / -1.94 / -1.87 |
+| restart after a one-period PD pulse, mV | -2.91 / -3.44 / -2.40 | -3.28 / -4.07 / -2.44 | -3.23 / -3.50 / -2.99 |
 | power-down current, uA | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.65 |
 | active power, code 4, uW | 204 | 140 | 230 |
 | CLK swing, % of VDD | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 |
 
-The limits are the same for the three parts: frequency error at the best code 3% at most; steps 2 to 4%;
-codes monotonic; RAMP peak-to-peak 0.60 to 0.66 V, also at three sigma over 20 mismatch samples; rising
-fraction 47 to 53%; low knee at most 0.37 V and high knee at least 1.03 V; wake-up 2 us at most; first period
-within 3%; restart within 5 mV of VL; power-down current 2 uA at most; active power 250 uW at most at typ; CLK
-swing 90% of VDD at least. The untrimmed frequency at typ is held to 1.90 to 2.10, 0.95 to 1.05 and 3.80 to
-4.20 MHz.
+The limits are the same for the three parts: frequency error at the best code 3% at most, also with exactly 10 uA
+into IBIAS at slow_cold (2 and 4 MHz parts); steps 2 to 4%; codes monotonic; RAMP peak-to-peak 0.60 to 0.66 V, also
+at three sigma over 20 mismatch samples; rising fraction 47 to 53%; low knee at most 0.37 V and high knee at least
+1.03 V; wake-up 2 us at most; first period within 3%; restart within 5 mV of VL; power-down current 2 uA at most;
+active power 250 uW at most at typ; CLK swing 90% of VDD at least. The untrimmed frequency at typ is held to 1.90
+to 2.10, 0.95 to 1.05 and 3.80 to 4.20 MHz.
 
 Over the 30 mismatch samples of run M, on the circuits of run C, every part met the trim rows at typ: the 2 MHz part (best code 3 or 4,
 error 0.15 to 1.63%, steps 2.78 to 3.82%, swing 0.623 to 0.646 V), the 1 MHz part (best code 3 or 4, error 0.05
 to 1.59%, steps 2.87 to 3.88%, swing 0.608 to 0.623 V) and the 4 MHz part (best code 3 or 4, error 0.03 to
 1.61%, steps 2.85 to 3.84%, swing 0.622 to 0.642 V).
 
-### Judged in the 2 MHz configuration only (run E)
+### Judged in the 2 MHz configuration only (run H)
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| model against the whole circuit, eight codes | 1% at most | 0.058% | 0.273% | 0.063% | model |
-| drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.43% | 0.44% | 0.55% | model |
+| model against the whole circuit, eight codes | 1% at most | 0.080% | 0.040% | 0.081% | model |
+| drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.43% | 0.48% | 0.43% | model |
 | cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 85 ps | 98 ps | 140 ps | transistors, drawn comparators and ladder |
 | trim engine bench failures, each part at its own target | 0 | 0 |  |  | Icarus |
 | trim engine unknown outputs after reset | 0 | 0 |  |  | Icarus |
@@ -114,7 +119,7 @@ to 1.59%, steps 2.87 to 3.88%, swing 0.608 to 0.623 V) and the 4 MHz part (best 
 ## Trim
 
 Each code step adds current to both arrays: Imin is 26 unit currents of about 0.345 uA and the three branches
-are 1, 2 and 4 units, so the frequency rises by 3.7% from code 0 to 1 down to 2.9% from code 6 to 7 at typ,
+are 1, 2 and 4 units, so the frequency rises by 3.6% from code 0 to 1 down to 2.9% from code 6 to 7 at typ,
 and the trim spans 1.25 in frequency. The corners land at the two ends of the range: slow_cold needs code 7 and
 fast_hot code 0. The three parts share the arrays, so their steps are the same to within a few 1/1024.
 
@@ -126,9 +131,9 @@ and keep the measured code nearest it. Run Y applies it to model draws of the 2 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | f(code)/f(4), typ, in 1/1024, model of the 2 MHz part (run Y; the engine's table) | 893 | 926 | 959 | 991 | 1024 | 1056 | 1089 | 1121 |
-| f(code)/f(4), typ, in 1/1024, trim bench of the 1 MHz part (run E) | 893 | 926 | 958 | 992 | 1024 | 1056 | 1089 | 1121 |
-| f(code)/f(4), typ, in 1/1024, trim bench of the 2 MHz part (run E) | 896 | 928 | 961 | 993 | 1024 | 1056 | 1088 | 1120 |
-| f(code)/f(4), typ, in 1/1024, trim bench of the 4 MHz part (run E) | 895 | 927 | 960 | 993 | 1024 | 1057 | 1089 | 1120 |
+| f(code)/f(4), typ, in 1/1024, trim bench of the 1 MHz part (run H) | 893 | 926 | 959 | 991 | 1024 | 1056 | 1089 | 1121 |
+| f(code)/f(4), typ, in 1/1024, trim bench of the 2 MHz part (run H) | 895 | 928 | 960 | 992 | 1024 | 1056 | 1088 | 1119 |
+| f(code)/f(4), typ, in 1/1024, trim bench of the 4 MHz part (run H) | 895 | 927 | 960 | 992 | 1024 | 1056 | 1088 | 1120 |
 
 ### Trim engine
 
@@ -155,35 +160,35 @@ Its self-checking bench runs each part's target against that part's frequencies 
 When PD rises, the latch forces a discharge and CLK goes low. Once RAMP is below VL the latch raises PARK,
 which turns off the arrays, the comparators and the bias copies, and HOLD, which ties RAMP to the VL tap. The
 ladder stays on, drawing from VREF only, and the supply current falls to about 0.35 uA (0.65 uA for the
-4 MHz part at fast_hot, run E, where the short PMOS that drives CHGB leaks 0.29 uA).
+4 MHz part at fast_hot, run H, where the short PMOS that drives CHGB leaks 0.29 uA).
 
 When PD falls, the bias and the arrays wake at once, but HOLD keeps RAMP at VL and CLK low until the bias
-raises READY, 0.37 to 0.39 us later in every part (run C). CLK then rises and the first charge starts from VL at
-full current, so the first period is within 2.3% of the final one at every corner, and the frequency is within
-3% of its final value 0.54 to 1.48 us after PD falls (run E). After a PD pulse of one period the first ramp starts within
+raises READY, 0.45 to 0.53 us later in every part (run H). CLK then rises and the first charge starts from VL at
+full current, so the first period is within 2% of the final one at every corner, and the frequency is within
+3% of its final value 0.67 to 1.62 us after PD falls (run H). After a PD pulse of one period the first ramp starts within
 5 mV of VL.
 
 | Event | Part | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| PD falls to READY | 2 MHz | 0.374 us | 0.388 us | 0.367 us |
-| PD falls to READY | 1 MHz | 0.374 us | 0.388 us | 0.367 us |
-| PD falls to READY | 4 MHz | 0.374 us | 0.388 us | 0.367 us |
-| PD falls to the first CLK rising edge | 2 MHz | 0.376 us | 0.390 us | 0.368 us |
-| PD falls to the first CLK rising edge | 1 MHz | 0.376 us | 0.390 us | 0.368 us |
-| PD falls to the first CLK rising edge | 4 MHz | 0.376 us | 0.390 us | 0.368 us |
-| first period against the final one | 2 MHz | -1.73% | -1.43% | -2.07% |
-| first period against the final one | 1 MHz | -1.52% | -1.36% | -1.58% |
-| first period against the final one | 4 MHz | -1.91% | -1.85% | -2.28% |
-| PD falls to the frequency within 3% of its final value | 2 MHz | 0.83 us | 0.93 us | 0.75 us |
-| PD falls to the frequency within 3% of its final value | 1 MHz | 1.31 us | 1.48 us | 1.17 us |
-| PD falls to the frequency within 3% of its final value | 4 MHz | 0.59 us | 0.66 us | 0.54 us |
-| first ramp's start after a one-period PD pulse, less the VL tap | 2 MHz | -3.92 mV | -4.77 mV | -3.20 mV |
-| first ramp's start after a one-period PD pulse, less the VL tap | 1 MHz | -2.94 mV | -4.87 mV | -2.78 mV |
-| first ramp's start after a one-period PD pulse, less the VL tap | 4 MHz | -4.36 mV | -4.96 mV | -3.54 mV |
+| PD falls to READY | 2 MHz | 0.484 us | 0.530 us | 0.454 us |
+| PD falls to READY | 1 MHz | 0.484 us | 0.530 us | 0.454 us |
+| PD falls to READY | 4 MHz | 0.484 us | 0.529 us | 0.454 us |
+| PD falls to the first CLK rising edge | 2 MHz | 0.485 us | 0.532 us | 0.455 us |
+| PD falls to the first CLK rising edge | 1 MHz | 0.485 us | 0.532 us | 0.455 us |
+| PD falls to the first CLK rising edge | 4 MHz | 0.485 us | 0.532 us | 0.455 us |
+| first period against the final one | 2 MHz | -1.77% | -1.68% | -1.91% |
+| first period against the final one | 1 MHz | -1.45% | -1.37% | -1.58% |
+| first period against the final one | 4 MHz | -1.88% | -1.94% | -1.87% |
+| PD falls to the frequency within 3% of its final value | 2 MHz | 0.96 us | 1.07 us | 0.88 us |
+| PD falls to the frequency within 3% of its final value | 1 MHz | 1.46 us | 1.62 us | 1.32 us |
+| PD falls to the frequency within 3% of its final value | 4 MHz | 0.72 us | 0.80 us | 0.67 us |
+| first ramp's start after a one-period PD pulse, less the VL tap | 2 MHz | -2.91 mV | -3.44 mV | -2.40 mV |
+| first ramp's start after a one-period PD pulse, less the VL tap | 1 MHz | -3.28 mV | -4.07 mV | -2.44 mV |
+| first ramp's start after a one-period PD pulse, less the VL tap | 4 MHz | -3.23 mV | -3.50 mV | -2.99 mV |
 
 The times from PD falling (at its 1 ns edge's midpoint, 0.2005 us) to READY and to the first CLK rising edge
-are read from run C's wake runs (wake1.raw, at half the supply), before the leaves were drawn, and have not been
-read again; the other rows are the wake bench's own figures in run E.
+are read from run H's wake runs (wake1.raw, at half the supply); the other rows are the wake bench's own figures
+in run H.
 
 When PD rises, the latch forces a discharge, so CLK goes low, and PARK follows once RAMP has reached VL, at
 most one falling ramp later (about half a period: 0.25 us for the 2 MHz part at typ and code 4).
@@ -192,30 +197,30 @@ most one falling ramp later (about half a period: 0.25 us for the 2 MHz part at 
 
 ![frequency against code at the three corners, 2 MHz](trim_codes.png)
 
-Frequency against code at the three corners, 2 MHz part, from the trim bench on the extracted core (run C,
+Frequency against code at the three corners, 2 MHz part, from the trim bench on the drawn leaves (run H,
 `make plots PLOTS_FROM=build/signoff`).
 
 ![frequency against code at the three corners, 1 MHz](trim_codes_1m.png)
 
-The same for the 1 MHz part (run C).
+The same for the 1 MHz part (run H).
 
 ![frequency against code at the three corners, 4 MHz](trim_codes_4m.png)
 
-The same for the 4 MHz part (run C).
+The same for the 4 MHz part (run H).
 
 ![RAMP and CLK](osc_typ.png)
 
-RAMP and CLK at typ, code 4, 2 MHz part, over two periods (osc bench, extracted core, run C).
+RAMP and CLK at typ, code 4, 2 MHz part, over two periods (osc bench, drawn leaves, run H).
 
 ![wake-up](wake_typ.png)
 
-The wake-up at typ, 2 MHz part: PD falls at 0.2 us, READY releases HOLD and CLK starts (wake bench, extracted
-core, run C).
+The wake-up at typ, 2 MHz part: PD falls at 0.2 us, READY releases HOLD and CLK starts (wake bench, drawn
+leaves, run H).
 
 ![frequency against temperature](tempco.png)
 
 Frequency against temperature after one trim at 27 C, from the model at each corner's process and supply
-(model bench, 2 MHz part, run C).
+(model bench, 2 MHz part, run H).
 
 ![yield after trim](yield.png)
 
@@ -231,16 +236,16 @@ comparators at about half the current, for a longer loop and so more overshoot o
 
 | | 1.00 MHz (`redramp_1m`) | 2.00 MHz (`redramp`) | 4.00 MHz (`redramp_4m`) |
 |---|---|---|---|
-| drawn core | `redramp_core_1m`, 238.95 x 52.15 um | `redramp_core`, 238.95 x 51.45 um | `redramp_core_4m`, 238.95 x 44.10 um |
-| MIM plates | eight of 21.75 um | four of 21.05 um | four of 13.7 um |
-| capacitance on RAMP, typ / slow_cold / fast_hot (trim bench, run E) | 8.15 / 9.09 / 7.26 pF | 4.06 / 4.51 / 3.65 pF | 2.05 / 2.24 / 1.87 pF |
+| drawn core | `redramp_core_1m`, 238.95 x 52.15 um | `redramp_core`, 238.95 x 51.15 um | `redramp_core_4m`, 238.95 x 43.74 um |
+| MIM plates | eight of 21.75 um | four of 20.75 um | four of 13.34 um |
+| capacitance on RAMP, typ / slow_cold / fast_hot (trim bench, run H) | 8.15 / 9.09 / 7.26 pF | 3.96 / 4.39 / 3.56 pF | 1.97 / 2.15 / 1.80 pF |
 | comparators and latch | `redramp_cmp_h_1m`, `redramp_cmp_l_1m`, `redramp_latch` | `redramp_cmp_h`, `redramp_cmp_l`, `redramp_latch` | `redramp_cmp_h_4m`, `redramp_cmp_l_4m`, `redramp_latch_4m` |
-| loop delay, threshold crossing to CHGB, codes 0 and 7, both sides: typ / slow_cold / fast_hot | 12.8 to 15.2 / 15.7 to 16.3 / 10.3 to 14.6 ns (run L) | 8.3 to 9.3 / 9.3 to 10.1 / 6.9 to 8.8 ns (run E) | 3.7 to 5.3 / 4.7 to 6.1 / 3.0 to 4.6 ns (run L) |
-| active power at typ, code 4 (run E) | 140 uW | 204 uW | 230 uW |
-| untrimmed frequency at typ (run E) | 1.018 MHz | 2.003 MHz | 3.966 MHz |
+| loop delay, threshold crossing to CHGB, codes 0 and 7, both sides: typ / slow_cold / fast_hot | 12.8 to 15.2 / 15.7 to 16.3 / 10.3 to 14.6 ns (run L) | 8.3 to 9.3 / 9.1 to 9.9 / 6.8 to 8.9 ns (run H) | 3.7 to 5.3 / 4.7 to 6.1 / 3.0 to 4.6 ns (run L) |
+| active power at typ, code 4 (run H) | 140 uW | 204 uW | 230 uW |
+| untrimmed frequency at typ (run H) | 1.014 MHz | 2.051 MHz | 4.111 MHz |
 | trim engine target, 2^14 cycles of 50 MHz | 328 | 655 | 1311 |
 
 The loop delays come from the period model's block runs at each corner on the drawn leaves, with RAMP crossing
 each threshold at the slopes of codes 0 and 7: the loop bench of each variant (run L) and the model bench of the
-2 MHz part (run E). The trim engine takes each part's target at its target port, and its bench trims the 1 and
+2 MHz part (run H). The trim engine takes each part's target at its target port, and its bench trims the 1 and
 4 MHz parts' frequencies at the three corners from run C's trim bench.

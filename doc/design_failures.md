@@ -423,38 +423,49 @@ keeps its 2 uA limit.
 
 ## Trim bench window at the slow end
 
-The first run of the trim bench with exactly 10 uA into IBIAS (run Q) failed at slow_cold on the 2 MHz part: at code 1
-(1.61 MHz) the fifth CLK edge of the window came 0.14 us before TRIM stepped, and RAMP's figures look a quarter
-period past it, into data that the bench had cut at the step. Four periods and that quarter fit into the 6.4
-target periods of a code's window only above about 0.82 of the target, and slow_cold's codes 0 and 1 run at
+The first run of the trim bench with exactly 10 uA into IBIAS (run Q) failed at slow_cold on the 2 MHz part: at
+code 1 (1.61 MHz) the fifth CLK edge of the window came 0.14 us before TRIM stepped, and RAMP's figures look a
+quarter period past it, into data that the bench had cut at the step. Four periods and that quarter fit into the
+6.4 target periods of a code's window only above about 0.82 of the target, and slow_cold's codes 0 and 1 run at
 0.78 and 0.80, so the bench had passed on where each window's first edge fell. Each code's data now runs on into
 the next code's settling, and the oscillation measurement takes only edges before the step.
 
 ## Trim range low at the slow end with the specified bias
 
-With exactly 10 uA into IBIAS and a stiff reference, code 7 ran 3.63% under 2.00 MHz at ss, 1.62 V, 105 C with
-high R and C, and the 4 MHz part's 3.83% under 4.00 MHz (freq_trimmed_exact, run Q). Every whole-circuit bench feeds
-IBIAS through the characterisation fixture's 10 MOhm, which adds 0.8 to 1.5% to the bias, so no run had
-measured the slow end without it. The range had been placed before the comparators were drawn, and drawing
-them lengthened the loop by about 1.5 ns at the top and 2 ns at the bottom at slow_cold, about 1.5% of the
-2 MHz period at code 7. The slowest crossing is ss at 105 C, because the comparators are slower hot.
+With exactly 10 uA into IBIAS and a stiff reference, code 7 ran 3.63% under 2.00 MHz at ss, 1.62 V, 105 C with high
+R and C, and the 4 MHz part's 3.83% under 4.00 MHz (freq_trimmed_exact, run Q). Every whole-circuit bench feeds
+IBIAS through the characterisation fixture's 10 MOhm, which adds 0.8 to 1.5% to the bias, so no run had measured
+the slow end without it. The range had been placed before the comparators were drawn, and drawing them lengthened
+the loop by about 1.5 ns at the top and 2 ns at the bottom at slow_cold, about 1.5% of the 2 MHz period at code 7.
+The slowest crossing is ss at 105 C, because the comparators are slower hot.
 
-The fastest crossing, ff at 1.98 V and -40 C with low R and C, left room above: code 0 ran 0.98% under the
-target in the 2 MHz part and 3.24% under it in the 4 MHz part (best code 1 there). The timing plates went from
-21.05 to 20.75 um a side in the 2 MHz core and from 13.7 to 13.34 um in the 4 MHz core, which raises every
-frequency by about 2.4% and 3.6% and centres each range between those two crossings: code 7 now runs 1.31% and
-0.14% under the target at ss, 1.62 V, 105 C with the exact inputs, and code 0 1.43% and 0.20% over it at the
-fastest crossing (run R).
+The fastest crossing, ff at 1.98 V and -40 C with low R and C, left room above: code 0 ran 0.98% under the target
+in the 2 MHz part and 3.24% under it in the 4 MHz part (best code 1 there). The timing plates went from 21.05 to
+20.75 um a side in the 2 MHz core and from 13.7 to 13.34 um in the 4 MHz core, which raises every frequency by
+about 2.4% and 3.6% and centres each range between those two crossings: code 7 now runs 1.31% and 0.14% under the
+target at ss, 1.62 V, 105 C with the exact inputs, and code 0 1.43% and 0.20% over it at the fastest crossing (run
+R); in run H, on the benches' present time step, code 7 runs 1.21% and 0.12% under.
 
 ## CI past its hour, and the time step at its cap
 
-The clean-clone CI of the repaired trim range (run P, commit d883d06) was stopped after 2 h 20 min on this machine, where
-eight simulations side by side each run at about 0.6 of the speed of one alone, and the 2 MHz part's model bench
-timed out at 30 minutes. The benches had left ngspice's trtol at its default of 7, so the step sat at its cap,
-1/(1000 fclk), almost everywhere, and the periods of a 2 MHz run still scattered by about 0.4 ns (run N). With trtol = 1
-the truncation error sets the step and the cap can open to 1/(500 fclk): the periods then agree within 0.01 ns
-whether the cap is 0.5 or 1 ns, and the 1 MHz osc bench gives the same figures at a cap of 0.5, 1 and 2 ns. The
-default had read the 1 MHz part 0.4% fast and its swing 2 to 3 mV low, and the 4 MHz swing about 1 mV low. KLU,
+The clean-clone CI of the repaired trim range (run P, commit d883d06) was stopped after 2 h 20 min on this machine,
+where eight simulations side by side each run at about 0.6 of the speed of one alone, and the 2 MHz part's model
+bench timed out at 30 minutes. The benches had left ngspice's trtol at its default of 7, so the step sat at its
+cap, 1/(1000 fclk), almost everywhere, and the periods of a 2 MHz run still scattered by about 0.4 ns (run N). With
+trtol = 1 the truncation error sets the step and the cap can open to 1/(500 fclk): the periods then agree within
+0.01 ns whether the cap is 0.5 or 1 ns, and the 1 MHz osc bench gives the same figures at a cap of 0.5, 1 and 2 ns.
+The default had read the 1 MHz part 0.4% fast and its swing 2 to 3 mV low, and the 4 MHz swing about 1 mV low. KLU,
 in the whole circuit's transients only (it breaks .noise), takes off another third. A whole-circuit run is now
-about twice as fast, the model bench and the flow get an hour and half an hour, and make test runs the parts on
-6, 3 and 4 cores.
+about twice as fast, the model bench and the flow get an hour and half an hour, and make test runs the parts on 6,
+3 and 4 cores.
+
+Run G, the CI of that commit (9fbd9e1), still took 5583 s. The 2 MHz model bench ran its block runs at three
+temperatures and then the whole circuit, one after another, and ran whole again at three corners in the
+model_coupling fault at the very end. Its five independent simulations now run four at a time, each in its own
+folder, and its block decks use KLU (537 s at typ beside seven other simulations, same figures); a trim code
+settles one period after a step instead of two (within 0.03%); and the 2 MHz part runs eight simulations at once.
+Run H took 5794 s, no shorter: the machine stayed loaded with 20 to 30 processes from start to end, so the total of
+the simulations, not the order, sets the time, and the 1 and 4 MHz parts' rows (4743 and 4848 s on three and four
+at once) ended last. The osc bench's 20 mismatch samples of each part and the fault that runs them again, the
+thirteen trim runs and the period model are most of it. CI stays over its hour on this machine and stands in
+signoff/pending (ci_time).
