@@ -82,8 +82,8 @@ plots: gds
 mismatch:
 	$(PYTHON) -m redramp.mismatch --part $(PART) --samples 30 --cores 3
 
-# each part's block benches at six corner crossings into doc/crossings.md; the trim runs set the time,
-# about half an hour for the 2 MHz part
+# each part's block benches at seven corner crossings into doc/crossings.md; the seven trim runs set the time
+# (run W ran the three parts side by side on seven cores each, 44 to 54 minutes a part)
 crossings:
 	$(PYTHON) -m redramp.crossings --part 2m --cores 3
 	$(PYTHON) -m redramp.crossings --part 1m --cores 3

@@ -53,8 +53,9 @@ wire loads between the blocks. The runs:
 - Run V is the wake bench of the 4 MHz part at slow_cold on commit 9fbd9e1 with the restart's transient capped
   at 1/(4000 fclk), on its plates and on the earlier 13.7 um ones, then with READY plates of 9, 10 and 12 x 8 um,
   and the 1 and 2 MHz parts' with the 12 x 8 um plate.
-- Run W is `make crossings` (doc/crossings.md) on commit e775ce9, whose circuit differs from run H's only in the
-  READY plate, which sets when the first ramp starts after PD falls.
+- Run W is the corner crossings of doc/crossings.md (`python3 -m redramp.crossings --part 2m|1m|4m --cores 7`,
+  what `make crossings` runs) on commit e775ce9, whose circuit differs from run H's only in the READY plate,
+  which sets when the first ramp starts after PD falls.
 - Run E is the clean-clone CI run of commit 585c83e and run F the same of commit 30cb320, on the drawn leaves
   before the 2 and 4 MHz cores' plates moved; the block-run rows below that name them come from their model
   benches.
@@ -155,9 +156,9 @@ typ; CLK swing 90% of VDD at least; untrimmed frequency at typ 1.90 to 2.10, 0.9
 | trim over 30 mismatch samples at typ: best-code error, steps, swing | 2 MHz | 0.15 to 1.63%, 2.78 to 3.82%, 0.623 to 0.646 V | | | M (doc/mismatch.md), extracted core |
 | | 1 MHz | 0.05 to 1.59%, 2.87 to 3.88%, 0.608 to 0.623 V | | | M, extracted core |
 | | 4 MHz | 0.03 to 1.61%, 2.85 to 3.84%, 0.622 to 0.642 V | | | M, extracted core |
-| trim at six corner crossings: best-code error, steps | 2 MHz | 0.05 to 1.65%, 2.90 to 3.67% | | | X, extracted core |
-| | 1 MHz | 0.53 to 1.41%, 2.77 to 3.79% | | | X, extracted core |
-| | 4 MHz | 0.04 to 1.39%, 2.85 to 3.76% | | | X, extracted core |
+| trim at seven corner crossings: best-code error, steps, largest swing | 2 MHz | 0.09 to 1.50%, 2.86 to 3.68%, 0.657 V | | | W (doc/crossings.md), drawn leaves |
+| | 1 MHz | 0.24 to 1.59%, 2.92 to 3.72%, 0.646 V | | | W, drawn leaves |
+| | 4 MHz | 0.09 to 1.22%, 2.87 to 3.67%, 0.663 V (over 0.66 at ss, 1.62 V, -40 C with low R and C) | | | W, drawn leaves |
 
 The 1 MHz part's own comparators run at about half the 2 MHz current, so that its loop takes 13 to 16 ns and
 its swing sits near the middle of 0.60 to 0.66 V: 0.623 V at the mean less three sigma and 0.646 V at the mean
@@ -237,9 +238,10 @@ planted fault 380 s, three simulations at once), the 4 MHz part (4848 and 912 s,
 (3457 and 1604 s, eight at once, each model bench up to four ngspice runs of its own), and the eleven leaf
 configurations take 57 to 1658 s each (the bias, whose extraction carries wire resistance, is the longest). Eight
 simulations side by side here each run at about 0.6 of the speed of one alone, the load stayed at 20 to 30
-processes, and `make crossings` (run W) ran beside run H at the lowest priority. The osc bench's 20 mismatch
-samples of each part, the trim benches and the period model set the time. Run G, of commit 9fbd9e1, took 5583 s on
-a machine of the same kind; runs E and F took 2989 and 3237 s on an earlier, faster one.
+processes, and a first run of the corner crossings ran beside run H at the lowest priority (its trim runs timed
+out, and run W is the one after). The osc bench's 20 mismatch samples of each part, the trim benches and the period
+model set the time. Run G, of commit 9fbd9e1, took 5583 s on a machine of the same kind; runs E and F took 2989 and
+3237 s on an earlier, faster one.
 
 ## Architecture
 

@@ -55,8 +55,8 @@ whole circuit with the part's drawn leaves (its core, the ladder, the bias and i
 extractions, the control and the latch as schematics, and estimated wire loads between the blocks.
 
 - Run H is the clean-clone CI run of commit 0eab08f (`make test`: `signoff run` on all fourteen configurations).
-- Run W is `make crossings` on commit e775ce9, whose circuit differs from run H's only in the READY plate
-  (doc/crossings.md).
+- Run W is the corner crossings (`make crossings`, doc/crossings.md) on commit e775ce9, whose circuit differs
+  from run H's only in the READY plate.
 - Run L is the block runs on the drawn leaves: each part's cmp_delay on its drawn comparators and on their
   schematics, and the loop benches of the 1 and 4 MHz parts. Run E is the earlier clean-clone CI run of commit
   585c83e, before the 2 and 4 MHz cores' plates moved.
@@ -96,7 +96,9 @@ into IBIAS at slow_cold (2 and 4 MHz parts); steps 2 to 4%; codes monotonic; RAM
 at three sigma over 20 mismatch samples; rising fraction 47 to 53%; low knee at most 0.37 V and high knee at least
 1.03 V; wake-up 2 us at most; first period within 3%; restart within 5 mV of VL; power-down current 2 uA at most;
 active power 250 uW at most at typ; CLK swing 90% of VDD at least. The untrimmed frequency at typ is held to 1.90
-to 2.10, 0.95 to 1.05 and 3.80 to 4.20 MHz.
+to 2.10, 0.95 to 1.05 and 3.80 to 4.20 MHz. At the seven corner crossings of run W the trim rows hold in every
+part, but the 4 MHz part's largest swing over the eight codes reaches 0.663 V at ss, 1.62 V, -40 C with low R
+and C, over 0.66 V.
 
 Over the 30 mismatch samples of run M, on the circuits of run C, every part met the trim rows at typ: the 2 MHz part (best code 3 or 4,
 error 0.15 to 1.63%, steps 2.78 to 3.82%, swing 0.623 to 0.646 V), the 1 MHz part (best code 3 or 4, error 0.05
@@ -121,7 +123,10 @@ to 1.59%, steps 2.87 to 3.88%, swing 0.608 to 0.623 V) and the 4 MHz part (best 
 Each code step adds current to both arrays: Imin is 26 unit currents of about 0.345 uA and the three branches
 are 1, 2 and 4 units, so the frequency rises by 3.6% from code 0 to 1 down to 2.9% from code 6 to 7 at typ,
 and the trim spans 1.25 in frequency. The corners land at the two ends of the range: slow_cold needs code 7 and
-fast_hot code 0. The three parts share the arrays, so their steps are the same to within a few 1/1024.
+fast_hot code 0. At the slowest crossing, ss at 1.62 V and 105 C with high R and C, code 7 runs 1.21% under
+2.00 MHz and 0.12% under 4.00 MHz with exactly 10.00 uA into IBIAS and VREF through 1 Ohm (run H); at the
+fastest, ff at 1.98 V and -40 C with low R and C, code 0 runs 1.16%, 0.24% and 0.15% over the 2, 1 and 4 MHz
+parts' frequencies with the characterisation source (run W, doc/crossings.md). The three parts share the arrays, so their steps are the same to within a few 1/1024.
 
 The production procedure needs three measurements at most. We measure the frequency at code 4, predict the
 best code from the typical step table below, measure that code and its neighbour toward the part's frequency,

@@ -464,8 +464,18 @@ temperatures and then the whole circuit, one after another, and ran whole again 
 model_coupling fault at the very end. Its five independent simulations now run four at a time, each in its own
 folder, and its block decks use KLU (537 s at typ beside seven other simulations, same figures); a trim code
 settles one period after a step instead of two (within 0.03%); and the 2 MHz part runs eight simulations at once.
-Run H took 5794 s, no shorter: the machine stayed loaded with 20 to 30 processes from start to end, so the total of
-the simulations, not the order, sets the time, and the 1 and 4 MHz parts' rows (4743 and 4848 s on three and four
-at once) ended last. The osc bench's 20 mismatch samples of each part and the fault that runs them again, the
-thirteen trim runs and the period model are most of it. CI stays over its hour on this machine and stands in
-signoff/pending (ci_time).
+Run H took 5794 s, with a first run of the corner crossings beside it at the lowest priority, no shorter: the
+machine stayed loaded with 20 to 30 processes from start to end, so the total of the simulations, not the order,
+sets the time, and the 1 and 4 MHz parts' rows (4743 and 4848 s on three and four at once) ended last. The osc
+bench's 20 mismatch samples of each part and the fault that runs them again, the thirteen trim runs and the period
+model are most of it. CI stays over its hour on this machine and stands in signoff/pending (ci_time).
+
+## 4 MHz swing at ss with low R and C
+
+Run W, the corner crossings on the drawn leaves, found the 4 MHz part's largest RAMP peak-to-peak over the eight
+codes at 0.6631 V at ss, 1.62 V, -40 C with low R and C, over swing_max's 0.66 V; the 2 MHz part reaches 0.6573 V
+there. That crossing pairs the slowest comparators with the smallest capacitor, so the steepest ramp meets the
+longest loop. The drawn comparators lengthened the loop (Design failures, "Comparator delay on the extraction"),
+and the 4 MHz core's smaller plates make the ramp about 5% steeper, an estimated 3 mV more overshoot. No run
+measured this crossing on the drawn leaves before the plates moved. It is not mended here and stands in
+signoff/pending (swing_crossing_4m).
