@@ -358,3 +358,8 @@ from the trim bench with the specified bias.
      - serious
      - timing plates of 20.75 um (2 MHz) and 13.34 um (4 MHz)
      - freq_trimmed_exact
+   * - E5
+     - the jitter estimate counted each decision once a period, 0.5 to 0.71 of the cycle jitter
+     - minor
+     - period rms sqrt(4 vn_h² + 2 vn_l²) over the slope
+     - jitter: 132 / 178 / 218 ps (run J)

@@ -2,7 +2,10 @@ redramp comparators: cycle jitter estimate from .noise at each trip point
 * This is an estimate from .noise, because ngspice's devices make no noise in a transient.
 * Each comparator is biased at its own trip point, its noise is taken at the input of its
 * third stage, referred to RAMP by the low-frequency gain, and divided by the ramp slope of
-* 10 uA into 4.1 pF. The two thresholds add once each per period.
+* 10 uA into 4.1 pF. CLK rises at the bottom decision. A top decision late by e lengthens the rise by e
+* and, with matched currents, the fall by e, so it moves the period between CLK rising edges by 2e. A
+* bottom decision late by e moves a CLK rising edge itself, so it enters the two periods on either side.
+* The period's rms change is therefore sqrt(4 vn_h^2 + 2 vn_l^2) over the slope.
 * The ladder is the real one, so its resistors' noise is in the figure.
 
 .param vhn={vref*5/6} vln={vref*2/6}
@@ -77,7 +80,7 @@ set vn_l = $&vn_l
 
 let vn_h_uv = $vn_h*1e6
 let vn_l_uv = $vn_l*1e6
-let rms_ps = sqrt($vn_h^2 + $vn_l^2)/(10u/4.1p)*1e12
+let rms_ps = sqrt(4*$vn_h^2 + 2*$vn_l^2)/(10u/4.1p)*1e12
 echo "vn_h_uv = $&vn_h_uv"
 echo "vn_l_uv = $&vn_l_uv"
 echo "rms_ps = $&rms_ps"

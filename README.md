@@ -53,6 +53,9 @@ wire loads between the blocks. The runs:
 - Run V is the wake bench of the 4 MHz part at slow_cold on commit 9fbd9e1 with the restart's transient capped
   at 1/(4000 fclk), on its plates and on the earlier 13.7 um ones, then with READY plates of 9, 10 and 12 x 8 um,
   and the 1 and 2 MHz parts' with the 12 x 8 um plate.
+- Run J is the 2 MHz jitter bench alone at the three corners (`signoff sim signoff/redramp.toml jitter --corner
+  typ,slow_cold,fast_hot --samples 0`) on the circuit of run H, after its period formula was corrected to count
+  each top decision twice in a period and each bottom decision in the two periods on either side.
 - Run W is the corner crossings of doc/crossings.md (`python3 -m redramp.crossings --part 2m|1m|4m --cores 7`,
   what `make crossings` runs) on commit e775ce9, whose circuit differs from run H's only in the READY plate,
   which sets when the first ramp starts after PD falls.
@@ -97,7 +100,7 @@ wire loads between the blocks. The runs:
 | first period against the final one, % | -1.77 / -1.68 / -1.91 | -1.45 / -1.37 / -1.58 | -1.88 / -1.94 / -1.87 |
 | restart after a one-period PD pulse, mV | -2.91 / -3.44 / -2.40 | -3.28 / -4.07 / -2.44 | -3.23 / -3.50 / -2.99 |
 | power-down current, uA | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.65 |
-| active power, code 4, uW | 204 | 140 | 230 |
+| active power from VDD, code 4, uW | 204 | 140 | 230 |
 | CLK swing, % of VDD | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 |
 
 Limits, the same for the three parts unless the row says: frequency error at the best code 3% at most, also with
@@ -105,8 +108,9 @@ exactly 10 uA into IBIAS (the project's row freq_trimmed_exact, 2 and 4 MHz part
 monotonic; RAMP peak-to-peak 0.60 to 0.66 V (also at three sigma over 20 mismatch samples, the project's rows
 swing_mismatch_min and swing_mismatch_max); rising fraction 47 to 53%; the arrays' low knee at most 0.37 V and high
 knee at least 1.03 V; wake-up 2 us at most; first period within 3% of the final one (project row); restart within 5
-mV of VL after a one-period PD pulse (project row); power-down current 2 uA at most; active power 250 uW at most at
-typ; CLK swing 90% of VDD at least; untrimmed frequency at typ 1.90 to 2.10, 0.95 to 1.05 and 3.80 to 4.20 MHz.
+mV of VL after a one-period PD pulse (project row); power-down current 2 uA at most; active power from VDD 250 uW
+at most at typ; CLK swing 90% of VDD at least; untrimmed frequency at typ 1.90 to 2.10, 0.95 to 1.05 and 3.80 to
+4.20 MHz.
 
 ### Rows judged once, on the 2 MHz configuration (run H)
 
@@ -114,7 +118,7 @@ typ; CLK swing 90% of VDD at least; untrimmed frequency at typ 1.90 to 2.10, 0.9
 |---|---|---|---|---|---|
 | model against the whole circuit, eight codes | 1% at most | 0.080% | 0.040% | 0.081% | model |
 | drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.43% | 0.48% | 0.43% | model |
-| cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 85 ps | 98 ps | 140 ps | transistors, drawn comparators and ladder |
+| cycle jitter, an estimate from .noise (stretch; run J) | 300 ps rms at most | 132 ps | 178 ps | 218 ps | transistors, drawn comparators and ladder |
 | trim engine bench failures, each part at its own target | 0 | 0 |  |  | Icarus |
 | trim engine unknown outputs after reset | 0 | 0 |  |  | Icarus |
 | trim engine setup slack | 0 ns at least | 6.816 ns |  |  | ORFS sky130hd, slow and fast libraries, 5% derate |

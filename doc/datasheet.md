@@ -55,6 +55,9 @@ whole circuit with the part's drawn leaves (its core, the ladder, the bias and i
 extractions, the control and the latch as schematics, and estimated wire loads between the blocks.
 
 - Run H is the clean-clone CI run of commit 0eab08f (`make test`: `signoff run` on all fourteen configurations).
+- Run J is the 2 MHz jitter bench alone at the three corners on the circuit of run H, after its period
+  formula was corrected to count each top decision twice in a period and each bottom decision in the two
+  periods around it.
 - Run W is the corner crossings (`make crossings`, doc/crossings.md) on commit e775ce9, whose circuit differs
   from run H's only in the READY plate.
 - Run L is the block runs on the drawn leaves: each part's cmp_delay on its drawn comparators and on their
@@ -88,17 +91,17 @@ extractions, the control and the latch as schematics, and estimated wire loads b
 | first period against the final one, % | -1.77 / -1.68 / -1.91 | -1.45 / -1.37 / -1.58 | -1.88 / -1.94 / -1.87 |
 | restart after a one-period PD pulse, mV | -2.91 / -3.44 / -2.40 | -3.28 / -4.07 / -2.44 | -3.23 / -3.50 / -2.99 |
 | power-down current, uA | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.36 | 0.35 / 0.35 / 0.65 |
-| active power, code 4, uW | 204 | 140 | 230 |
+| active power from VDD, code 4, uW | 204 | 140 | 230 |
 | CLK swing, % of VDD | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 | 100.0 / 100.0 / 100.0 |
 
 The limits are the same for the three parts: frequency error at the best code 3% at most, also with exactly 10 uA
 into IBIAS at slow_cold (2 and 4 MHz parts); steps 2 to 4%; codes monotonic; RAMP peak-to-peak 0.60 to 0.66 V, also
 at three sigma over 20 mismatch samples; rising fraction 47 to 53%; low knee at most 0.37 V and high knee at least
 1.03 V; wake-up 2 us at most; first period within 3%; restart within 5 mV of VL; power-down current 2 uA at most;
-active power 250 uW at most at typ; CLK swing 90% of VDD at least. The untrimmed frequency at typ is held to 1.90
-to 2.10, 0.95 to 1.05 and 3.80 to 4.20 MHz. At the seven corner crossings of run W the trim rows hold in every
-part, but the 4 MHz part's largest swing over the eight codes reaches 0.663 V at ss, 1.62 V, -40 C with low R
-and C, over 0.66 V.
+active power from VDD 250 uW at most at typ, the IBIAS and VREF inputs not counted; CLK swing 90% of VDD at least.
+The untrimmed frequency at typ is held to 1.90 to 2.10, 0.95 to 1.05 and 3.80 to 4.20 MHz. At the seven corner
+crossings of run W the trim rows hold in every part, but the 4 MHz part's largest swing over the eight codes
+reaches 0.663 V at ss, 1.62 V, -40 C with low R and C, over 0.66 V.
 
 Over the 30 mismatch samples of run M, on the circuits of run C, every part met the trim rows at typ: the 2 MHz part (best code 3 or 4,
 error 0.15 to 1.63%, steps 2.78 to 3.82%, swing 0.623 to 0.646 V), the 1 MHz part (best code 3 or 4, error 0.05
@@ -111,7 +114,7 @@ to 1.59%, steps 2.87 to 3.88%, swing 0.608 to 0.623 V) and the 4 MHz part (best 
 |---|---|---|---|---|---|
 | model against the whole circuit, eight codes | 1% at most | 0.080% | 0.040% | 0.081% | model |
 | drift from -40 to 105 C after one trim at 27 C (stretch) | 5% at most | 0.43% | 0.48% | 0.43% | model |
-| cycle jitter, an estimate from .noise (stretch) | 300 ps rms at most | 85 ps | 98 ps | 140 ps | transistors, drawn comparators and ladder |
+| cycle jitter, an estimate from .noise (stretch; run J) | 300 ps rms at most | 132 ps | 178 ps | 218 ps | transistors, drawn comparators and ladder |
 | trim engine bench failures, each part at its own target | 0 | 0 |  |  | Icarus |
 | trim engine unknown outputs after reset | 0 | 0 |  |  | Icarus |
 | trim engine setup slack | 0 ns at least | 6.816 ns |  |  | ORFS sky130hd, slow and fast libraries, 5% derate |
@@ -128,10 +131,12 @@ fast_hot code 0. At the slowest crossing, ss at 1.62 V and 105 C with high R and
 fastest, ff at 1.98 V and -40 C with low R and C, code 0 runs 1.16%, 0.24% and 0.15% over the 2, 1 and 4 MHz
 parts' frequencies with the characterisation source (run W, doc/crossings.md). The three parts share the arrays, so their steps are the same to within a few 1/1024.
 
-The production procedure needs three measurements at most. We measure the frequency at code 4, predict the
-best code from the typical step table below, measure that code and its neighbour toward the part's frequency,
-and keep the measured code nearest it. Run Y applies it to model draws of the 2 MHz part at the three corners
-(doc/yield.md).
+The production procedure needs three measurements at most. We measure the frequency at code 4, predict the best
+code from the typical step table below, measure that code and its neighbour toward the part's frequency, and keep
+the measured code nearest it. Run Y applies it to model draws of the 2 MHz part at the three corners
+(doc/yield.md). That record predates the drawn leaves and takes the spread at typ for slow_cold; on the drawn
+leaves, whole-circuit mismatch samples of the 2 and 4 MHz parts at slow_cold, code 7, fail the 3% window even with
+the characterisation source, so its slow_cold yield does not hold.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -246,7 +251,7 @@ comparators at about half the current, for a longer loop and so more overshoot o
 | capacitance on RAMP, typ / slow_cold / fast_hot (trim bench, run H) | 8.15 / 9.09 / 7.26 pF | 3.96 / 4.39 / 3.56 pF | 1.97 / 2.15 / 1.80 pF |
 | comparators and latch | `redramp_cmp_h_1m`, `redramp_cmp_l_1m`, `redramp_latch` | `redramp_cmp_h`, `redramp_cmp_l`, `redramp_latch` | `redramp_cmp_h_4m`, `redramp_cmp_l_4m`, `redramp_latch_4m` |
 | loop delay, threshold crossing to CHGB, codes 0 and 7, both sides: typ / slow_cold / fast_hot | 12.8 to 15.2 / 15.7 to 16.3 / 10.3 to 14.6 ns (run L) | 8.3 to 9.3 / 9.1 to 9.9 / 6.8 to 8.9 ns (run H) | 3.7 to 5.3 / 4.7 to 6.1 / 3.0 to 4.6 ns (run L) |
-| active power at typ, code 4 (run H) | 140 uW | 204 uW | 230 uW |
+| active power from VDD at typ, code 4 (run H) | 140 uW | 204 uW | 230 uW |
 | untrimmed frequency at typ (run H) | 1.014 MHz | 2.051 MHz | 4.111 MHz |
 | trim engine target, 2^14 cycles of 50 MHz | 328 | 655 | 1311 |
 
