@@ -43,6 +43,8 @@ wire loads between the blocks. The runs:
 - Run H is the clean-clone CI run of commit 0eab08f (`.ci/run` with an empty HOME, which runs `make test`:
   `signoff run` whole on all fourteen configurations). Every configuration ended SIGNOFF PASS and every planted
   fault was caught, with the items of signoff/pending printed after them.
+- Run I is the same CI run of commit 4fa27d3, whose circuit is run H's: every configuration ended SIGNOFF
+  PASS, every planted fault was caught, and its jitter row gave run J's figures.
 - Run G is the same CI run of commit 9fbd9e1, before the READY plate grew: it took 5583 s and failed one row,
   the 4 MHz part's wake_restart at slow_cold (-5.048 mV against 5 mV); only the end of its log is kept. Run P,
   of commit d883d06 under the benches' earlier time step, was stopped after 2 h 20 min.
@@ -235,17 +237,16 @@ simulating again).
   only, and `$PYTHON_EXE`'s klayout module for the layout plots.
 
 CI (`.ci/run`) installs what is missing, checks that the tools above are there, runs `make test` and fails when any
-configuration does not end SIGNOFF PASS. In a fresh clone with an empty HOME on this machine's 8 cores, run H took
-5794 s from start to end, 5791 s of it in `make test`: over CI's 60 minutes, and the row ci_time stands in
-signoff/pending. The fourteen configurations run side by side; the longest are the 1 MHz part (its rows 4743 s, its
-planted fault 380 s, three simulations at once), the 4 MHz part (4848 and 912 s, four at once) and the 2 MHz part
-(3457 and 1604 s, eight at once, each model bench up to four ngspice runs of its own), and the eleven leaf
-configurations take 57 to 1658 s each (the bias, whose extraction carries wire resistance, is the longest). Eight
-simulations side by side here each run at about 0.6 of the speed of one alone, the load stayed at 20 to 30
-processes, and a first run of the corner crossings ran beside run H at the lowest priority (its trim runs timed
-out, and run W is the one after). The osc bench's 20 mismatch samples of each part, the trim benches and the period
-model set the time. Run G, of commit 9fbd9e1, took 5583 s on a machine of the same kind; runs E and F took 2989 and
-3237 s on an earlier, faster one.
+configuration does not end SIGNOFF PASS. In a fresh clone with an empty HOME on this machine's 8 cores, run I took
+about 4045 s from start to end, 4042 s of it in `make test`: over CI's 60 minutes, and the row ci_time stands in
+signoff/pending. The fourteen configurations run side by side; the longest are the 4 MHz part (its rows 3528 s, its
+planted fault 490 s, four simulations at once), the 1 MHz part (3490 and 156 s, three at once) and the 2 MHz part
+(2800 and 816 s, eight at once, each model bench up to four ngspice runs of its own), and the eleven leaf
+configurations take 41 to 1607 s each (the bias, whose extraction carries wire resistance, is the longest). Eight
+simulations side by side here each run at about 0.6 of the speed of one alone. The osc bench's 20 mismatch samples
+of each part, the trim benches and the period model set the time. Run H took 5794 s on the same machine while a
+first run of the corner crossings ran beside it at the lowest priority, and run G, of commit 9fbd9e1, 5583 s; runs
+E and F took 2989 and 3237 s on an earlier, faster one.
 
 ## Architecture
 
