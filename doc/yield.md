@@ -1,6 +1,6 @@
 # Yield after trim
 
-Note, added to this record after `make yield` wrote it, which does not write it: the record was made on the circuits before the leaves were drawn, and the spread at typ is taken for slow_cold. On the drawn leaves, whole-circuit mismatch samples of the 2 and 4 MHz parts at slow_cold, code 7, fail the 3% window even with the characterisation source, so the slow_cold row's yield below does not hold for the circuit as it is now.
+Note, added after `make yield` made this record (the generator does not write it): the record was made on the circuits before the leaves were drawn, and the spread at typ is taken for slow_cold. On the drawn leaves, whole-circuit mismatch samples of the 2 and 4 MHz parts at slow_cold, code 7, fail the 3% window even with the characterisation source, so the slow_cold row's yield below does not hold for the circuit as it is now.
 
 We trim each part with the production procedure: measure code 4, predict the best code from the typical step table, measure that code and its neighbour toward 2.00 MHz, and keep the nearest. The frequencies are counted as the trim engine counts them (CLK rising edges in 2^14 cycles of 50 MHz, 655 for 2.00 MHz). A part passes when the kept code is within 3% of 2.00 MHz.
 
